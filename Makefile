@@ -14,9 +14,52 @@ all: logic-lib
 # Logic
 # ------------------------------------------------------------------------------
 
+VERILATOR ?= verilator
+IVERILOG  ?= iverilog
+VVP       ?= vvp
+LOGIC     := $(BUILD)/logic
+CTRL_RTL  := rtl/uvov_ctrl.sv
+COSIM_RTL := rtl/uvov_ctrl_cosim.sv
+LOGIC_TB  := tb/uvov_ctrl_tb.sv
+RESET_TB  := tb/uvov_ctrl_reset_tb.sv
+
+.PHONY: logic-lib logic reset
+
+logic-lib: $(LOGIC)/uvov_ctrl_cosim.so
+
+# vlnggen names the library after its first argument ending in .v, so the
+# wrapper is linked in under that name. vlnggen exits 0 when the build fails,
+# so the old library is removed first and the new one looked for afterwards.
+$(LOGIC)/uvov_ctrl_cosim.so: $(CTRL_RTL) $(COSIM_RTL)
+	mkdir -p $(LOGIC)
+	rm -rf $@ $(LOGIC)/uvov_ctrl_cosim_obj_dir
+	ln -sf $(abspath $(COSIM_RTL)) $(LOGIC)/uvov_ctrl_cosim.v
+	cd $(LOGIC) && $(NGSPICE) vlnggen -- --top-module uvov_ctrl_cosim \
+	    uvov_ctrl_cosim.v $(abspath $(CTRL_RTL)) < /dev/null > vlnggen.log 2>&1
+	test -f $@ || { tail -n 30 $(LOGIC)/vlnggen.log; exit 1; }
+
+logic:
+	mkdir -p $(LOGIC)
+	$(VERILATOR) --lint-only -Wall --quiet --top-module uvov_ctrl_cosim \
+	    $(CTRL_RTL) $(COSIM_RTL)
+	$(VERILATOR) --binary --timing -Wall --quiet -j 2 --top-module uvov_ctrl_tb \
+	    --Mdir $(LOGIC)/bench -o uvov_ctrl_tb $(CTRL_RTL) $(LOGIC_TB) \
+	    > $(LOGIC)/bench.log 2>&1 || { tail -n 30 $(LOGIC)/bench.log; exit 1; }
+	$(LOGIC)/bench/uvov_ctrl_tb +verilator+quiet
+
+reset:
+	mkdir -p $(LOGIC)
+	$(IVERILOG) -g2012 -Wall -o $(LOGIC)/uvov_ctrl_reset_tb.vvp $(CTRL_RTL) $(RESET_TB)
+	$(VVP) -n $(LOGIC)/uvov_ctrl_reset_tb.vvp
+
 # ------------------------------------------------------------------------------
 # Tables
 # ------------------------------------------------------------------------------
+
+.PHONY: tables
+
+tables:
+	$(PYTHON) tables/gen_tables.py --work $(BUILD)/tables
 
 # ------------------------------------------------------------------------------
 # Cells

@@ -1,0 +1,33 @@
+* ------------------------------------------------------------------------------
+* uvov_harness.spice  supplies, drivers and loads around uvov_top
+* ------------------------------------------------------------------------------
+* A bench gives rail_src (the rail's open-circuit voltage) and en_b (the
+* inverted enable) and includes this file.
+
+* ------------------------------------------------------------------------------
+* Supplies
+* ------------------------------------------------------------------------------
+rrail   rail_src vdd   1
+vvccd   vccd_src 0     {vlogic}
+rvccd   vccd_src vccd  10
+cvccd   vccd     0     20p
+vvref   vref_src 0     {vref}
+rvref   vref_src vref  200
+
+* ------------------------------------------------------------------------------
+* Clock and enable through kit inverters
+* ------------------------------------------------------------------------------
+vclk    clk_b    0     pulse(0 {vlogic} 0.5u 2n 2n 498n 1u)
+xiclk   clk_b    0 0 vccd vccd clk sky130_fd_sc_hd__inv_1
+xien    en_b     0 0 vccd vccd en  sky130_fd_sc_hd__inv_1
+
+* ------------------------------------------------------------------------------
+* Supervisor and loads
+* ------------------------------------------------------------------------------
+xtop    vdd 0 vccd vref clk en fault ready uvov_top
+cfault  fault    0     50f
+cready  ready    0     50f
+
+.model uvov_ctrl d_cosim (simulation="$ROOT/build/logic/uvov_ctrl_cosim.so" delay=1p)
+.include $ROOT/cells/uvov_core.spice
+.include $ROOT/cells/uvov_top.spice

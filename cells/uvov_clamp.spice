@@ -1,0 +1,25 @@
+* ------------------------------------------------------------------------------
+* uvov_clamp.spice  detector-matched diode clamp on a vref tap
+* ------------------------------------------------------------------------------
+
+.subckt uvov_clamp a vref vss
+
+* ------------------------------------------------------------------------------
+* VM tap
+* ------------------------------------------------------------------------------
+* vm = 0.25 vref at 30 kOhm, so 1 Iu of clamp current adds 30 mV
+xrt vref vm vss sky130_fd_pr__res_high_po w=1.41 l=520
+xrb vm   vss vss sky130_fd_pr__res_high_po w=1.41 l=172.5
+
+* ------------------------------------------------------------------------------
+* Clamp diode
+* ------------------------------------------------------------------------------
+* one detector unit at 1 Iu, the detector's trip density
+xc a a vm vss sky130_fd_pr__nfet_05v0_nvt w=8 l=2 ad=2.32 as=2.32 pd=16.6 ps=16.6
+
+* ------------------------------------------------------------------------------
+* Wire loads
+* ------------------------------------------------------------------------------
+cw1 vm vss 5f
+
+.ends uvov_clamp

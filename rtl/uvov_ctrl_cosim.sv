@@ -1,0 +1,24 @@
+// -----------------------------------------------------------------------------
+// uvov_ctrl_cosim.sv  uvov_ctrl with vector ports for d_cosim
+// -----------------------------------------------------------------------------
+
+`timescale 1ns / 1ps
+
+// vlnggen reorders scalar ports, so every signal travels in one vector each
+// way. d_cosim lists vector bits MSB first on the instance line.
+module uvov_ctrl_cosim (
+  input  logic [2:0] din,
+  output logic [8:0] dout
+);
+
+  uvov_ctrl ctrl (
+    .clk   (din[0]),
+    .en    (din[1]),
+    .det   (din[2]),
+    .trim  (dout[5:0]),
+    .cal   (dout[6]),
+    .hold  (dout[7]),
+    .ready (dout[8])
+  );
+
+endmodule
