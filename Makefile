@@ -6,7 +6,7 @@ PYTHON  ?= python3
 NGSPICE ?= ngspice
 BUILD   := build
 
-.PHONY: all test clean
+.PHONY: all deps test trip clean
 
 all: logic-lib
 
@@ -65,9 +65,36 @@ tables:
 # Cells
 # ------------------------------------------------------------------------------
 
+.PHONY: divider
+
+divider:
+	$(PYTHON) cells/gen_divider.py
+
 # ------------------------------------------------------------------------------
-# Tests
+# Main job
 # ------------------------------------------------------------------------------
+
+# Trip bench at the typical corner, without mismatch: trips and the code.
+trip: deps logic-lib
+	signoff sim signoff/uvov.toml trip --corner tt --samples 0
+
+# ------------------------------------------------------------------------------
+# Setup and tests
+# ------------------------------------------------------------------------------
+
+deps: $(BUILD)/.deps
+
+$(BUILD)/.deps: scripts/install-deps.sh
+	bash scripts/install-deps.sh
+	mkdir -p $(BUILD) && touch $@
+
+# Every configuration in signoff/, the locked limits aside, is signed off.
+test: deps logic-lib
+	$(PYTHON) -m pytest -q tests
+	for config in signoff/*.toml; do \
+	    case $$config in *.limits.toml) continue ;; esac; \
+	    signoff run $$config || exit 1; \
+	done
 
 clean:
 	rm -rf $(BUILD)

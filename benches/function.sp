@@ -17,7 +17,7 @@ ven   en_b     0 pwl(0 {vlogic} 22u {vlogic} 22.01u 0)
 
 .control
 save v(fault) v(vccd) v(ready) v(vdd)
-tran 20n 205u
+tran 0.2u 205u
 
 * ------------------------------------------------------------------------------
 * Checks

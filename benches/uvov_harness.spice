@@ -28,6 +28,10 @@ xtop    vdd 0 vccd vref clk en fault ready uvov_top
 cfault  fault    0     50f
 cready  ready    0     50f
 
+* XSPICE cuts trtol to 1 once an A device is present, which costs
+* three times the time points; the analog tolerance is put back.
+.option xtrtol=7
+
 .model uvov_ctrl d_cosim (simulation="$ROOT/build/logic/uvov_ctrl_cosim.so" delay=1p)
 .include $ROOT/cells/uvov_core.spice
 .include $ROOT/cells/uvov_top.spice

@@ -10,10 +10,11 @@ from pathlib import Path
 # ------------------------------------------------------------------------------
 
 R_TOTAL  = 480e3          # rail to vss, every code
-K_X      = 1.2 / 2.892    # half a step low, centres the search error
+K_X      = 1.2 / 2.913    # centres the search, with the 21 mV drop from
+                          # calibration to normal operation at tt
 K_L      = 0.090          # OV trip VM / kL near 3.8 V
-S_TRIP   = 0.3649          # fitted at tt, V_UV = S / (g kU - kL)
-GAIN     = 0.5762          # follower gain with the detector's body effect
+S_TRIP   = 0.3889          # fitted at tt, V_UV = S / (g kU - kL)
+GAIN     = 0.6089          # follower gain with the detector's body effect
 STEP     = 0.00190        # 1/V per code, 16.0 mV at 2.90 V
 K_U_32   = (S_TRIP / 3.15 + K_L) / GAIN   # code 32 near 3.15 V, hysteresis on
 R_LSB    = STEP * S_TRIP / GAIN * 480e3   # one code

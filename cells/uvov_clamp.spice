@@ -7,9 +7,9 @@
 * ------------------------------------------------------------------------------
 * VM tap
 * ------------------------------------------------------------------------------
-* vm = 0.25 vref at 30 kOhm, so 1 Iu of clamp current adds 30 mV
-xrt vref vm vss sky130_fd_pr__res_high_po w=1.41 l=520
-xrb vm   vss vss sky130_fd_pr__res_high_po w=1.41 l=172.5
+* vm = 0.24 vref at 30 kOhm, so 1 Iu of clamp current adds 30 mV
+xrt vref vm vss sky130_fd_pr__res_high_po w=1.41 l=541.6
+xrb vm   vss vss sky130_fd_pr__res_high_po w=1.41 l=170.3
 
 * ------------------------------------------------------------------------------
 * Clamp diode

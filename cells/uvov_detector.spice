@@ -1,8 +1,10 @@
 * ------------------------------------------------------------------------------
 * uvov_detector.spice  single-transistor window detector and load
 * ------------------------------------------------------------------------------
-* M1 is four native units and M2 one more, switched in by hyst. The load and
-* the L sink both mirror 4 Iu, so no net current enters l at the trip.
+* M1 is four native units and M2 a narrower fifth, switched in by hyst. The
+* detector's own current is mirrored into a sink at l, so l carries no net
+* current whichever state the detector is in. A quarter copy against 1 Iu
+* sets the trip at 4 Iu, the clamp's density.
 
 .subckt uvov_detector vdd vss a l out hyst nbias pbias
 
@@ -21,12 +23,25 @@ xsw  dn hyst m2 vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.
 * ------------------------------------------------------------------------------
 * Current-mode load
 * ------------------------------------------------------------------------------
-* cascode holds dn, so the swing is on the small node c
-xmc  c ncas dn vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1 ad=2.9 as=2.9 pd=20.6 ps=20.6
-xld1 c pbias vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.6 ps=8.6
-xld2 c pbias vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.6 ps=8.6
-xld3 c pbias vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.6 ps=8.6
-xld4 c pbias vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.6 ps=8.6
+* cascode holds dn, so the drain's capacitance does not slow the mirror
+xmc  dp ncas dn vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1 ad=2.9 as=2.9 pd=20.6 ps=20.6
+* 40 Iu: stays in triode up to the clamp onset, since a limit that acts
+* drops the cascode out of saturation and dn couples into a
+xlim pl pbias vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=160 l=4 ad=46.4 as=46.4 pd=320.6 ps=320.6
+xpd  dp dp pl vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.6 ps=8.6
+* quarter copy against 1 Iu: c rises once the detector passes 4 Iu
+xpc  c  dp pl vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.6 ps=2.6
+xnr  c  nbias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=2 ad=2.9 as=2.9 pd=20.6 ps=20.6
+
+* ------------------------------------------------------------------------------
+* L sink
+* ------------------------------------------------------------------------------
+* Full copy into an NMOS mirror returns 0.92 of the detector's current.
+* A ratio above one latches the detector on through the 43 kOhm at l, so
+* the shortfall is kept larger than the mismatch.
+xpk  kd dp pl vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.6 ps=8.6
+xnd  kd kd vss vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=2 ad=2.9 as=2.9 pd=20.6 ps=20.6
+xns  l  kd vss vss sky130_fd_pr__nfet_g5v0d10v5 w=9.2 l=2 ad=2.67 as=2.67 pd=19.0 ps=19.0
 
 * ------------------------------------------------------------------------------
 * Cascode bias
@@ -37,28 +52,19 @@ xcd1 ncas ncas nc1 vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4
 xcd2 nc1 nc1 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.6 ps=4.6
 
 * ------------------------------------------------------------------------------
-* L sink, 4 units
-* ------------------------------------------------------------------------------
-xk1 l nbias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=2 ad=2.9 as=2.9 pd=20.6 ps=20.6
-xk2 l nbias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=2 ad=2.9 as=2.9 pd=20.6 ps=20.6
-xk3 l nbias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=2 ad=2.9 as=2.9 pd=20.6 ps=20.6
-xk4 l nbias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=2 ad=2.9 as=2.9 pd=20.6 ps=20.6
-
-* ------------------------------------------------------------------------------
 * Gain stage
 * ------------------------------------------------------------------------------
 * long devices limit the crowbar current while c crosses slowly
-xgp1 o1  c  vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.6 ps=2.6
-xgn1 o1  c  vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.6 ps=2.6
-xgp2 out o1 vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.6 ps=4.6
-xgn2 out o1 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.6 ps=2.6
+xgp  out c vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.6 ps=2.6
+xgn  out c vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.6 ps=2.6
 
 * ------------------------------------------------------------------------------
 * Wire loads
 * ------------------------------------------------------------------------------
 cw1 dn  vss 5f
 cw2 c   vss 3f
-cw3 o1  vss 2f
+cw3 dp  vss 3f
 cw4 m2  vss 2f
+cw5 kd  vss 2f
 
 .ends uvov_detector

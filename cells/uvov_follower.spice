@@ -38,6 +38,13 @@ xl8 fd pbias vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.6
 xl9 fd pbias vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.6 ps=8.6
 
 * ------------------------------------------------------------------------------
+* A capacitor
+* ------------------------------------------------------------------------------
+* The clamp holds a through about 40 kOhm, so the detector's drain would
+* couple into it; 1 pF keeps that below a few mV.
+xca a vss sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
+
+* ------------------------------------------------------------------------------
 * Wire loads
 * ------------------------------------------------------------------------------
 cw1 a  vss 10f

@@ -21,8 +21,8 @@ PORTS = "vccd {out} {hold} {ready} {in_window} {hyst} {hyst_n} {det} {fault} {bi
 # Switching bench
 # ------------------------------------------------------------------------------
 
-# out leaves the window at 0, enters at 100 ns, leaves at 300 ns; hold pulses
-# at 500 ns. On a rail of their own, two static copies sit in the window with
+# out enters the window at 100 ns and leaves it at 300 ns, and hold pulses at
+# 500 ns. On a rail of their own, two static copies sit in the window with
 # ready or bias_ok low, and a third has out swept both ways for its trips.
 SWITCHING = """
 vdd   vdd  0 {{vdd}}
@@ -42,15 +42,15 @@ cfault_nrdy fault_nrdy 0 50f
 xnbias aux 0 {ports_nbias}
 cfault_nbias fault_nbias 0 50f
 
-vtri  tri  0 0
-xtri aux 0 {ports_tri}
+vsweep swept 0 0
+xswept aux 0 {ports_swept}
 
 .control
 set num_threads=1
-dc vtri 0 {{vdd}} 1m
-meas dc trip_rise when v(in_window_tri)={half_rail} fall=1
-dc vtri {{vdd}} 0 -1m
-meas dc trip_fall when v(in_window_tri)={half_rail} rise=1
+dc vsweep 0 {rail} 1m
+meas dc trip_rise when v(in_window_swept)={half_rail} fall=1
+dc vsweep {rail} 0 -1m
+meas dc trip_fall when v(in_window_swept)={half_rail} rise=1
 tran 1n 1u
 meas tran out_in_window   find v(in_window) at=90n
 meas tran out_hyst        find v(hyst)      at=90n
@@ -95,9 +95,9 @@ echo "idle_out_ua = $&idle_out_ua"
 # Low-rail bench
 # ------------------------------------------------------------------------------
 
-# The rail runs 0 to 5.5 V and back. In the first copy out, bias_ok and
-# in_window itself are held at the rail; in the second out is at 0, so the
-# Schmitt drives in_window to the rail.
+# The rail runs 0 to 5.5 V and back in 20 us. The first copy has out, hold,
+# bias_ok and in_window itself held at the rail. The second has out at 0, so
+# its Schmitt inverter drives in_window to the rail.
 LOW_RAIL_DECK = """
 vrail rail 0 pwl(0 0 {sweep}u 5.5 {sweep2}u 0)
 vcc   vccd 0 {{vlogic}}
@@ -146,8 +146,8 @@ def switching_deck(corner):
         ports_dut=ports("", "out", "vdd", hold="hold"),
         ports_nrdy=ports("_nrdy", "0", "vdd", ready="0"),
         ports_nbias=ports("_nbias", "0", "0"),
-        ports_tri=ports("_tri", "tri", "vdd"),
-        half_rail=spec["vdd"] / 2, half_logic=spec["vlogic"] / 2)
+        ports_swept=ports("_swept", "swept", "vdd"),
+        rail=spec["vdd"], half_rail=spec["vdd"] / 2, half_logic=spec["vlogic"] / 2)
 
 
 def low_rail_deck(corner):

@@ -9,6 +9,7 @@ from spice import CORNERS, KIT_LIB, run
 CELL_LIB = KIT_LIB.parents[2] / "libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 
 RAILS          = {"low": 2.5, "nominal": None, "high": 5.5}
+LOGIC          = (1.62, 1.98)
 LOAD_FF        = 100
 DELAY_LIMIT_NS = 10
 LEVEL_MARGIN   = 0.01
@@ -19,7 +20,7 @@ IDLE_LIMIT_UA  = 0.1
 # Bench
 # ------------------------------------------------------------------------------
 
-# in falls at 50 ns and rises at 250 ns; each rail has its own kit driver
+# in falls at 50 ns and rises at 250 ns, from a kit driver for each rail
 STIMULUS = """
 .include {cells}
 vcc vccd 0 {{vlogic}}
@@ -56,8 +57,7 @@ def rails(corner):
     return {name: vdd or CORNERS[corner]["vdd"] for name, vdd in RAILS.items()}
 
 
-def deck(corner):
-    logic = CORNERS[corner]["vlogic"]
+def deck(corner, logic):
     text = STIMULUS.format(cells=CELL_LIB)
     measures = ""
     for name, vdd in rails(corner).items():
@@ -67,11 +67,18 @@ def deck(corner):
     return text + control
 
 
-@pytest.fixture(scope="module", params=list(CORNERS))
+def cases():
+    for corner, spec in CORNERS.items():
+        for logic in sorted(set(LOGIC) | {spec["vlogic"]}):
+            yield pytest.param((corner, logic), id=f"{corner}-{logic}")
+
+
+@pytest.fixture(scope="module", params=cases())
 def result(request, tmp_path_factory):
-    corner = request.param
-    folder = tmp_path_factory.mktemp(f"lsup_{corner}")
-    return corner, run(deck(corner), corner, cells=["uvov_lsup"], keep=folder)
+    corner, logic = request.param
+    folder = tmp_path_factory.mktemp(f"lsup_{corner}_{logic}")
+    figures = run(deck(corner, logic), corner, params={"vlogic": logic}, cells=["uvov_lsup"], keep=folder)
+    return f"{corner}_vccd_{round(logic * 100)}", corner, figures
 
 
 # ------------------------------------------------------------------------------
@@ -79,27 +86,27 @@ def result(request, tmp_path_factory):
 # ------------------------------------------------------------------------------
 
 def test_levels_and_delays(result):
-    corner, figures = result
+    label, corner, figures = result
     for name, vdd in rails(corner).items():
         fig = {key[len(name) + 1:]: value for key, value in figures.items() if key.startswith(name + "_")}
         for level in ("out_high", "out_n_high"):
-            assert fig[level] > vdd - LEVEL_MARGIN, f"{corner} {vdd} V {level} = {fig[level]}"
+            assert fig[level] > vdd - LEVEL_MARGIN, f"{label} {vdd} V {level} = {fig[level]}"
         for level in ("out_low", "out_n_low"):
-            assert fig[level] < LEVEL_MARGIN, f"{corner} {vdd} V {level} = {fig[level]}"
+            assert fig[level] < LEVEL_MARGIN, f"{label} {vdd} V {level} = {fig[level]}"
 
         delays = {"out_fall":   fig["t_out_fall"] - fig["t_in_fall"],
                   "out_rise":   fig["t_out_rise"] - fig["t_in_rise"],
                   "out_n_rise": fig["t_out_n_rise"] - fig["t_in_fall"],
                   "out_n_fall": fig["t_out_n_fall"] - fig["t_in_rise"]}
         for edge, delay in delays.items():
-            print(f"{corner}_{name}_{edge}_delay_ns = {delay * 1e9:.3f}")
-            assert 0 < delay * 1e9 < DELAY_LIMIT_NS, f"{corner} {vdd} V {edge}"
+            print(f"{label}_{name}_{edge}_delay_ns = {delay * 1e9:.3f}")
+            assert 0 < delay * 1e9 < DELAY_LIMIT_NS, f"{label} {vdd} V {edge}"
 
 
 def test_idle_current(result):
-    corner, figures = result
+    label, corner, figures = result
     for name, vdd in rails(corner).items():
         for state in ("low", "high"):
             current = -figures[f"{name}_idle_{state}"] * 1e6
-            print(f"{corner}_{name}_idle_{state}_ua = {current:.5f}")
-            assert abs(current) < IDLE_LIMIT_UA, f"{corner} {vdd} V out {state}"
+            print(f"{label}_{name}_idle_{state}_ua = {current:.5f}")
+            assert abs(current) < IDLE_LIMIT_UA, f"{label} {vdd} V out {state}"
