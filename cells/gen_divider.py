@@ -13,13 +13,14 @@ R_TOTAL  = 480e3          # rail to vss, every code
 K_X      = 1.2 / 2.913    # centres the search, with the 21 mV drop from
                           # calibration to normal operation at tt
 K_L      = 0.090          # OV trip VM / kL near 3.8 V
-S_TRIP   = 0.3889          # fitted at tt, V_UV = S / (g kU - kL)
-GAIN     = 0.6089          # follower gain with the detector's body effect
+S_TRIP   = 0.3803          # fitted at tt, V_UV = S / (g kU - kL)
+GAIN     = 0.6002          # follower gain with the detector's body effect
 STEP     = 0.00190        # 1/V per code, 16.0 mV at 2.90 V
 K_U_32   = (S_TRIP / 3.15 + K_L) / GAIN   # code 32 near 3.15 V, hysteresis on
 R_LSB    = STEP * S_TRIP / GAIN * 480e3   # one code
 HYST     = 2              # codes of UV hysteresis from the segment pair
-R_ON     = 250.0          # trim switch, W 20 at 2.9 V gate, 1.1 V source
+R_ON     = 105.0          # trim switch, W 40, between 88 Ohm (3.3 V gate)
+                          # and 120 Ohm (2.9 V gate) at tt
 
 # ------------------------------------------------------------------------------
 # Kit resistor and capacitor
@@ -30,7 +31,7 @@ RES_PER_UM  = 230.3       # body, ohm per um of length at W 1.41, tt
 RES_HEAD    = 278.0       # heads and end correction, ohm
 MIM_PER_UM2 = 2.0e-15     # cap_mim_m3_1, about 2 fF/um2
 TAU         = 96e-9       # R C of every compensated section
-SWITCH_W    = 20
+SWITCH_W    = 40
 
 NFET = "sky130_fd_pr__nfet_g5v0d10v5"
 PFET = "sky130_fd_pr__pfet_g5v0d10v5"
