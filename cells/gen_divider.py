@@ -13,8 +13,8 @@ R_TOTAL  = 480e3          # rail to vss, every code
 K_X      = 1.2 / 2.913    # centres the search, with the 21 mV drop from
                           # calibration to normal operation at tt
 K_L      = 0.090          # OV trip VM / kL near 3.8 V
-S_TRIP   = 0.3803          # fitted at tt, V_UV = S / (g kU - kL)
-GAIN     = 0.6002          # follower gain with the detector's body effect
+S_TRIP   = 0.3766          # fitted at tt, V_UV = S / (g kU - kL)
+GAIN     = 0.5792          # follower gain with the detector's body effect
 STEP     = 0.00190        # 1/V per code, 16.0 mV at 2.90 V
 K_U_32   = (S_TRIP / 3.15 + K_L) / GAIN   # code 32 near 3.15 V, hysteresis on
 R_LSB    = STEP * S_TRIP / GAIN * 480e3   # one code
@@ -86,8 +86,9 @@ def netlist():
     out += [rule, "* Top resistor and reference switch", rule]
     out.append(f"xpt    t      cal       vdd    vdd {PFET} w=20 l=0.5 ad=5.80 as=5.80 pd=40.58 ps=40.58  ; opens for calibration")
     out.append(resistor("xrtop", "t", "x", r_top, "Rtop"))
-    out.append(f"xnr    x      cal       vref   vss {NFET} w=20 l=0.5 ad=5.80 as=5.80 pd=40.58 ps=40.58  ; 200 Ohm at 1.2 V")
-    out.append(f"xpr    x      cal_n     vref   vdd {PFET} w=20 l=0.5 ad=5.80 as=5.80 pd=40.58 ps=40.58  ; helps the NMOS near 1.2 V")
+    # A PMOS beside it would put its body diode between vref and a dead
+    # rail, so the reference switch is an NMOS alone.
+    out.append(f"xnr    x      cal       vref   vss {NFET} w=40 l=0.5 ad=11.60 as=11.60 pd=80.58 ps=80.58  ; 100 Ohm at a 2.1 V gate")
     out.append("")
 
     out += [rule, "* Upper string, x to u", rule]

@@ -53,6 +53,14 @@ xpi2 bias_ok okb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 
 xni2 bias_ok okb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.6 ps=2.6
 
 * ------------------------------------------------------------------------------
+* Gate decoupling
+* ------------------------------------------------------------------------------
+* A 10 ns rail step would couple into the mirror gates and move every
+* current for microseconds; the caps hold each gate to its own source.
+xcp pbias vdd sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
+xcn nbias vss sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
+
+* ------------------------------------------------------------------------------
 * Wire loads
 * ------------------------------------------------------------------------------
 cw1 nbias vss 5f

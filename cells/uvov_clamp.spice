@@ -8,14 +8,14 @@
 * VM tap
 * ------------------------------------------------------------------------------
 * vm = 0.24 vref at 30 kOhm, so 1 Iu of clamp current adds 30 mV
-xrt vref vm vss sky130_fd_pr__res_high_po w=1.41 l=541.6
+xrt vref vm vss sky130_fd_pr__res_high_po w=1.41 l=540.3
 xrb vm   vss vss sky130_fd_pr__res_high_po w=1.41 l=170.3
 
 * ------------------------------------------------------------------------------
 * Clamp diode
 * ------------------------------------------------------------------------------
-* one detector unit at 1 Iu, the detector's trip density
-xc a a vm vss sky130_fd_pr__nfet_05v0_nvt w=8 l=2 ad=2.32 as=2.32 pd=16.6 ps=16.6
+* one detector unit at 1 Iu, the detector's trip density, 64 um2
+xc a a vm vss sky130_fd_pr__nfet_05v0_nvt w=16 l=4 ad=4.64 as=4.64 pd=32.6 ps=32.6
 
 * ------------------------------------------------------------------------------
 * Wire loads

@@ -11,13 +11,13 @@
 * ------------------------------------------------------------------------------
 * Detector and hysteresis device
 * ------------------------------------------------------------------------------
-* unit W/L 4, weak inversion at 1 Iu
-xm1a dn a l vss sky130_fd_pr__nfet_05v0_nvt w=8 l=2 ad=2.32 as=2.32 pd=16.6 ps=16.6
-xm1b dn a l vss sky130_fd_pr__nfet_05v0_nvt w=8 l=2 ad=2.32 as=2.32 pd=16.6 ps=16.6
-xm1c dn a l vss sky130_fd_pr__nfet_05v0_nvt w=8 l=2 ad=2.32 as=2.32 pd=16.6 ps=16.6
-xm1d dn a l vss sky130_fd_pr__nfet_05v0_nvt w=8 l=2 ad=2.32 as=2.32 pd=16.6 ps=16.6
-* 8.5/32 more width, n Vt ln(1.27) centres H_OV over corners
-xm2  m2 a l vss sky130_fd_pr__nfet_05v0_nvt w=8.5 l=2 ad=2.47 as=2.47 pd=17.6 ps=17.6
+* unit W/L 4, weak inversion at 1 Iu, 64 um2 to match the clamp
+xm1a dn a l vss sky130_fd_pr__nfet_05v0_nvt w=16 l=4 ad=4.64 as=4.64 pd=32.6 ps=32.6
+xm1b dn a l vss sky130_fd_pr__nfet_05v0_nvt w=16 l=4 ad=4.64 as=4.64 pd=32.6 ps=32.6
+xm1c dn a l vss sky130_fd_pr__nfet_05v0_nvt w=16 l=4 ad=4.64 as=4.64 pd=32.6 ps=32.6
+xm1d dn a l vss sky130_fd_pr__nfet_05v0_nvt w=16 l=4 ad=4.64 as=4.64 pd=32.6 ps=32.6
+* 17/64 more width, n Vt ln(1.27) centres H_OV over corners
+xm2  m2 a l vss sky130_fd_pr__nfet_05v0_nvt w=17 l=4 ad=4.93 as=4.93 pd=34.6 ps=34.6
 xsw  dn hyst m2 vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.6 ps=4.6
 
 * ------------------------------------------------------------------------------
@@ -28,20 +28,24 @@ xmc  dp ncas dn vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1 ad=2.9 as=2.9 pd=20.6 
 * 40 Iu: stays in triode up to the clamp onset, since a limit that acts
 * drops the cascode out of saturation and dn couples into a
 xlim pl pbias vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=160 l=4 ad=46.4 as=46.4 pd=320.6 ps=320.6
-xpd  dp dp pl vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.6 ps=8.6
-* quarter copy against 1 Iu: c rises once the detector passes 4 Iu
-xpc  c  dp pl vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.6 ps=2.6
+xpd  dp dp pl vdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.6 ps=16.6
+* Quarter copy against 1 Iu: c rises once the detector passes 4 Iu. It
+* keeps the diode's length, so the ratio holds, and is small, since in
+* triode its gate loads c.
+xpc  c  dp pl vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.6 ps=4.6
 xnr  c  nbias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=2 ad=2.9 as=2.9 pd=20.6 ps=20.6
 
 * ------------------------------------------------------------------------------
 * L sink
 * ------------------------------------------------------------------------------
-* Full copy into an NMOS mirror returns 0.92 of the detector's current.
-* A ratio above one latches the detector on through the 43 kOhm at l, so
-* the shortfall is kept larger than the mismatch.
-xpk  kd dp pl vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.6 ps=8.6
-xnd  kd kd vss vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=2 ad=2.9 as=2.9 pd=20.6 ps=20.6
-xns  l  kd vss vss sky130_fd_pr__nfet_g5v0d10v5 w=9.2 l=2 ad=2.67 as=2.67 pd=19.0 ps=19.0
+* Full copy into an NMOS mirror returns 0.96 of the detector's current.
+* A ratio above one latches the detector on through the 39 kOhm at l, and
+* each 1% of ratio moves the OV trip 17 mV, so the mirror is sized for
+* about 2% sigma and its shortfall kept larger than the mismatch. Larger
+* PMOS gates slow dp, which sets the flag delay.
+xpk  kd dp pl vdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.6 ps=16.6
+xnd  kd kd vss vss sky130_fd_pr__nfet_g5v0d10v5 w=40 l=4 ad=11.6 as=11.6 pd=80.6 ps=80.6
+xns  l  kd vss vss sky130_fd_pr__nfet_g5v0d10v5 w=38.4 l=4 ad=11.1 as=11.1 pd=77.4 ps=77.4
 
 * ------------------------------------------------------------------------------
 * Cascode bias
@@ -54,9 +58,11 @@ xcd2 nc1 nc1 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.6
 * ------------------------------------------------------------------------------
 * Gain stage
 * ------------------------------------------------------------------------------
-* long devices limit the crowbar current while c crosses slowly
-xgp  out c vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.6 ps=2.6
-xgn  out c vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.6 ps=2.6
+* Both timed flag edges are the detector turning off, c falling from near
+* the rail. A strong PMOS over a weak NMOS sets the threshold about 1 V
+* below the rail, so c has half the swing to slew.
+xgp  out c vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.6 ps=8.6
+xgn  out c vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 ad=0.12 as=0.12 pd=1.4 ps=1.4
 
 * ------------------------------------------------------------------------------
 * Wire loads

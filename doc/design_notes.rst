@@ -1,0 +1,165 @@
+..
+   ---------------------------------------------------------------------------
+   design_notes.rst  first-cut operating point and design failures
+   ---------------------------------------------------------------------------
+
+=============================
+UV/OV Supervisor Design Notes
+=============================
+
+1 Operating Point
+=================
+
+The first cut lands away from the planned operating point in a few places.
+The figures below come from DC sweeps of the core and bias at tt, 27 C, with
+the code fixed at 46 (the calibrated code of the tt trip run) and the
+hysteresis state on, unless a row says otherwise.
+
+============================  ==============  ================================
+Quantity                      Plan            First cut
+============================  ==============  ================================
+X at 2.90 V                   1.200 V         1.199 V (kX = 1.2/2.913)
+U at 2.90 V                   1.03 V          1.071 V
+A at 2.90 V                   0.45 V          0.451 V
+L at 2.90 V (kL)              0.28 V (0.097)  0.268 V (0.090)
+Detector Vgs at its trip      0.17 V          0.183 V at 4 Iu
+Follower level shift          0.58 V          0.620 V at 8 Iu
+Follower gain dA/dU           0.83            0.74
+Trip gain g in V = S/(g kU -  0.83            0.60
+kL)
+S                             0.575 V         0.381 V
+VM                            0.367 V         0.288 V, 0.294 V at 2.90 V
+Vc (A clamped, 3.3 V rail)    0.56 V          0.542 V
+Code 32 trip                  3.10 V          3.155 V
+Step at 2.90 V                16.0 mV         16.6 mV
+String                        1.2 MOhm        480 kOhm
+Calibrated code               44              46
+============================  ==============  ================================
+
+The trip gain g is lower than the follower's own gain because the detector's
+source sits on L, so its body effect adds to kL. S and g are refitted from
+the core at tt whenever the core changes, and cells/gen_divider.py sizes the
+ladder from them.
+
+2 Design Failures
+=================
+
+Each failure below was met in a simulation of this design, with its cause and
+its fix.
+
+2.1 Trim steps too large
+------------------------
+
+The first ladder, sized with the plan's g of 0.83, stepped 20 mV at 2.90 V.
+The cause is the detector's body effect, which the plan's g leaves out. The
+ladder is now sized from S and g fitted to core trips at codes 32, 44 and 63.
+
+2.2 S spread over corners
+-------------------------
+
+With a follower of W/L 0.8 at 8 Iu, S at ss_cold was 10% above tt, so code 63
+reached 2.885 V only. The follower was below enough of its zero-temperature
+point. At W/L 0.6 its PTAT overdrive cancels more of the two native
+thresholds' drift. A sweep of follower and detector alone, with ideal PTAT
+currents, put U - L at the trip within +4.9% and -0.6% of tt, and in the
+core code 63 now reaches 2.825 V at ss_cold (DC sweep).
+
+2.3 Headroom under X
+--------------------
+
+The larger S pushed kU at code 63 close to kX. kL was lowered from 0.100 to
+0.090 and VM from 0.306 to 0.24 of vref to keep the OV trip near 3.8 V.
+
+2.4 Step and hysteresis at ff_hot
+---------------------------------
+
+With code 32 at 3.10 V the step at ff_hot reached 18.1 mV, and the OV
+hysteresis 148 mV. Code 32 now sits at 3.15 V with a 16.0 mV design step, the
+hysteresis device is 8.5 um against 32 um, and the hysteresis segment pair is
+2 codes.
+
+2.5 Relaxation oscillation above the OV trip
+---------------------------------------------
+
+With an L sink that drew a constant 4 Iu, the flag toggled every 0.4 us for
+rails between 3.79 and 4.0 V. When the detector turned off, the sink pulled L
+down by 30 mV before the capacitor at L settled, three times the 9 mV of
+hysteresis from the parallel device, so the detector turned on again. The
+sink is now a mirror of the detector's own current, so L sees no net current
+in either state.
+
+2.6 Oscillation at A near the clamp onset
+-----------------------------------------
+
+With an 18 Iu limit on the detector's mirror, A oscillated by 70 mV between
+3.46 and 3.72 V. Once the limit acted, the cascode left saturation and the
+detector's drain coupled into A, which the clamp holds through about 40 kOhm.
+A now carries 1 pF, and the limit is 40 Iu, so it stays in triode up to the
+clamp onset.
+
+2.7 Detector latched on by its sink
+-----------------------------------
+
+A half copy doubled in the NMOS mirror returned slightly more than the
+detector's current, and through the 43 kOhm at L that latched the detector on
+up to 5 V. The sink now takes a full copy at a ratio of 0.92.
+
+2.8 Net current into L and the OV trip at ff_hot
+------------------------------------------------
+
+At a sink ratio of 0.92, a DC sweep at ff_hot settles on a latched branch with
+the OV trip at 4.28 V, while the transient trip run gives 3.94 V. A ratio of
+0.80 moved the DC trip to 3.96 V but puts about 1 uA into L at the trip, which
+costs about 35 mV of UV trip between calibration (34 kOhm at L) and normal
+operation (39 kOhm). The ratio stays at 0.92 in this cut.
+
+2.9 Calibration point
+---------------------
+
+The calibrated falling trip at tt landed 21 mV below the calibration point.
+The reference's 200 Ohm and the reference switch lower X during calibration,
+and the net current into L differs between the two impedances. kX is set for
+2.913 V, which puts the tt trip at 2.900 V.
+
+2.10 Carry steps
+----------------
+
+Segments that carried 250 Ohm for switches of W 20 left the 31 to 32 step at
+0.23 of a code during calibration, since those switches give 140 Ohm with a
+3.3 V gate. The switches are W 40 and the segments carry 105 Ohm, between the
+88 Ohm of calibration and the 120 Ohm at a 2.9 V rail, so that step is 0.73 of
+a code (settle bench at tt).
+
+2.11 Fault flag at a low rail
+-----------------------------
+
+A weak pull-up over an NMOS stack released the fault at rails of 0.76 to
+1.16 V, because the thick-oxide thresholds are 0.58 to 0.91 V. The flag now
+has a rail sense (PMOS against vccd, trip at vccd plus a PMOS threshold, 2.58
+to 2.64 V over corners) in its gate. The sense tracks vccd one for one, so
+vccd at 1.62 V with tt devices releases the fault already at 2.36 V. Only the
+three corners, where vccd follows the process, hold the 2.4 V margin.
+
+2.12 Schmitt and level shifter
+------------------------------
+
+The Schmitt inverter drew 89 uA while its input sat between its trips, and is
+now built with L 4 and 5 (9 uA, 13 ns to the flag). The level shifter with
+0.6 um pull-downs took 75 ns at ss_cold with a 5.5 V rail, and has 4 um
+pull-downs now (2.8 ns).
+
+2.13 Logic outputs before the first clock
+-----------------------------------------
+
+With enable low from time zero, no register of the logic saw a reset before
+the first clock edge, so Icarus showed 18 unknown output bits. The outputs are
+gated by enable as well as reset by it.
+
+3 Simulation Notes
+==================
+
+ngspice's reset followed by a second transient does not restart the d_cosim
+logic, whose state carries over, so every bench runs one transient. XSPICE
+lowers trtol to 1 once an A device is present, which tripled the time points;
+the benches set xtrtol back to 7. Inline comments in netlists use a semicolon,
+since an asterisk starts a comment only at the start of a line.
