@@ -10,7 +10,7 @@ trip: UV and OV trip points and hysteresis after calibration
 * ------------------------------------------------------------------------------
 vrail rail_src 0 pwl(0 0  1u {vdd}  60u {vdd}
 +                    64u 2.97   134u 2.83   138u 2.91   228u 3.09
-+                   236u 3.57   481u 4.06   485u 4.04   760u 3.49  764u 3.49)
++                   236u 3.45   661u 4.30   665u 4.28  1075u 3.46 1079u 3.46)
 ven   en_b     0 pwl(0 {vlogic} {3.0/vdd*1u} {vlogic} {3.0/vdd*1u+10n} 0)
 
 .include $ROOT/benches/uvov_harness.spice
@@ -18,7 +18,7 @@ ven   en_b     0 pwl(0 {vlogic} {3.0/vdd*1u} {vlogic} {3.0/vdd*1u+10n} 0)
 .control
 save v(fault) v(vdd) v(vccd) v(en) v(ready)
 +    v(xtop.trim_p5) v(xtop.trim_p4) v(xtop.trim_p3) v(xtop.trim_p2) v(xtop.trim_p1) v(xtop.trim_p0)
-tran 0.2u 764u
+tran 0.2u 1079u
 
 * ------------------------------------------------------------------------------
 * Trips
@@ -27,8 +27,8 @@ meas tran vl      find v(vccd) at=5u
 let half = vl/2
 meas tran uv_fall find v(vdd) when v(fault)=half rise=1 from=60u  to=134u
 meas tran uv_rise find v(vdd) when v(fault)=half fall=1 from=134u to=236u
-meas tran ov_rise find v(vdd) when v(fault)=half rise=1 from=236u to=485u
-meas tran ov_fall find v(vdd) when v(fault)=half fall=1 from=485u to=764u
+meas tran ov_rise find v(vdd) when v(fault)=half rise=1 from=236u to=665u
+meas tran ov_fall find v(vdd) when v(fault)=half fall=1 from=665u to=1079u
 meas tran t_cal   trig v(en) val=half rise=1 targ v(ready) val=half rise=1
 
 * ------------------------------------------------------------------------------

@@ -13,10 +13,10 @@ R_TOTAL  = 480e3          # rail to vss, every code
 K_X      = 1.2 / 2.913    # centres the search, with the 21 mV drop from
                           # calibration to normal operation at tt
 K_L      = 0.090          # OV trip VM / kL near 3.8 V
-S_TRIP   = 0.3766          # fitted at tt, V_UV = S / (g kU - kL)
-GAIN     = 0.5792          # follower gain with the detector's body effect
-STEP     = 0.00190        # 1/V per code, 16.0 mV at 2.90 V
-K_U_32   = (S_TRIP / 3.15 + K_L) / GAIN   # code 32 near 3.15 V, hysteresis on
+S_TRIP   = 0.3662          # fitted at tt, V_UV = S / (g kU - kL)
+GAIN     = 0.5731          # follower gain with the detector's body effect
+STEP     = 0.00193        # 1/V per code, 16.2 mV at 2.90 V
+K_U_32   = (S_TRIP / 3.11 + K_L) / GAIN   # code 32 near 3.11 V, hysteresis on
 R_LSB    = STEP * S_TRIP / GAIN * 480e3   # one code
 HYST     = 2              # codes of UV hysteresis from the segment pair
 R_ON     = 105.0          # trim switch, W 40, between 88 Ohm (3.3 V gate)

@@ -9,22 +9,24 @@
 * ------------------------------------------------------------------------------
 * Core
 * ------------------------------------------------------------------------------
-* unit NMOS, weak inversion at 1 uA (gm/ID near 25)
-xn1  nbias nbias vss   vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=2 ad=2.9 as=2.9 pd=20.6 ps=20.6
+* unit NMOS, W/L 5 at 1 uA; 80 um2, since each mV between the unit and
+* the ratio-8 group moves every current 1.2%
+xn1  nbias nbias vss   vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=4 ad=5.8 as=5.8 pd=40.6 ps=40.6
 * ratio 8 as repeated units
-xn2a pbias nbias nsrc vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=2 ad=2.9 as=2.9 pd=20.6 ps=20.6
-xn2b pbias nbias nsrc vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=2 ad=2.9 as=2.9 pd=20.6 ps=20.6
-xn2c pbias nbias nsrc vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=2 ad=2.9 as=2.9 pd=20.6 ps=20.6
-xn2d pbias nbias nsrc vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=2 ad=2.9 as=2.9 pd=20.6 ps=20.6
-xn2e pbias nbias nsrc vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=2 ad=2.9 as=2.9 pd=20.6 ps=20.6
-xn2f pbias nbias nsrc vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=2 ad=2.9 as=2.9 pd=20.6 ps=20.6
-xn2g pbias nbias nsrc vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=2 ad=2.9 as=2.9 pd=20.6 ps=20.6
-xn2h pbias nbias nsrc vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=2 ad=2.9 as=2.9 pd=20.6 ps=20.6
+xn2a pbias nbias nsrc vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=4 ad=5.8 as=5.8 pd=40.6 ps=40.6
+xn2b pbias nbias nsrc vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=4 ad=5.8 as=5.8 pd=40.6 ps=40.6
+xn2c pbias nbias nsrc vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=4 ad=5.8 as=5.8 pd=40.6 ps=40.6
+xn2d pbias nbias nsrc vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=4 ad=5.8 as=5.8 pd=40.6 ps=40.6
+xn2e pbias nbias nsrc vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=4 ad=5.8 as=5.8 pd=40.6 ps=40.6
+xn2f pbias nbias nsrc vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=4 ad=5.8 as=5.8 pd=40.6 ps=40.6
+xn2g pbias nbias nsrc vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=4 ad=5.8 as=5.8 pd=40.6 ps=40.6
+xn2h pbias nbias nsrc vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=4 ad=5.8 as=5.8 pd=40.6 ps=40.6
 * degeneration, 82 kOhm for 1 uA at tt
 xr1  nsrc vss vss sky130_fd_pr__res_high_po w=1.41 l=356
-* PMOS mirror, L = 4 for output resistance
-xp1  nbias pbias vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.6 ps=8.6
-xp2  pbias pbias vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.6 ps=8.6
+* PMOS mirror, W/L 1; 256 um2 keeps its ratio within 1.6%, which the
+* core current follows at a third of that
+xp1  nbias pbias vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=16 l=16 ad=4.64 as=4.64 pd=32.6 ps=32.6
+xp2  pbias pbias vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=16 l=16 ad=4.64 as=4.64 pd=32.6 ps=32.6
 
 * ------------------------------------------------------------------------------
 * Start-up

@@ -7,9 +7,9 @@
 * ------------------------------------------------------------------------------
 * VM tap
 * ------------------------------------------------------------------------------
-* vm = 0.24 vref at 30 kOhm, so 1 Iu of clamp current adds 30 mV
-xrt vref vm vss sky130_fd_pr__res_high_po w=1.41 l=540.3
-xrb vm   vss vss sky130_fd_pr__res_high_po w=1.41 l=170.3
+* vm = 0.236 vref at 30 kOhm, so 1 Iu of clamp current adds 30 mV
+xrt vref vm vss sky130_fd_pr__res_high_po w=1.41 l=550.7
+xrb vm   vss vss sky130_fd_pr__res_high_po w=1.41 l=169.3
 
 * ------------------------------------------------------------------------------
 * Clamp diode

@@ -65,7 +65,7 @@ module uvov_ctrl_tb;
     if (!ok) begin
       errors++;
       if (errors <= 20)
-        $display("error: %s (edge %0d, trim %0d, cal %0b, hold %0b, ready %0b, %0d ns)",
+        $display("miss: %s (edge %0d, trim %0d, cal %0b, hold %0b, ready %0b, %0d ns)",
                  what, edge_code, trim, cal, hold, ready, $time);
     end
   endtask

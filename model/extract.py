@@ -1,0 +1,343 @@
+# ------------------------------------------------------------------------------
+# extract.py  block simulations behind the trip model
+# ------------------------------------------------------------------------------
+
+import math
+import os
+import re
+import subprocess
+from pathlib import Path
+
+import numpy as np
+
+from uvov_model import CODES, MID_CODE, Model, open_levels
+
+ROOT = Path(__file__).resolve().parents[1]
+CORE = ROOT / "cells" / "uvov_core.spice"
+
+# ------------------------------------------------------------------------------
+# Sweeps
+# ------------------------------------------------------------------------------
+
+RAIL_SWEEP   = (2.3, 4.5, 0.05)       # divider rail, V
+INJECTED_A   = 100e-9                 # test current into L
+BLOCK_RAILS  = (2.8, 3.6)             # follower and detector rail, V
+LEVELS       = tuple(round(0.20 + 0.01 * k, 2) for k in range(19))    # L source, V
+U_START      = 0.7                    # U search, V
+U_STEP       = 0.02
+U_STEPS      = 20
+RAIL_START   = 2.6                    # rail search at code 32, V
+RAIL_STEP    = 0.02
+RAIL_STEPS   = 60
+HALVINGS     = 16                     # 0.3 uV on a 20 mV bracket
+TIMEOUT_S    = 900
+
+TRIP_CURRENT = [("i_net", "i(vl)")]   # kept at each detector edge
+
+FAILURE = re.compile(r"^\s*error|fatal|could not find|not found|unknown subckt|"
+                     r"singular matrix|timestep too small|no convergence|"
+                     r"iteration limit reached|no such|invalid|not available", re.I | re.M)
+PRINTED = re.compile(r"^\s*([a-z_][a-z0-9_]*)\s*=\s*(\S+)\s*$", re.I)
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+# ------------------------------------------------------------------------------
+# Running and reading
+# ------------------------------------------------------------------------------
+
+def setting(name):
+    value = os.environ.get(name, "")
+    if not value:
+        raise SimulationError(f"{name} is not set; run this through the sign-off tool")
+    return value
+
+
+def head(title):
+    header, netlist = setting("SIGNOFF_HEADER"), setting("SIGNOFF_NETLIST")
+    for path in (header, netlist):
+        if not Path(path).is_file():
+            raise SimulationError(f"{path} is missing")
+    return [title, f".include {header}", f".include {netlist}"]
+
+
+def simulate(folder, name, lines):
+    folder = Path(folder)
+    deck = folder / f"{name}.sp"
+    deck.write_text("\n".join(lines) + "\n.end\n")
+    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True,
+                          text=True, timeout=TIMEOUT_S)
+    log = done.stdout + done.stderr
+    (folder / f"{name}.log").write_text(log)
+    if done.returncode != 0 or FAILURE.search(log):
+        match = FAILURE.search(log)
+        where = log[max(match.start() - 200, 0):match.end() + 200] if match else log[-400:]
+        raise SimulationError(f"{name}: ngspice failed (exit {done.returncode})\n{where}")
+    return log
+
+
+def read_columns(path, names, rows=None):
+    """Columns of a wrdata file written with wr_vecnames and wr_singlescale."""
+    path = Path(path)
+    if not path.is_file():
+        raise SimulationError(f"{path.name} was not written")
+    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    if len(lines) < 3:
+        raise SimulationError(f"{path.name}: no data")
+    header = lines[0]
+    missing = [name for name in names if name not in header]
+    if missing:
+        raise SimulationError(f"{path.name}: no column {', '.join(missing)}")
+    try:
+        table = np.array([[float(field) for field in line] for line in lines[1:]])
+    except ValueError as error:
+        raise SimulationError(f"{path.name}: {error}") from None
+    if table.ndim != 2 or table.shape[1] != len(header) or not np.all(np.isfinite(table)):
+        raise SimulationError(f"{path.name}: ragged or non-finite rows")
+    if rows is not None and len(table) != rows:
+        raise SimulationError(f"{path.name}: {len(table)} rows, {rows} expected")
+    return {name: table[:, header.index(name)] for name in names}
+
+
+def points(start, stop, step):
+    return int(round((stop - start) / step)) + 1
+
+
+# ------------------------------------------------------------------------------
+# Divider alone
+# ------------------------------------------------------------------------------
+
+def divider_deck():
+    # Two copies share the code, and the second takes a test current into L,
+    # so one sweep gives both taps and their rise per ampere.
+    gates_p = [f"gp{bit}" for bit in range(5, -1, -1)]
+    gates_n = [f"gn{bit}" for bit in range(5, -1, -1)]
+    ports = " ".join(gates_p + gates_n)
+    lines = head("divider taps against code and rail")
+    lines += ["vrail vdd  0 3.3",
+              "vref  vref 0 1.2",
+              f"xplain vdd 0 vref x0 u0 l0 0 vdd vdd 0 {ports} uvov_divider",
+              f"xfed   vdd 0 vref x1 u1 l1 0 vdd vdd 0 {ports} uvov_divider",
+              f"itest  0 l1 {INJECTED_A}"]
+    lines += [f"e{gate} {gate} 0 vdd 0 0" for gate in gates_p + gates_n]
+
+    start, stop, step = RAIL_SWEEP
+    lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
+    for code in range(CODES):
+        for bit in range(6):
+            high = (code >> bit) & 1
+            lines.append(f"alter egp{bit} gain={high}")
+            lines.append(f"alter egn{bit} gain={1 - high}")
+        lines.append(f"dc vrail {start} {stop} {step}")
+        lines.append(f"wrdata divider_{code}.txt v(u0) v(l0) v(u1) v(l1)")
+        lines.append("destroy all")
+    lines.append(".endc")
+    return lines
+
+
+def divider(folder):
+    simulate(folder, "divider", divider_deck())
+    rows = points(*RAIL_SWEEP)
+    tables = {"k_upper": [], "k_lower": [], "r_tap_l": [], "r_tap_u": []}
+    rails = None
+    for code in range(CODES):
+        data = read_columns(Path(folder) / f"divider_{code}.txt",
+                            ["v-sweep", "v(u0)", "v(l0)", "v(u1)", "v(l1)"], rows)
+        rail = data["v-sweep"]
+        rails = rail if rails is None else rails
+        if not np.allclose(rail, rails):
+            raise SimulationError(f"divider_{code}.txt: rails differ from code 0")
+        tables["k_upper"].append(data["v(u0)"] / rail)
+        tables["k_lower"].append(data["v(l0)"] / rail)
+        tables["r_tap_l"].append((data["v(l1)"] - data["v(l0)"]) / INJECTED_A)
+        tables["r_tap_u"].append((data["v(u1)"] - data["v(u0)"]) / INJECTED_A)
+    return tuple(rails), {name: tuple(tuple(row) for row in rows_) for name, rows_ in tables.items()}
+
+
+# ------------------------------------------------------------------------------
+# Edge search on the operating point
+# ------------------------------------------------------------------------------
+
+def edge_search(source, start, step, count, name, extra=()):
+    """Control lines that find where out first falls through half the rail."""
+    # Under the sign-off tool's compatibility mode a DC sweep of these blocks
+    # gmin-steps at nearly every point and takes minutes, so each point is a
+    # fresh operating point. out is high again past the window (a current
+    # limit in the detector), so the edge is first bracketed by stepping up
+    # from start, then halved.
+    lines = []
+
+    def point(value, keep=()):
+        lines.extend([f"alter {source} dc = {value}",
+                      "op",
+                      "set last = $curplot",
+                      "let excess = v(out) - 0.5 * v(vdd)"]
+                     + [f"let {alias} = {vector}" for alias, vector in keep]
+                     + ["setplot const",
+                        "let excess = {$last}.excess"]
+                     + [f"let {alias} = {{$last}}.{alias}" for alias, _ in keep]
+                     + ["destroy $last"])
+
+    lines += ["let found = 0", f"let lo = {start}"]
+    point("$&lo")
+    lines.append(f"let {name}_low_excess = excess")
+
+    # step up to the first point inside the window
+    lines += ["if excess > 0", f"repeat {count}", "if found < 0.5", f"let hi = lo + {step}"]
+    point("$&hi")
+    lines += ["if excess < 0", "let found = 1", f"let {name}_high_excess = excess",
+              "else", "let lo = hi", "end", "end", "end", "end"]
+
+    # halve the bracket
+    lines += ["if found > 0.5", f"repeat {HALVINGS}", "let mid = (lo + hi) / 2"]
+    point("$&mid")
+    lines += ["if excess > 0", "let lo = mid", "else", "let hi = mid", "end", "end",
+              "let mid = (lo + hi) / 2"]
+    point("$&mid", extra)
+    lines.append(f"let {name} = mid")
+    lines += [f"let {name}_{alias} = {alias}" for alias, _ in extra]
+    lines.append("end")
+    return lines
+
+
+def figures_of(name, extra=()):
+    return [name, f"{name}_low_excess", f"{name}_high_excess"] + [f"{name}_{alias}" for alias, _ in extra]
+
+
+def defaults(name, extra=()):
+    # a search that is skipped or finds no edge still prints, as zeros
+    return ["let found = 0"] + [f"let {figure} = 0" for figure in figures_of(name, extra)]
+
+
+def report(name, extra=()):
+    return ["print " + " ".join(figures_of(name, extra))]
+
+
+def printed(log, names):
+    values = {}
+    for line in log.splitlines():
+        match = PRINTED.match(line)
+        if match:
+            try:
+                values[match.group(1).lower()] = float(match.group(2))
+            except ValueError:
+                raise SimulationError(f"garbled figure: {line.strip()}") from None
+    missing = [name for name in names if name not in values]
+    if missing:
+        raise SimulationError(f"not printed: {', '.join(missing)}")
+    bad = [name for name in names if not math.isfinite(values[name])]
+    if bad:
+        raise SimulationError(f"not finite: {', '.join(bad)}")
+    return values
+
+
+def bracketed(values, name):
+    """The edge, or None where out stays on one side over the whole search."""
+    if values[f"{name}_low_excess"] > 0 > values[f"{name}_high_excess"]:
+        return values[name]
+    return None
+
+
+# ------------------------------------------------------------------------------
+# Follower and detector
+# ------------------------------------------------------------------------------
+
+def detector_deck():
+    # Ideal U and L sources stand in for the divider here, to measure the
+    # trip relation of the follower, clamp and detector on their own.
+    lines = head("follower and detector trip with U and L forced")
+    lines += ["vrail vdd  0 3.3",
+              "vref  vref 0 1.2",
+              "vu    u    0 1.0",
+              "vl    l    0 0.28",
+              "xfol  vdd 0 u a nbias pbias uvov_follower",
+              "xclp  a vref 0 uvov_clamp",
+              "xdet  vdd 0 a l out vdd nbias pbias uvov_detector",
+              "xbias vdd 0 nbias pbias bias_ok uvov_bias",
+              ".control", "set num_threads=1", "set numdgt=12"]
+    # Each level starts its search at the trip of the level below, since U
+    # at the trip rises with L, and the levels above a shut window are skipped.
+    for index, rail in enumerate(BLOCK_RAILS):
+        lines += [f"alter vrail dc = {rail}", f"let start = {U_START}", "let shut = 0"]
+        for step, level in enumerate(LEVELS):
+            name = f"u_{index}_{step}"
+            lines += defaults(name, TRIP_CURRENT) + ["if shut < 0.5", f"alter vl dc = {level}"]
+            lines += edge_search("vu", "start", U_STEP, U_STEPS, name, TRIP_CURRENT)
+            lines += ["end", "if found > 0.5", f"let start = {name}", "else", "let shut = 1", "end"]
+            lines += report(name, TRIP_CURRENT)
+    lines.append(".endc")
+    return lines
+
+
+def detector(folder):
+    names = [figure for index in range(len(BLOCK_RAILS)) for step in range(len(LEVELS))
+             for figure in figures_of(f"u_{index}_{step}", TRIP_CURRENT)]
+    values = printed(simulate(folder, "detector", detector_deck()), names)
+
+    # The lowest level must trip, or the search range is wrong; the highest
+    # ones may not, once the clamp shuts the window.
+    u_trip, i_trip, counts = [], [], []
+    for index, rail in enumerate(BLOCK_RAILS):
+        row = [bracketed(values, f"u_{index}_{step}") for step in range(len(LEVELS))]
+        if row[0] is None:
+            raise SimulationError(f"no trip for U from {U_START} V at {rail} V, L {LEVELS[0]} V")
+        counts.append(open_levels(LEVELS, row))
+        u_trip.append(row)
+        i_trip.append([values[f"u_{index}_{step}_i_net"] for step in range(len(LEVELS))])
+
+    count = min(counts)
+    return dict(block_rails=tuple(BLOCK_RAILS),
+                levels=tuple(LEVELS[:count]),
+                u_trip=tuple(tuple(row[:count]) for row in u_trip),
+                i_trip=tuple(tuple(row[:count]) for row in i_trip))
+
+
+# ------------------------------------------------------------------------------
+# Code-32 transistor run
+# ------------------------------------------------------------------------------
+
+def core_deck():
+    # Control ports are wired to the rail or to ground, as the shifters
+    # would drive them: hysteresis state held, divider in normal operation.
+    trim_p = ["vdd" if (MID_CODE >> bit) & 1 else "0" for bit in range(5, -1, -1)]
+    trim_n = ["0" if port == "vdd" else "vdd" for port in trim_p]
+    lines = head("core and bias, falling UV trip at code 32")
+    lines += ["vrail    vdd      0 3.3",
+              "vvref    vref_src 0 1.2",
+              "rvref    vref_src vref 200",
+              f"xcore    vdd 0 vref out vdd 0 0 vdd {' '.join(trim_p)} {' '.join(trim_n)} "
+              "nbias pbias uvov_core",
+              "xbias    vdd 0 nbias pbias bias_ok uvov_bias",
+              f".include {CORE}",
+              ".control", "set num_threads=1", "set numdgt=12"]
+    lines += defaults("trip32") + edge_search("vrail", RAIL_START, RAIL_STEP, RAIL_STEPS, "trip32")
+    lines += report("trip32")
+    lines.append(".endc")
+    return lines
+
+
+def core_trip(folder):
+    values = printed(simulate(folder, "core", core_deck()), figures_of("trip32"))
+    trip = bracketed(values, "trip32")
+    if trip is None:
+        raise SimulationError(f"code 32: no UV edge for a rail from {RAIL_START} V "
+                              f"to {RAIL_START + RAIL_STEP * RAIL_STEPS:.2f} V")
+    return trip
+
+
+# ------------------------------------------------------------------------------
+# Model
+# ------------------------------------------------------------------------------
+
+def fit(folder):
+    rails, tables = divider(folder)
+    return Model(rails=rails, **tables, **detector(folder))
+
+
+def folder():
+    path = Path(setting("SIGNOFF_DIR"))
+    if not path.is_dir():
+        raise SimulationError(f"{path} is missing")
+    return path

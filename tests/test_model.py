@@ -1,0 +1,190 @@
+# ------------------------------------------------------------------------------
+# test_model.py  trip model equations and simulation readers
+# ------------------------------------------------------------------------------
+
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "model"))
+import extract                                     # noqa: E402
+from uvov_model import Model, ModelError, calibrated_code, open_levels   # noqa: E402
+
+S_V     = 0.40
+GAIN    = 0.60
+K_L     = 0.09
+FIRST   = 1 / 3.9          # 1/V at code 0
+PER     = 0.0019           # 1/V per code
+LEVELS  = (0.10, 0.20, 0.30, 0.40)
+
+
+# ------------------------------------------------------------------------------
+# Synthetic ladder
+# ------------------------------------------------------------------------------
+
+# g kU - kL = S (FIRST + PER code), so with no current into L the trip is
+# 1 / (FIRST + PER code) exactly.
+def ladder(current=0.0, r_l=0.0, r_u=0.0, u_trip=None):
+    k_upper = [(S_V * (FIRST + PER * code) + K_L) / GAIN for code in range(64)]
+    if u_trip is None:
+        u_trip = [(S_V + level) / GAIN for level in LEVELS]
+    return Model(rails=(2.0, 5.0),
+                 k_upper=tuple((k, k) for k in k_upper),
+                 k_lower=((K_L, K_L),) * 64,
+                 r_tap_l=((r_l, r_l),) * 64,
+                 r_tap_u=((r_u, r_u),) * 64,
+                 block_rails=(2.8, 3.6),
+                 levels=LEVELS,
+                 u_trip=(tuple(u_trip), tuple(u_trip)),
+                 i_trip=((current,) * len(LEVELS),) * 2)
+
+
+def test_trip_is_linear_in_inverse_code():
+    model = ladder()
+    for code in (0, 17, 32, 63):
+        assert model.trip(code) == pytest.approx(1 / (FIRST + PER * code), abs=1e-6)
+
+
+def test_spans_and_step():
+    model = ladder()
+    trip = [1 / (FIRST + PER * code) for code in range(64)]
+    assert model.trim_down_mv() == pytest.approx(1e3 * (trip[32] - trip[63]), abs=1e-3)
+    assert model.trim_up_mv() == pytest.approx(1e3 * (trip[0] - trip[32]), abs=1e-3)
+    assert model.trim_down_mv() == pytest.approx(493.7, abs=0.1)
+    assert model.trim_up_mv() == pytest.approx(747.5, abs=0.1)
+
+    # 1/2.90 = FIRST + PER c lands between codes 46 and 47
+    assert model.calibrated_code() == 46
+    assert trip[46] >= 2.90 > trip[47]
+    assert model.trim_step_mv() == pytest.approx(1e3 * (trip[46] - trip[47]), abs=1e-3)
+    assert model.trim_step_mv() == pytest.approx(16.0, abs=0.1)
+
+
+def test_current_into_l_raises_the_trip():
+    current, r_l, r_u = 200e-9, 40e3, 28e3
+    model = ladder(current, r_l, r_u)
+    base = 1 / (FIRST + PER * 32)
+    slope = S_V * (FIRST + PER * 32)
+    expected = (S_V + current * (r_l - GAIN * r_u)) / slope
+    assert model.trip(32) == pytest.approx(expected, abs=1e-6)
+    assert model.trip(32) - base == pytest.approx(0.0366, abs=2e-4)
+
+
+def test_tangent_follows_its_segment():
+    # gain 0.6 up to L = 0.2, 0.5 above it
+    u_trip = [(S_V + 0.10) / GAIN, (S_V + 0.20) / GAIN]
+    u_trip += [u_trip[-1] + 0.1 / 0.5, u_trip[-1] + 0.2 / 0.5]
+    model = ladder(u_trip=u_trip)
+    assert model.g(0.15, 3.2) == pytest.approx(0.6)
+    assert model.g(0.35, 3.2) == pytest.approx(0.5)
+    assert model.s(0.15, 3.2) == pytest.approx(S_V)
+    assert model.s(0.35, 3.2) == pytest.approx(0.5 * u_trip[1] - 0.2)
+
+
+# ------------------------------------------------------------------------------
+# Calibrated point
+# ------------------------------------------------------------------------------
+
+def test_calibrated_code_in_both_orders():
+    falling = [3.00, 2.95, 2.91, 2.89, 2.85]
+    assert calibrated_code(falling, 2.90) == 2
+    assert calibrated_code(falling[::-1], 2.90) == 1
+    assert calibrated_code([3.0, 2.90, 2.8], 2.90) == 1
+    assert calibrated_code([2.8, 2.90, 3.0], 2.90) == 0
+
+
+def test_calibrated_code_out_of_reach():
+    with pytest.raises(ModelError):
+        calibrated_code([3.2, 3.1, 3.0], 2.90)
+    with pytest.raises(ModelError):
+        calibrated_code([3.2, float("nan"), 2.8], 2.90)
+
+
+# ------------------------------------------------------------------------------
+# Usable levels
+# ------------------------------------------------------------------------------
+
+def test_open_levels_stop_at_clamp_or_shut_window():
+    levels = [0.20, 0.21, 0.22, 0.23, 0.24]
+    straight = [1.00, 1.02, 1.04, 1.06, 1.08]
+    assert open_levels(levels, straight) == 5
+    assert open_levels(levels, straight[:3] + [None, None]) == 3
+    bent = straight[:4] + [1.12]
+    assert open_levels(levels, bent) == 4
+    with pytest.raises(ModelError):
+        open_levels(levels, [1.00, 1.02, None, None, None])
+    with pytest.raises(ModelError):
+        open_levels(levels, [1.00, 1.02, 1.01, 1.06, 1.08])
+
+
+# ------------------------------------------------------------------------------
+# Simulation output
+# ------------------------------------------------------------------------------
+
+def test_columns_missing_or_garbled(tmp_path):
+    good = tmp_path / "good.txt"
+    good.write_text(" v-sweep v(u0)\n 1.0 0.3\n 2.0 0.6\n")
+    assert list(extract.read_columns(good, ["v(u0)"], 2)["v(u0)"]) == [0.3, 0.6]
+
+    with pytest.raises(extract.SimulationError):
+        extract.read_columns(tmp_path / "absent.txt", ["v(u0)"])
+    with pytest.raises(extract.SimulationError):
+        extract.read_columns(good, ["v(l0)"])
+    with pytest.raises(extract.SimulationError):
+        extract.read_columns(good, ["v(u0)"], 3)
+    garbled = tmp_path / "garbled.txt"
+    garbled.write_text(" v-sweep v(u0)\n 1.0 0.3\n 2.0 0.6x\n")
+    with pytest.raises(extract.SimulationError):
+        extract.read_columns(garbled, ["v(u0)"])
+
+
+def test_printed_figures_missing_or_garbled():
+    log = "trip32 = 3.1\ntrip32_low_excess = 1.5\n"
+    assert extract.printed(log, ["trip32"])["trip32"] == 3.1
+    with pytest.raises(extract.SimulationError):
+        extract.printed(log, ["trip32", "trip32_high_excess"])
+    with pytest.raises(extract.SimulationError):
+        extract.printed("trip32 = 3.1.2\n", ["trip32"])
+    with pytest.raises(extract.SimulationError):
+        extract.printed("trip32 = nan\n", ["trip32"])
+
+
+def test_core_run_without_an_edge_fails(monkeypatch, tmp_path):
+    no_edge = "trip32 = 0\ntrip32_low_excess = -1.3\ntrip32_high_excess = 0\n"
+    monkeypatch.setattr(extract, "simulate", lambda *args: no_edge)
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
+    (tmp_path / "header.spice").write_text("* header\n")
+    (tmp_path / "cells.spice").write_text("* cells\n")
+    with pytest.raises(extract.SimulationError):
+        extract.core_trip(tmp_path)
+
+    edge = "trip32 = 3.1\ntrip32_low_excess = 1.5\ntrip32_high_excess = -1.6\n"
+    monkeypatch.setattr(extract, "simulate", lambda *args: edge)
+    assert extract.core_trip(tmp_path) == 3.1
+
+
+def test_failed_simulation_raises(tmp_path):
+    lines = ["broken deck", f".include {tmp_path / 'nowhere.spice'}", "vx a 0 1", "rx a 0 1k",
+             ".control", "op", ".endc"]
+    with pytest.raises(extract.SimulationError):
+        extract.simulate(tmp_path, "broken", lines)
+
+
+def test_bench_exits_non_zero_without_its_inputs(tmp_path):
+    environment = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF")}
+    done = subprocess.run([sys.executable, str(ROOT / "model" / "bench.py")], env=environment,
+                          capture_output=True, text=True, timeout=60)
+    assert done.returncode != 0
+    assert "error_mv" not in done.stdout
+
+    environment.update(SIGNOFF_DIR=str(tmp_path), SIGNOFF_HEADER=str(tmp_path / "absent.spice"),
+                       SIGNOFF_NETLIST=str(tmp_path / "absent.spice"))
+    done = subprocess.run([sys.executable, str(ROOT / "model" / "bench.py")], env=environment,
+                          capture_output=True, text=True, timeout=60)
+    assert done.returncode != 0
+    assert "error_mv" not in done.stdout
