@@ -10,7 +10,7 @@ from pathlib import Path
 # ------------------------------------------------------------------------------
 
 R_TOTAL  = 480e3          # rail to vss, every code
-K_X      = 1.2 / 2.913    # centres the search, with the 21 mV drop from
+K_X      = 1.2 / 2.925    # centres the search, with the 25 mV drop from
                           # calibration to normal operation at tt
 K_L      = 0.090          # OV trip VM / kL near 3.8 V
 S_TRIP   = 0.3662          # fitted at tt, V_UV = S / (g kU - kL)

@@ -25,7 +25,7 @@ module uvov_ctrl (
   logic [1:0] enable_sync;
   logic [1:0] detect_sync;
   logic [2:0] state;
-  logic [1:0] phase;
+  logic [2:0] phase;
   logic [5:0] trial_bit;
   logic [5:0] trim_reg;
   logic [5:0] judged_code;
@@ -54,13 +54,14 @@ module uvov_ctrl (
   // ---------------------------------------------------------------------------
   // Sequencer
   // ---------------------------------------------------------------------------
-  // Each bit is judged four cycles after it is set. The detector is sampled
-  // two cycles after the code changes, and the synchroniser adds two more.
+  // Each bit is judged five cycles after it is set. The detector is sampled
+  // three cycles after the code changes, since near its edge it needs more
+  // than 2 us to turn, and the synchroniser adds two more.
 
   always_ff @(posedge clk or negedge en)
     if (!en) begin
       state     <= WAIT;
-      phase     <= 2'd0;
+      phase     <= 3'd0;
       trial_bit <= 6'b100000;
       trim_reg  <= RESET_CODE;
       cal_reg   <= 1'b0;
@@ -74,17 +75,18 @@ module uvov_ctrl (
           end
 
         SETTLE: begin
-          phase <= phase + 2'd1;
-          if (phase == 2'd1) begin
+          phase <= phase + 3'd1;
+          if (phase == 3'd1) begin
             state    <= SEARCH;
-            phase    <= 2'd0;
+            phase    <= 3'd0;
             trim_reg <= trial_bit;
           end
         end
 
         SEARCH: begin
-          phase <= phase + 2'd1;
-          if (phase == 2'd3) begin
+          phase <= phase + 3'd1;
+          if (phase == 3'd4) begin
+            phase     <= 3'd0;
             trim_reg  <= judged_code | (trial_bit >> 1);
             trial_bit <= trial_bit >> 1;
             if (trial_bit[0]) begin
