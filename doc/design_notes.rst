@@ -104,22 +104,24 @@ A half copy doubled in the NMOS mirror returned slightly more than the
 detector's current, and through the 43 kOhm at L that latched the detector on
 up to 5 V. The sink now takes a full copy at a ratio of 0.92.
 
-2.8 Net current into L and the OV trip at ff_hot
-------------------------------------------------
+2.8 Sink ratio and the OV trip
+------------------------------
 
-At a sink ratio of 0.92, a DC sweep at ff_hot settles on a latched branch with
-the OV trip at 4.28 V, while the transient trip run gives 3.94 V. A ratio of
-0.80 moved the DC trip to 3.96 V but puts about 1 uA into L at the trip, which
-costs about 35 mV of UV trip between calibration (34 kOhm at L) and normal
-operation (39 kOhm). The ratio stays at 0.92 in this cut.
+Each 1% of sink ratio moves the OV trip by about 17 mV, since the net current
+into L flows through 39 kOhm and kL divides it. With mirror devices of 8 to
+20 um2 the ratio had a sigma near 8%, and the OV trip at tt spread beyond
+4.06 V over ten samples. The mirror is now 32 um2 of PMOS and 150 um2 of NMOS
+a device (about 2% sigma), and its nominal ratio is 0.96, so a latch needs
+more than four sigma.
 
 2.9 Calibration point
 ---------------------
 
-The calibrated falling trip at tt landed 21 mV below the calibration point.
-The reference's 200 Ohm and the reference switch lower X during calibration,
-and the net current into L differs between the two impedances. kX is set for
-2.913 V, which puts the tt trip at 2.900 V.
+The calibrated falling trip lands below the calibration point. The
+reference's 200 Ohm and the reference switch lower x during calibration, and
+the net current into L sees 34 kOhm there against 39 kOhm in normal
+operation. Over ten samples at tt the mean landed 25 mV low, so kX is set for
+2.925 V.
 
 2.10 Carry steps
 ----------------
@@ -154,6 +156,48 @@ pull-downs now (2.8 ns).
 With enable low from time zero, no register of the logic saw a reset before
 the first clock edge, so Icarus showed 18 unknown output bits. The outputs are
 gated by enable as well as reset by it.
+
+2.14 OV spread from the clamp current
+-------------------------------------
+
+With mismatch at tt the OV trip spread from 3.70 V to beyond 4.06 V. The
+clamp current was the difference of a 9 Iu PMOS mirror and an 8 Iu NMOS
+mirror, each with a few mV of threshold mismatch on small devices, so its
+sigma was about half of its 1 Iu. The drain limit now comes from nine NMOS
+units beside the eight of the sink, through a 1:1 PMOS mirror of 400 um2
+devices, and the native clamp and detector units are 64 um2. The OV trip at
+tt then spread 3.66 to 3.80 V (sigma 52 mV) over ten samples.
+
+2.15 Unit current spread
+------------------------
+
+A sample at ss_cold and ff_hot ran out of trim at code 63. The beta
+multiplier's 16 um2 PMOS mirror and 20 um2 NMOS units let Iu move by about
+4% per sigma, and S and the OV trip move with it. The bias mirror is now
+256 um2 and its NMOS units 80 um2, and code 32 moved back to 3.11 V, which
+leaves code 63 at 2.773 V at ss_cold (DC sweep).
+
+2.16 Decisions near the edge
+----------------------------
+
+With the search judging each bit 2 us after setting it, the calibrated trip
+at tt had a sigma of 14.8 mV over ten samples. A trial within about 20 mV of
+rail from the edge leaves the detector a few mV of overdrive, at which it
+needs more than 2 us to turn, so det was read before it settled. Each bit now
+has a third settle cycle, 36 cycles in all, and the sigma fell to 10.1 mV.
+
+2.17 Flag delay
+---------------
+
+The first cut flagged 663 ns after the UV step and 397 ns after the OV step
+at tt. Four changes brought the OV step to 129 ns: a small quarter copy into
+node c, since a large one in triode loaded it; mirror devices for the L sink
+of 32 um2 rather than 128 um2, which had slowed dp; gate decoupling on nbias
+and pbias, since a rail step moved every current for microseconds; and a
+gain stage with its threshold 1 V below the rail, since both timed edges are
+c falling. The UV step still takes about 420 ns. The detector sees only about
+8 mV of settled overdrive 100 mV below the UV trip, because the clamp already
+carries a part of its current there, and 8 mV moves c by too little current.
 
 3 Simulation Notes
 ==================

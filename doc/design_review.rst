@@ -24,7 +24,8 @@ and the row or run that covers it.
     threshold moves the OV trip by up to                  matched in density to the detector.        samples
     0.8 V over corners.
 3   A constant-gm bias lets S fall 21% at ff    high      Weak-inversion beta multiplier; follower   uv_trip at three corners; crossings not
-    with high resistors, beyond the trim.                 sized so S spreads within +5% and -1%.     yet run (pending)
+    with high resistors, beyond the trim.                 sized so the code-63 trip is 5.7% above    yet run (pending)
+                                                          tt at ss_cold and 0.9% below at ff_hot.
 4   The OV step gives 10 mV of overdrive        high      Kit capacitor at L with the string         flag_delay_ov
     and L at 105 kOhm: too little drive                   compensated around it; the L sink now
     for 130 ns.                                           mirrors the detector's own current.
