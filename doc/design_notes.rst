@@ -12,34 +12,34 @@ UV/OV Supervisor Design Notes
 
 The first cut lands away from the planned operating point in a few places.
 The figures below come from DC sweeps of the core and bias at tt, 27 C, with
-the code fixed at 46 (the calibrated code of the tt trip run) and the
-hysteresis state on, unless a row says otherwise.
+the code fixed at 44 (the calibrated code of the tt trip run) and the
+hysteresis state on, and from the model bench at tt where a row says so.
 
 ============================  ==============  ================================
 Quantity                      Plan            First cut
 ============================  ==============  ================================
-X at 2.90 V                   1.200 V         1.199 V (kX = 1.2/2.913)
-U at 2.90 V                   1.03 V          1.071 V
-A at 2.90 V                   0.45 V          0.451 V
+X at 2.90 V                   1.200 V         1.193 V (kX = 1.2/2.925)
+U at 2.90 V                   1.03 V          1.098 V
+A at 2.90 V                   0.45 V          0.469 V
 L at 2.90 V (kL)              0.28 V (0.097)  0.268 V (0.090)
-Detector Vgs at its trip      0.17 V          0.183 V at 4 Iu
-Follower level shift          0.58 V          0.620 V at 8 Iu
-Follower gain dA/dU           0.83            0.74
-Trip gain g in V = S/(g kU -  0.83            0.60
-kL)
-S                             0.575 V         0.381 V
-VM                            0.367 V         0.288 V, 0.294 V at 2.90 V
-Vc (A clamped, 3.3 V rail)    0.56 V          0.542 V
-Code 32 trip                  3.10 V          3.155 V
-Step at 2.90 V                16.0 mV         16.6 mV
+Detector Vgs at its trip      0.17 V          0.20 V at 4 Iu
+Follower level shift          0.58 V          0.629 V at 8 Iu
+Follower gain dA/dU           0.83            0.77 at 2.7 V, 0.70 at 2.9 V
+Trip gain g (fit, DC sweeps)  0.83            0.57
+S (fit, DC sweeps)            0.575 V         0.365 V
+VM with no clamp current      0.367 V         0.283 V
+Vc (A clamped, 3.3 V rail)    0.56 V          0.553 V
+Code 32 trip (model bench)    3.10 V          3.11 V
+Step at 2.90 V (model bench)  16.0 mV         15.8 mV
 String                        1.2 MOhm        480 kOhm
-Calibrated code               44              46
+Calibrated code               44              44
 ============================  ==============  ================================
 
 The trip gain g is lower than the follower's own gain because the detector's
-source sits on L, so its body effect adds to kL. S and g are refitted from
-the core at tt whenever the core changes, and cells/gen_divider.py sizes the
-ladder from them.
+source sits on L, so its body effect adds to kL, and because the clamp
+already conducts near the UV trip. S and g are refitted from the core at tt
+whenever the core changes, and cells/gen_divider.py sizes the ladder from
+them.
 
 2 Design Failures
 =================
@@ -195,9 +195,12 @@ node c, since a large one in triode loaded it; mirror devices for the L sink
 of 32 um2 rather than 128 um2, which had slowed dp; gate decoupling on nbias
 and pbias, since a rail step moved every current for microseconds; and a
 gain stage with its threshold 1 V below the rail, since both timed edges are
-c falling. The UV step still takes about 420 ns. The detector sees only about
-8 mV of settled overdrive 100 mV below the UV trip, because the clamp already
-carries a part of its current there, and 8 mV moves c by too little current.
+c falling. The UV step still takes 416 ns at tt. The clamp already carries
+0.31 uA of its 1 uA at the UV trip (tt, code 44, DC sweep), against the 5%
+the plan allows, which lowers the follower's gain from 0.77 at 2.7 V to 0.70
+at 2.9 V. The detector is left with about 10 mV of overdrive 100 mV below the
+trip, which moves c by too little current. A wider gap between the clamp
+level and A at the UV trip, kL (V_OV - V_UV), is the open fix.
 
 3 Simulation Notes
 ==================
