@@ -199,8 +199,15 @@ c falling. The UV step still takes 416 ns at tt. The clamp already carries
 0.31 uA of its 1 uA at the UV trip (tt, code 44, DC sweep), against the 5%
 the plan allows, which lowers the follower's gain from 0.77 at 2.7 V to 0.70
 at 2.9 V. The detector is left with about 10 mV of overdrive 100 mV below the
-trip, which moves c by too little current. A wider gap between the clamp
-level and A at the UV trip, kL (V_OV - V_UV), is the open fix.
+trip, which moves c by too little current.
+
+A cascoded NMOS comparator, a quarter copy from kd against 1 Iu, was tried
+next and was slower (576 ns at UV, 285 ns at OV, tt). With a probe in the
+cascode it showed that the detector's current falls from 5.2 uA to 3.95 uA
+within 100 ns of the step but only to 3.3 uA by 550 ns, while A drifts down
+by 6 mV, so the comparator is not what limits the UV edge. A wider gap
+between the clamp level and A at the UV trip, kL (V_OV - V_UV), and a stiffer
+A are the open fixes.
 
 3 Simulation Notes
 ==================
