@@ -77,10 +77,65 @@ the bias is running. A rail sense in the flag holds fault high below about
 =================
 
 The characteristics are the specification's rows, measured by the sign-off
-run of section 6. Every figure is from the schematic with estimated wire
-loads.
+run named at the end of section 6. Every figure is from the schematic with
+estimated wire loads, and worst means furthest towards the limit over the
+corners and samples.
 
-CHARACTERISTICS-TABLE
+============================================  ==========================  ==========  ========  ==========================
+Row                                           Limit                       Worst       Unit      Status
+============================================  ==========================  ==========  ========  ==========================
+UV falling trip after calibration             at least 2.86, at most      2.9208      V         met on the schematic
+                                              2.94
+OV rising trip, untrimmed                     at least 3.45, at most      3.5503      V         met on the schematic
+                                              4.15
+hysteresis at the UV trip                     at least 60, at most 150    75.845      mV        met on the schematic
+hysteresis at the OV trip                     at least 60, at most 150    68.875      mV        met on the schematic
+clock cycles from enable to calibration done  at most 40                  36          cycles    met on the schematic
+fault flag after a step from 100 mV above to  at most 250                 558.7       ns        missed on the schematic
+100 mV below the UV trip
+fault flag after a step from 100 mV below to  at most 250                 141.8       ns        met on the schematic
+100 mV above the OV trip
+stretch goal for the UV flag delay            at most 100                 558.7       ns        missed on the schematic
+                                                                                                (stretch)
+stretch goal for the OV flag delay            at most 100                 141.8       ns        missed on the schematic
+                                                                                                (stretch)
+rail current at 3.3 V after calibration       at most 60                  44.768      uA        met on the schematic
+wrong flag readings over a 0 to 5.5 V rail    at most 0                   0                     met on the schematic
+sweep, typical corner
+wrong flag readings over a 0 to 5.5 V rail    at most 0                   0                     met on the schematic
+sweep
+PTAT current 20 us after a 1 us rail ramp,    at least 0.98, at most      1                     met on the schematic
+over its settled value                        1.02
+PTAT current 20 us after a 1 ms rail ramp,    at least 0.98, at most      1                     met on the schematic
+over its settled value                        1.02
+model against transistors, UV falling trip    at most 15                  0.70236     mV        met on the schematic
+at trim code 32
+UV trip at code 32 less the trip at code 63   at least 480                489.68      mV        met on the schematic
+UV trip at code 0 less the trip at code 32    at least 480                820.19      mV        met on the schematic
+UV trip step between the two trim codes       at most 18                  16.702      mV        met on the schematic
+around the calibrated point
+self-checking logic bench around the analog   at most 0                   0                     met
+model
+outputs unknown after reset in Icarus         at most 0                   0                     met
+violations after detailed routing of the      at most 0                   0                     met
+logic
+on-chip variation derate applied in timing    at least 5                  5           %         met
+worst setup slack at the slow corner          at least 0                  598.01      ns        met
+worst hold slack at the slow corner           at least 0                  0.694       ns        met
+worst setup slack at the fast corner          at least 0                  599.28      ns        met
+worst hold slack at the fast corner           at least 0                  0.2133      ns        met
+checks made by the logic bench, at least one  at least 64                 4326                  met
+for every trim code
+tap U error 2 us after the 31/32 trim step,   at most 0.1                 0.0031                met on the schematic
+in codes
+============================================  ==========================  ==========  ========  ==========================
+
+The figure below shows the UV falling trip against the trim code at the
+three corners, with the hysteresis state of calibration held. It comes from
+DC sweeps of the core and bias without mismatch, drawn by
+scripts/plot_trip.py.
+
+.. image:: trip_vs_code.png
 
 5 Blocks
 ========
@@ -129,4 +184,4 @@ logic     Verilator bench of the logic around a behavioural comparator
 reset     Icarus test that no output is unknown after reset
 ========  ======================================================================
 
-RUN-NAME
+The figures of section 4 come from ``make test`` (signoff run of signoff/uvov.toml) on commit ea417f4, 2026-12-25, ending SIGNOFF OPEN with the UV flag delay open. Trip rows take ten fixed-seed mismatch samples at each of tt, ss_cold and ff_hot.
