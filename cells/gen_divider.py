@@ -33,6 +33,8 @@ MIM_PER_UM2 = 2.0e-15     # cap_mim_m3_1, about 2 fF/um2
 TAU         = 96e-9       # R C of every compensated section
 SWITCH_W    = 40
 
+BITS = range(5, -1, -1)
+
 NFET = "sky130_fd_pr__nfet_g5v0d10v5"
 PFET = "sky130_fd_pr__pfet_g5v0d10v5"
 RES  = "sky130_fd_pr__res_high_po"
@@ -58,6 +60,15 @@ def switch(name, d, g, s, label):
             f"ad={0.29*w:.2f} as={0.29*w:.2f} pd={2*w+0.58:.2f} ps={2*w+0.58:.2f}  ; {label}")
 
 
+def segments(out, node, letter, tap, gate, word, note):
+    for bit in BITS:
+        below = f"{tap}{bit}"
+        out.append(resistor(f"xr{letter}{bit}", node, below, (2 ** bit) * R_LSB + R_ON, f"{word} {2**bit}"))
+        out.append(switch(f"xs{letter}{bit}", node, f"{gate}{bit}", below, note))
+        node = below
+    return node
+
+
 def netlist():
     r_l   = K_L * R_TOTAL
     r_ul  = K_U_32 * R_TOTAL - r_l - (32 + HYST) * R_LSB
@@ -71,7 +82,7 @@ def netlist():
     r_xu_drawn = r_xu - 7 * R_ON
 
     ports = ["vdd", "vss", "vref", "x", "u", "l", "cal", "cal_n", "hyst", "hyst_n"]
-    ports += [f"trim_p{bit}" for bit in range(5, -1, -1)]
+    ports += [f"trim_p{bit}" for bit in range(5, -1, -1)]  # all six bits
     ports += [f"trim_n{bit}" for bit in range(5, -1, -1)]
 
     out = []
@@ -93,12 +104,7 @@ def netlist():
 
     out += [rule, "* Upper string, x to u", rule]
     out.append(resistor("xrxu", "x", "p6", r_xu_drawn, "R_XU"))
-    node = "p6"
-    for bit in range(5, -1, -1):
-        below = f"p{bit}"
-        out.append(resistor(f"xru{bit}", node, below, (2 ** bit) * R_LSB + R_ON, f"up {2**bit}"))
-        out.append(switch(f"xsu{bit}", node, f"trim_p{bit}", below, "shorted when set"))
-        node = below
+    node = segments(out, "p6", "u", "p", "trim_p", "up", "shorted when set")
     out.append(resistor("xruh", node, "u", HYST * R_LSB + R_ON, f"up hysteresis {HYST}"))
     out.append(switch("xsuh", node, "hyst", "u", "shorted in window"))
     out.append("")
@@ -107,19 +113,14 @@ def netlist():
     node = "u"
     out.append(resistor("xrdh", node, "q6", HYST * R_LSB + R_ON, f"down hysteresis {HYST}"))
     out.append(switch("xsdh", node, "hyst_n", "q6", "shorted out of window"))
-    node = "q6"
-    for bit in range(5, -1, -1):
-        below = f"q{bit}"
-        out.append(resistor(f"xrd{bit}", node, below, (2 ** bit) * R_LSB + R_ON, f"down {2**bit}"))
-        out.append(switch(f"xsd{bit}", node, f"trim_n{bit}", below, "shorted when clear"))
-        node = below
+    node = segments(out, "q6", "d", "q", "trim_n", "down", "shorted when clear")
     out.append(resistor("xrul", node, "l", r_ul_drawn, "R_UL"))
     out.append(resistor("xrl", "l", "vss", r_l, "R_L"))
     out.append("")
 
     # Compensation holds every section at TAU, so a rail step reaches
     # the taps at once; the code-44 split stands for the trim.
-    r_up = r_xu + (63 - 44) * R_LSB + HYST * R_LSB * 0
+    r_up = r_xu + (63 - 44) * R_LSB
     r_dn = r_ul + (44 + HYST) * R_LSB
     out += [rule, "* Compensation and L capacitor", rule]
     out.append(capacitor("xctop", "vdd", "x", TAU / r_top, "across Rtop"))
