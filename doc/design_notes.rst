@@ -209,6 +209,15 @@ by 6 mV, so the comparator is not what limits the UV edge. A wider gap
 between the clamp level and A at the UV trip, kL (V_OV - V_UV), and a stiffer
 A are the open fixes.
 
+2.18 L sink without a cascode
+-----------------------------
+
+The plan cascodes both the load and the L sink. The detector's drain is
+cascoded, but the L sink is a plain long-channel mirror (L 4 um): L sits at
+0.24 to 0.36 V over the trip range, which leaves too little room for a second
+device in weak inversion at the low end of the rail. Its output resistance
+enters only through the sink ratio, whose spread is set by mismatch.
+
 3 Simulation Notes
 ==================
 
