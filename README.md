@@ -24,8 +24,10 @@ logic (uvov_ctrl.sv, d_cosim): clk, en, det ─▶ trim[5:0], cal, hold, ready �
 ## Results
 
 The table below is the specification's rows as measured by the sign-off run
-named under it. Every figure comes from the schematic with estimated wire
-loads; no block is drawn yet, so no figure comes from an extracted layout.
+named under it. The transistor figures come from the schematic with
+estimated wire loads, since no block is drawn yet; the model rows come from
+the behavioural model against a code-32 transistor run, and the logic rows
+from the Verilator bench, the Icarus reset test and the OpenROAD flow.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
