@@ -13,11 +13,11 @@ R_TOTAL  = 480e3          # rail to vss, every code
 K_X      = 1.2 / 2.925    # centres the search, with the 25 mV drop from
                           # calibration to normal operation at tt
 K_L      = 0.090          # OV trip VM / kL near 3.8 V
-S_TRIP   = 0.3662          # fitted at tt, V_UV = S / (g kU - kL)
-GAIN     = 0.5731          # follower gain with the detector's body effect
+S_TRIP   = 0.3662         # fitted at tt, V_UV = S / (g kU - kL)
+GAIN     = 0.5731         # trip gain g, follower with the detector's body effect
 STEP     = 0.00193        # 1/V per code, 16.2 mV at 2.90 V
 K_U_32   = (S_TRIP / 3.11 + K_L) / GAIN   # code 32 near 3.11 V, hysteresis on
-R_LSB    = STEP * S_TRIP / GAIN * 480e3   # one code
+R_LSB    = STEP * S_TRIP / GAIN * R_TOTAL # one code
 HYST     = 2              # codes of UV hysteresis from the segment pair
 R_ON     = 105.0          # trim switch, W 40, between 88 Ohm (3.3 V gate)
                           # and 120 Ohm (2.9 V gate) at tt

@@ -31,12 +31,12 @@ xp2  pbias pbias vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=16 l=16 ad=4.64 as=4.64 
 * ------------------------------------------------------------------------------
 * Start-up
 * ------------------------------------------------------------------------------
-* Four long PMOS pull kick high while the core is off (0.35 uA at 3.3 V).
+* Four long PMOS pull kick high while the core is off (0.39 uA at 3.3 V).
 xpk1 k1   vss vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.4 ps=1.4
 xpk2 k2   vss k1  vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.4 ps=1.4
 xpk3 k3   vss k2  vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.4 ps=1.4
 xpk4 kick vss k3  vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.4 ps=1.4
-* running core sinks 4 uA, so kick falls
+* running core outpulls the pull-up, so kick sits near 0 V
 xnk  kick nbias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.6 ps=20.6
 * kick pulls pbias down, so the mirror feeds nbias
 xns  pbias kick vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.6 ps=2.6

@@ -41,8 +41,7 @@ xnr  c  nbias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=2 ad=2.9 as=2.9 pd=20.
 * Full copy into an NMOS mirror returns 0.96 of the detector's current.
 * A ratio above one latches the detector on through the 39 kOhm at l, and
 * each 1% of ratio moves the OV trip 17 mV, so the mirror is sized for
-* about 2% sigma and its shortfall kept larger than the mismatch. Larger
-* PMOS gates slow dp, which sets the flag delay.
+* about 2% sigma and its shortfall kept larger than the mismatch.
 xpk  kd dp pl vdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.6 ps=16.6
 xnd  kd kd vss vss sky130_fd_pr__nfet_g5v0d10v5 w=40 l=4 ad=11.6 as=11.6 pd=80.6 ps=80.6
 xns  l  kd vss vss sky130_fd_pr__nfet_g5v0d10v5 w=38.4 l=4 ad=11.1 as=11.1 pd=77.4 ps=77.4

@@ -11,7 +11,7 @@
 * ------------------------------------------------------------------------------
 * Follower
 * ------------------------------------------------------------------------------
-* W/L 0.6 at 8 Iu, above its ZTC point, keeps S within 5% over corners
+* W/L 0.6 at 8 Iu, above its ZTC point, keeps S within 6% over corners
 xf   fd u a vss sky130_fd_pr__nfet_05v0_nvt w=2.4 l=4 ad=0.70 as=0.70 pd=5.4 ps=5.4
 
 * ------------------------------------------------------------------------------

@@ -190,16 +190,18 @@ has a third settle cycle, 36 cycles in all, and the sigma fell to 10.1 mV.
 ---------------
 
 The first cut flagged 663 ns after the UV step and 397 ns after the OV step
-at tt. Four changes brought the OV step to 129 ns: a small quarter copy into
+at tt. Four changes brought the OV step to 110 ns at tt (85 to 142 ns over
+the corners in the make test run of the README): a small quarter copy into
 node c, since a large one in triode loaded it; mirror devices for the L sink
 of 32 um2 rather than 128 um2, which had slowed dp; gate decoupling on nbias
 and pbias, since a rail step moved every current for microseconds; and a
 gain stage with its threshold 1 V below the rail, since both timed edges are
-c falling. The UV step still takes 416 ns at tt. The clamp already carries
-0.31 uA of its 1 uA at the UV trip (tt, code 44, DC sweep), against the 5%
-the plan allows, which lowers the follower's gain from 0.77 at 2.7 V to 0.70
-at 2.9 V. The detector is left with about 10 mV of overdrive 100 mV below the
-trip, which moves c by too little current.
+c falling. The UV step still takes 487 ns at tt (443 to 559 ns over the
+corners, same run). The clamp already carries 0.31 uA of its 1 uA at the UV
+trip (tt, code 44, DC sweep), against the 5% the plan allows, and the
+follower's gain over the same sweep falls from 0.77 at 2.7 V to 0.70 at
+2.9 V. The detector is left with about 10 mV of
+overdrive 100 mV below the trip.
 
 A cascoded NMOS comparator, a quarter copy from kd against 1 Iu, was tried
 next and was slower (576 ns at UV, 285 ns at OV, tt). With a probe in the
