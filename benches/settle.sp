@@ -33,9 +33,9 @@ vb0n    tn0      0     pwl(0 0     10u 0     10.005u {vdd} 20u {vdd} 20.005u 0  
 * ------------------------------------------------------------------------------
 * Core and bias
 * ------------------------------------------------------------------------------
-xbias vdd 0 nbias pbias bias_ok uvov_bias
+xbias vdd 0 nbias pbias ncas pcas bias_ok uvov_bias
 xcore vdd 0 vref out hyst hyst_n cal cal_n tp5 tmid tmid tmid tmid tp0
-+     tn5 tmidn tmidn tmidn tmidn tn0 nbias pbias uvov_core
++     tn5 tmidn tmidn tmidn tmidn tn0 nbias pbias ncas pcas uvov_core
 
 .include $ROOT/cells/uvov_core.spice
 

@@ -10,11 +10,11 @@ from pathlib import Path
 # ------------------------------------------------------------------------------
 
 R_TOTAL  = 480e3          # rail to vss, every code
-K_X      = 1.2 / 2.925    # centres the search, with the 25 mV drop from
+K_X      = 1.2 / 2.898    # centres the search, with the 2 mV rise from
                           # calibration to normal operation at tt
 K_L      = 0.090          # OV trip VM / kL near 3.8 V
-S_TRIP   = 0.3662         # fitted at tt, V_UV = S / (g kU - kL)
-GAIN     = 0.5731         # trip gain g, follower with the detector's body effect
+S_TRIP   = 0.3937         # fitted at tt, V_UV = S / (g kU - kL)
+GAIN     = 0.6121         # trip gain g, follower with the detector's body effect
 STEP     = 0.00193        # 1/V per code, 16.2 mV at 2.90 V
 K_U_32   = (S_TRIP / 3.11 + K_L) / GAIN   # code 32 near 3.11 V, hysteresis on
 R_LSB    = STEP * S_TRIP / GAIN * R_TOTAL # one code

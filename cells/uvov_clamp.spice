@@ -7,9 +7,9 @@
 * ------------------------------------------------------------------------------
 * VM tap
 * ------------------------------------------------------------------------------
-* vm = 0.236 vref at 30 kOhm, so 1 Iu of clamp current adds 30 mV
-xrt vref vm vss sky130_fd_pr__res_high_po w=1.41 l=550.7
-xrb vm   vss vss sky130_fd_pr__res_high_po w=1.41 l=169.3
+* vm = 0.251 vref at 32 kOhm, so 1 Iu of clamp current adds 32 mV
+xrt vref vm vss sky130_fd_pr__res_high_po w=1.41 l=539.2
+xrb vm   vss vss sky130_fd_pr__res_high_po w=1.41 l=180.8
 
 * ------------------------------------------------------------------------------
 * Clamp diode

@@ -6,7 +6,7 @@
 * current whichever state the detector is in. A quarter copy against 1 Iu
 * sets the trip at 4 Iu, the clamp's density.
 
-.subckt uvov_detector vdd vss a l out hyst nbias pbias
+.subckt uvov_detector vdd vss a l out hyst nbias pbias ncas pcas
 
 * ------------------------------------------------------------------------------
 * Detector and hysteresis device
@@ -24,16 +24,28 @@ xsw  dn hyst m2 vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.
 * Current-mode load
 * ------------------------------------------------------------------------------
 * cascode holds dn, so the drain's capacitance does not slow the mirror
-xmc  dp ncas dn vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1 ad=2.9 as=2.9 pd=20.6 ps=20.6
+xmc  dp dcas dn vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1 ad=2.9 as=2.9 pd=20.6 ps=20.6
 * 40 Iu: stays in triode up to the clamp onset, since a limit that acts
 * drops the cascode out of saturation and dn couples into a
-xlim pl pbias vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=160 l=4 ad=46.4 as=46.4 pd=320.6 ps=320.6
+xlim pl lg    vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=160 l=4 ad=46.4 as=46.4 pd=320.6 ps=320.6
+* The limit's gate is a local diode, not pbias, since pl moves with the
+* detector's current and the limit's large gate would carry that to pbias.
+xlgp lg lg    vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.6 ps=8.6
+xlgc lg ncas  lgs vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.6 ps=4.6
+xlgn lgs nbias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=4 ad=5.8 as=5.8 pd=40.6 ps=40.6
 xpd  dp dp pl vdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.6 ps=16.6
-* Quarter copy against 1 Iu: c rises once the detector passes 4 Iu. It
-* keeps the diode's length, so the ratio holds, and is small, since in
-* triode its gate loads c.
-xpc  c  dp pl vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.6 ps=4.6
-xnr  c  nbias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=2 ad=2.9 as=2.9 pd=20.6 ps=20.6
+* Half copy against 2 Iu: c rises once the detector passes 4 Iu. It keeps
+* the diode's length, so the ratio holds. Twice the quarter copy's current
+* slews c twice as fast for the same share of overdrive.
+xpc  c  dp pl vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.6 ps=8.6
+xnr  cr cg    vss vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=2 ad=5.8 as=5.8 pd=40.6 ps=40.6
+* c swings the rail, so its cascode is narrow to keep the charge off ncas
+xnrc c  ncas  cr  vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.6 ps=4.6
+* The reference's gate is a local diode fed from pbias, since xnr leaves
+* saturation whenever c falls and its channel charge would land on nbias.
+xcgd cg  cg    vss vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=2 ad=2.9 as=2.9 pd=20.6 ps=20.6
+xcgc cg  pcas  cgp vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.6 ps=8.6
+xcgp cgp pbias vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=16 l=16 ad=4.64 as=4.64 pd=32.6 ps=32.6
 
 * ------------------------------------------------------------------------------
 * L sink
@@ -50,8 +62,9 @@ xns  l  kd vss vss sky130_fd_pr__nfet_g5v0d10v5 w=38.4 l=4 ad=11.1 as=11.1 pd=77
 * Cascode bias
 * ------------------------------------------------------------------------------
 * two stacked diodes at 1 Iu, about 1.6 V
-xcb  ncas pbias vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.6 ps=8.6
-xcd1 ncas ncas nc1 vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.6 ps=4.6
+xcb  cb   pbias vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.6 ps=8.6
+xcbc dcas pcas  cb  vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.6 ps=8.6
+xcd1 dcas dcas nc1 vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.6 ps=4.6
 xcd2 nc1 nc1 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.6 ps=4.6
 
 * ------------------------------------------------------------------------------
@@ -71,5 +84,9 @@ cw2 c   vss 3f
 cw3 dp  vss 3f
 cw4 m2  vss 2f
 cw5 kd  vss 2f
+cw6 cr  vss 2f
+cw7 lg  vss 2f
+cw8 lgs vss 2f
+cw9 cg  vss 2f
 
 .ends uvov_detector

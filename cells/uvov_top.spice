@@ -12,8 +12,8 @@
 * ------------------------------------------------------------------------------
 xcore vdd vss vref out hyst hyst_n cal cal_n
 +     trim_p5 trim_p4 trim_p3 trim_p2 trim_p1 trim_p0
-+     trim_n5 trim_n4 trim_n3 trim_n2 trim_n1 trim_n0 nbias pbias uvov_core
-xbias vdd vss nbias pbias bias_ok uvov_bias
++     trim_n5 trim_n4 trim_n3 trim_n2 trim_n1 trim_n0 nbias pbias ncas pcas uvov_core
+xbias vdd vss nbias pbias ncas pcas bias_ok uvov_bias
 
 * ------------------------------------------------------------------------------
 * Flag

@@ -252,10 +252,10 @@ def detector_deck():
               "vref  vref 0 1.2",
               "vu    u    0 1.0",
               "vl    l    0 0.28",
-              "xfol  vdd 0 u a nbias pbias uvov_follower",
+              "xfol  vdd 0 u a nbias pbias ncas uvov_follower",
               "xclp  a vref 0 uvov_clamp",
-              "xdet  vdd 0 a l out vdd nbias pbias uvov_detector",
-              "xbias vdd 0 nbias pbias bias_ok uvov_bias",
+              "xdet  vdd 0 a l out vdd nbias pbias ncas pcas uvov_detector",
+              "xbias vdd 0 nbias pbias ncas pcas bias_ok uvov_bias",
               ".control", "set num_threads=1", "set numdgt=12"]
     # Each level starts its search at the trip of the level below, since U
     # at the trip rises with L, and the levels above a shut window are skipped.
@@ -308,8 +308,8 @@ def core_deck():
               "vvref    vref_src 0 1.2",
               "rvref    vref_src vref 200",
               f"xcore    vdd 0 vref out vdd 0 0 vdd {' '.join(trim_p)} {' '.join(trim_n)} "
-              "nbias pbias uvov_core",
-              "xbias    vdd 0 nbias pbias bias_ok uvov_bias",
+              "nbias pbias ncas pcas uvov_core",
+              "xbias    vdd 0 nbias pbias ncas pcas bias_ok uvov_bias",
               f".include {CORE}",
               ".control", "set num_threads=1", "set numdgt=12"]
     lines += defaults("trip32") + edge_search("vrail", RAIL_START, RAIL_STEP, RAIL_STEPS, "trip32")

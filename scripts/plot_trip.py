@@ -42,9 +42,9 @@ def deck(code):
     set_bits   = " ".join(f"tp{bit}" for bit in range(5, -1, -1))
     clear_bits = " ".join(f"tn{bit}" for bit in range(5, -1, -1))
     return "\n".join(["vrail vdd 0 3.3", "vref vref 0 1.2", *drive,
-                      "xbias vdd 0 nbias pbias bias_ok uvov_bias",
+                      "xbias vdd 0 nbias pbias ncas pcas bias_ok uvov_bias",
                       f"xcore vdd 0 vref out hyst hyst_n cal cal_n {set_bits} {clear_bits}"
-                      " nbias pbias uvov_core",
+                      " nbias pbias ncas pcas uvov_core",
                       ".control", "set num_threads=1", "dc vrail 2.3 5.0 0.002",
                       "let ratio = v(out)/v(vdd)",
                       "meas dc uv_fall find v(vdd) when ratio=0.5 fall=1",
