@@ -15,7 +15,8 @@ repower: calibrated code after a rail-off and after rail dips during the search
 * Schedule
 * ------------------------------------------------------------------------------
 .param t_en    = {3.0/vdd*1u}
-.param t_back  = {61u + t_off}
+.param t_dark  = {t_off}
+.param t_back  = {61u + t_dark}
 .param t_cal3  = {t_back + 52u}
 .param t_cal4  = {t_cal3 + 70u}
 .param t_dip3  = {t_cal3 + 12u}
@@ -38,7 +39,7 @@ ven   en_b     0 pwl(0 {vlogic}  {t_en} {vlogic}  {t_en+10n} 0  50u 0  50.01u {v
 .tran 0.2u {t_end}
 
 .control
-save v(vdd) v(xtop.trim_p5) v(xtop.trim_p4) v(xtop.trim_p3) v(xtop.trim_p2)
+save v(vdd) v(en) v(xtop.trim_p5) v(xtop.trim_p4) v(xtop.trim_p3) v(xtop.trim_p2)
 +    v(xtop.trim_p1) v(xtop.trim_p0) v(ready) v(vccd)
 run
 

@@ -7,18 +7,19 @@
 // vlnggen reorders scalar ports, so every signal travels in one vector each
 // way. d_cosim lists vector bits MSB first on the instance line.
 module uvov_ctrl_cosim (
-  input  logic [2:0] din,
+  input  logic [3:0] din,
   output logic [8:0] dout
 );
 
   uvov_ctrl ctrl (
-    .clk   (din[0]),
-    .en    (din[1]),
-    .det   (din[2]),
-    .trim  (dout[5:0]),
-    .cal   (dout[6]),
-    .hold  (dout[7]),
-    .ready (dout[8])
+    .clk     (din[0]),
+    .en      (din[1]),
+    .det     (din[2]),
+    .bias_ok (din[3]),
+    .trim    (dout[5:0]),
+    .cal     (dout[6]),
+    .hold    (dout[7]),
+    .ready   (dout[8])
   );
 
 endmodule

@@ -17,6 +17,7 @@ module uvov_ctrl_tb;
   logic       en;
   int         edge_code;
   logic       det;
+  logic       bias_ok;
   logic [5:0] trim;
   logic       cal;
   logic       hold;
@@ -27,18 +28,20 @@ module uvov_ctrl_tb;
   bit complete = 1'b0;
 
   uvov_ctrl dut (
-    .clk   (clk),
-    .en    (en),
-    .det   (det),
-    .trim  (trim),
-    .cal   (cal),
-    .hold  (hold),
-    .ready (ready)
+    .clk     (clk),
+    .en      (en),
+    .det     (det),
+    .bias_ok (bias_ok),
+    .trim    (trim),
+    .cal     (cal),
+    .hold    (hold),
+    .ready   (ready)
   );
 
   initial begin
     clk       = 1'b0;
     en        = 1'b0;
+    bias_ok   = 1'b1;
     edge_code = 0;
   end
 
@@ -156,6 +159,51 @@ module uvov_ctrl_tb;
   endtask
 
   // ---------------------------------------------------------------------------
+  // Lost bias
+  // ---------------------------------------------------------------------------
+  // bias_ok falls after lost_cycles of a calibration and comes back
+  // off_cycles later, or is low at enable when lost_cycles is negative. The
+  // divider must be restored within three cycles of the loss, and a whole
+  // search must then give the right code within the limit after bias_ok
+  // returns.
+
+  task automatic lose_bias(input int edge_value, input int lost_cycles,
+                           input int off_cycles, input int offset);
+    int         cycles;
+    logic [5:0] expected;
+
+    edge_code = edge_value;
+    expected  = (edge_value == 0) ? 6'd0 : 6'(edge_value - 1);
+
+    if (lost_cycles < 0) bias_ok = 1'b0;
+    #(offset) en = 1'b1;
+    if (lost_cycles >= 0) begin
+      repeat (lost_cycles) @(posedge clk);
+      #(offset) bias_ok = 1'b0;
+    end
+
+    cycles = 0;
+    repeat (off_cycles) begin
+      @(posedge clk);
+      cycles++;
+      #1;
+      if (cycles > 3)
+        check(!cal && !hold && !ready, "divider restored while bias_ok is low");
+    end
+
+    #(offset) bias_ok = 1'b1;
+    cycles = 0;
+    while (!ready && cycles < TIMEOUT) begin
+      @(posedge clk);
+      cycles++;
+      #1 check(hold == cal, "hold follows cal after bias_ok returns");
+    end
+
+    check(ready && cycles <= LIMIT, "ready within 40 cycles of bias_ok");
+    check(trim == expected, "final code after lost bias");
+  endtask
+
+  // ---------------------------------------------------------------------------
   // Sequence
   // ---------------------------------------------------------------------------
 
@@ -175,6 +223,13 @@ module uvov_ctrl_tb;
       interrupt((17 + 11 * index) % 65, BREAK_CYCLES[index], 150 + 61 * index);
       calibrate((40 + 7 * index) % 65, 450 + 29 * index);
       drop_enable(250);
+    end
+
+    for (int index = 0; index < BREAKS; index++) begin
+      lose_bias((23 + 13 * index) % 65, BREAK_CYCLES[index], 4 + index, 120 + 53 * index);
+      drop_enable(300);
+      lose_bias((5 + 19 * index) % 65, -1, 2 + index, 200 + 41 * index);
+      drop_enable(300);
     end
 
     complete = 1'b1;
