@@ -1,13 +1,15 @@
 * ------------------------------------------------------------------------------
-* uvov_flag.spice  Schmitt inverter, hysteresis gate and fault flag
+* uvov_flag.spice  Schmitt inverter, hysteresis gate, rail guard and fault flag
 * ------------------------------------------------------------------------------
 * Below about 2.5 V the rail-level inputs can sit anywhere up to the rail,
-* which is enough to turn on the fault gate's NMOS stack. A rail sense is
-* therefore placed in that stack. Its trip is vccd + |Vtp|, so it stays
-* between 2.4 and 2.8 V only while vccd moves with the process corner as in
-* the corner set (1.62 V at ss, 1.98 V at ff).
+* which is enough to turn on the fault gate's NMOS stack. A low-rail guard
+* therefore holds the stack open. It compares a thick-oxide NMOS against a
+* native NMOS on two taps of a rail divider, so its trip is the difference of
+* the two thresholds over a resistor ratio and follows neither vccd nor any
+* one threshold. Its output rail_ok lives on vccd and is low from a 0 V rail
+* up to the trip.
 
-.subckt uvov_flag vdd vss vccd out hold ready in_window hyst hyst_n det fault bias_ok
+.subckt uvov_flag vdd vss vccd out hold ready in_window hyst hyst_n det fault bias_ok rail_ok
 
 * ------------------------------------------------------------------------------
 * Schmitt inverter
@@ -47,15 +49,33 @@ xdn     det       det_n     vss       vss  sky130_fd_pr__nfet_g5v0d10v5 w=1    l
 xdp     det       det_n     vccd      vccd sky130_fd_pr__pfet_g5v0d10v5 w=2    l=0.5 ad=0.58  as=0.58  pd=4.58  ps=4.58
 
 * ------------------------------------------------------------------------------
-* Rail sense
+* Low-rail guard
 * ------------------------------------------------------------------------------
-* gate on vccd, trip 2.58 to 2.64 V; a 20 um device moves it only 65 mV
-xrsp    sense     vccd      vdd       vdd  sky130_fd_pr__pfet_g5v0d10v5 w=2    l=0.5 ad=0.58  as=0.58  pd=4.58  ps=4.58
-* 4 x L = 20 sink, 130 to 270 nA, the only idle rail current of the block
-xrsn1   sense     vccd      sink_1    vss  sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20  ad=0.122 as=0.122 pd=1.42  ps=1.42
-xrsn2   sink_1    vccd      sink_2    vss  sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20  ad=0.122 as=0.122 pd=1.42  ps=1.42
-xrsn3   sink_2    vccd      sink_3    vss  sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20  ad=0.122 as=0.122 pd=1.42  ps=1.42
-xrsn4   sink_3    vccd      vss       vss  sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20  ad=0.122 as=0.122 pd=1.42  ps=1.42
+* 5.5 MOhm string, taps at 0.48 and 0.19 of the rail
+xrlt    vdd       tap_upper vss       sky130_fd_pr__res_high_po w=0.35 l=2912
+xrlm    tap_upper tap_lower vss       sky130_fd_pr__res_high_po w=0.35 l=1624
+xrlb    tap_lower tap_hyst  vss       sky130_fd_pr__res_high_po w=0.35 l=974
+xrlh    tap_hyst  vss       vss       sky130_fd_pr__res_high_po w=0.35 l=90
+* hysteresis, 1.6% of the string shorted while rail_ok is high
+xlsw    tap_hyst  rail_ok   vss       vss  sky130_fd_pr__nfet_g5v0d10v5 w=1    l=0.5 ad=0.29  as=0.29  pd=2.58  ps=2.58
+* The top capacitor is 15% larger than the divider ratio asks, so on a
+* fast ramp the taps lead the rail by about as much as the comparator lags.
+xclt    vdd       tap_upper           sky130_fd_pr__cap_mim_m3_1 w=14.1 l=14.1
+xclm    tap_upper tap_lower           sky130_fd_pr__cap_mim_m3_1 w=14.8 l=14.8
+xclb    tap_lower vss                 sky130_fd_pr__cap_mim_m3_1 w=17.3 l=17.3
+* native against thick oxide, W 0.95 against 1.2 at L 10 for the least
+* drift of the threshold difference over temperature and corner
+xlna    guard_m   tap_lower vss       vss  sky130_fd_pr__nfet_05v0_nvt     w=0.95 l=10  ad=0.276 as=0.276 pd=2.48  ps=2.48
+xlne    rail_low  tap_upper vss       vss  sky130_fd_pr__nfet_g5v0d10v5 w=1.2  l=10  ad=0.348 as=0.348 pd=2.98  ps=2.98
+* Mirror on vccd at W/L 8 for headroom at 1.62 V. Its 94 kOhm source
+* resistors cut the trip's mismatch sigma from 46 to 19 mV.
+xrma    vccd      mirror_a  vss       sky130_fd_pr__res_high_po w=0.35 l=100
+xrmb    vccd      mirror_b  vss       sky130_fd_pr__res_high_po w=0.35 l=100
+xlpa    guard_m   guard_m   mirror_a  vccd sky130_fd_pr__pfet_g5v0d10v5 w=16   l=2   ad=4.64  as=4.64  pd=32.58 ps=32.58
+xlpb    rail_low  guard_m   mirror_b  vccd sky130_fd_pr__pfet_g5v0d10v5 w=16   l=2   ad=4.64  as=4.64  pd=32.58 ps=32.58
+* unit inverter on vccd
+xlin    rail_ok   rail_low  vss       vss  sky130_fd_pr__nfet_g5v0d10v5 w=1    l=0.5 ad=0.29  as=0.29  pd=2.58  ps=2.58
+xlip    rail_ok   rail_low  vccd      vccd sky130_fd_pr__pfet_g5v0d10v5 w=2    l=0.5 ad=0.58  as=0.58  pd=4.58  ps=4.58
 
 * ------------------------------------------------------------------------------
 * Fault gate
@@ -65,12 +85,12 @@ xrsn4   sink_3    vccd      vss       vss  sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l
 xfp1    good_n    in_window vccd      vccd sky130_fd_pr__pfet_g5v0d10v5 w=1    l=0.5 ad=0.29  as=0.29  pd=2.58  ps=2.58
 xfp2    good_n    bias_ok   vccd      vccd sky130_fd_pr__pfet_g5v0d10v5 w=1    l=0.5 ad=0.29  as=0.29  pd=2.58  ps=2.58
 xfp3    good_n    ready     vccd      vccd sky130_fd_pr__pfet_g5v0d10v5 w=1    l=0.5 ad=0.29  as=0.29  pd=2.58  ps=2.58
-xfp4    good_n    sense     vccd      vccd sky130_fd_pr__pfet_g5v0d10v5 w=1    l=0.5 ad=0.29  as=0.29  pd=2.58  ps=2.58
+xfp4    good_n    rail_ok   vccd      vccd sky130_fd_pr__pfet_g5v0d10v5 w=1    l=0.5 ad=0.29  as=0.29  pd=2.58  ps=2.58
 * 2 um each, so the four in series pull down like a 0.5 um device
 xfn1    good_n    in_window fault_1   vss  sky130_fd_pr__nfet_g5v0d10v5 w=2    l=0.5 ad=0.58  as=0.58  pd=4.58  ps=4.58
 xfn2    fault_1   bias_ok   fault_2   vss  sky130_fd_pr__nfet_g5v0d10v5 w=2    l=0.5 ad=0.58  as=0.58  pd=4.58  ps=4.58
 xfn3    fault_2   ready     fault_3   vss  sky130_fd_pr__nfet_g5v0d10v5 w=2    l=0.5 ad=0.58  as=0.58  pd=4.58  ps=4.58
-xfn4    fault_3   sense     vss       vss  sky130_fd_pr__nfet_g5v0d10v5 w=2    l=0.5 ad=0.58  as=0.58  pd=4.58  ps=4.58
+xfn4    fault_3   rail_ok   vss       vss  sky130_fd_pr__nfet_g5v0d10v5 w=2    l=0.5 ad=0.58  as=0.58  pd=4.58  ps=4.58
 * unit inverter, then 2/4 um into 50 fF
 xgn     good      good_n    vss       vss  sky130_fd_pr__nfet_g5v0d10v5 w=1    l=0.5 ad=0.29  as=0.29  pd=2.58  ps=2.58
 xgp     good      good_n    vccd      vccd sky130_fd_pr__pfet_g5v0d10v5 w=2    l=0.5 ad=0.58  as=0.58  pd=4.58  ps=4.58
@@ -86,10 +106,14 @@ cw_in_window in_window vss 2f
 cw_hyst_m    hyst_m    vss 1f
 cw_hyst_b    hyst_b    vss 1f
 cw_det_n     det_n     vss 1f
-cw_sense     sense     vss 2f
-cw_sink_1    sink_1    vss 1f
-cw_sink_2    sink_2    vss 1f
-cw_sink_3    sink_3    vss 1f
+cw_tap_upper tap_upper vss 1f
+cw_tap_lower tap_lower vss 1f
+cw_tap_hyst  tap_hyst  vss 1f
+cw_guard_m   guard_m   vss 1f
+cw_mirror_a  mirror_a  vss 1f
+cw_mirror_b  mirror_b  vss 1f
+cw_rail_low  rail_low  vss 1f
+cw_rail_ok   rail_ok   vss 2f
 cw_good_n    good_n    vss 1f
 cw_fault_1   fault_1   vss 1f
 cw_fault_2   fault_2   vss 1f

@@ -18,7 +18,7 @@ xbias vdd vss nbias pbias ncas pcas bias_ok uvov_bias
 * ------------------------------------------------------------------------------
 * Flag
 * ------------------------------------------------------------------------------
-xflag vdd vss vccd out hold ready_r in_window hyst hyst_n det fault bias_ok uvov_flag
+xflag vdd vss vccd out hold ready_r in_window hyst hyst_n det fault bias_ok rail_ok uvov_flag
 
 * ------------------------------------------------------------------------------
 * Logic

@@ -70,8 +70,8 @@ is then too high. A falling en returns every output to its reset value.
 --------------
 
 fault is low only while the rail lies inside the window, ready is high and
-the bias is running. A rail sense in the flag holds fault high below about
-2.6 V, where the rail-level nodes cannot be trusted.
+the bias is running. A low-rail guard in the flag holds fault high below
+about 2.6 V, where the rail-level nodes cannot be trusted.
 
 4 Characteristics
 =================
@@ -156,7 +156,7 @@ uvov_detector   four native units and a switched fifth, cascoded current-mode
                 load, 0.96 mirror of the detector's own current into l
 uvov_bias       weak-inversion beta multiplier with a start-up branch and a
                 bias good output
-uvov_flag       Schmitt inverter, hysteresis gate, rail sense and fault gate
+uvov_flag       Schmitt inverter, hysteresis gate, rail guard and fault gate
 uvov_lsup       1.8 V to rail level shifter, both polarities
 ==============  ===============================================================
 

@@ -136,11 +136,12 @@ a code (settle bench at tt).
 -----------------------------
 
 A weak pull-up over an NMOS stack released the fault at rails of 0.76 to
-1.16 V, because the thick-oxide thresholds are 0.58 to 0.91 V. The flag now
-has a rail sense (PMOS against vccd, trip at vccd plus a PMOS threshold, 2.58
-to 2.64 V over corners) in its gate. The sense tracks vccd one for one, so
-vccd at 1.62 V with tt devices releases the fault already at 2.36 V. Only the
-three corners, where vccd follows the process, hold the 2.4 V margin.
+1.16 V, because the thick-oxide thresholds are 0.58 to 0.91 V. The flag was
+then given a rail sense (PMOS against vccd, trip at vccd plus a PMOS
+threshold, 2.58 to 2.64 V over corners) in its gate. The sense tracked vccd
+one for one, so vccd at 1.62 V with tt devices released the fault already at
+2.36 V. Only the three corners, where vccd follows the process, held the
+2.4 V margin. Section 2.19 records why the sense was replaced.
 
 2.12 Schmitt and level shifter
 ------------------------------
@@ -219,6 +220,75 @@ cascoded, but the L sink is a plain long-channel mirror (L 4 um): L sits at
 0.24 to 0.36 V over the trip range, which leaves too little room for a second
 device in weak inversion at the low end of the rail. Its output resistance
 enters only through the sink ratio, whose spread is set by mismatch.
+
+2.19 Low-rail guard tracking vccd
+---------------------------------
+
+The rail sense of section 2.11 also set the UV trip at cold corners with a
+high vccd, as runs in the review of the first landing showed. At ss, -40 C and
+vccd 1.98 V it tripped at 3.020 V on a falling rail, above the detector, so
+the flag read a UV trip of 3.014 V with 5.9 mV of hysteresis. At ff, -40 C and
+vccd 1.98 V it tripped at 2.916 V, above the detector's 2.891 V. The cause is
+the reference, since vccd plus one PMOS threshold moves with vccd and with the
+threshold's own spread of about 0.3 V.
+
+The sense is replaced by a low-rail guard whose trip is a difference of
+thresholds over a resistor ratio. A 5.5 MOhm res_high_po string puts a
+thick-oxide NMOS on 0.48 of the rail and a native NMOS on 0.19. A PMOS mirror
+on vccd copies the native's current onto the thick-oxide drain, and an
+inverter on vccd gives rail_ok, which takes the rail sense's place in the
+fault gate. The guard releases where the two currents are equal, which is
+where the 0.29 of the rail between the taps equals the difference of the two
+gate voltages, about 0.75 V. The widths of 0.95 and 1.2 um at L 10 were chosen
+by DC sweeps of the guard over the corners and crossings, since the ratio of
+the two widths sets how that difference drifts with temperature and corner.
+While rail_ok is high, 1.6% of the string is shorted for the guard's own
+hysteresis.
+
+Three choices came from failed runs. With both devices at L 20 and no
+capacitors on the string, the guard lagged the 0.55 V/us ramp of the flag
+block test by 220 to 280 mV, releasing at 2.81 to 2.83 V and asserting at
+2.26 to 2.35 V against that test's bounds of 2.8 and 2.4 V. At L 10 the
+current doubles and the gate capacitance on the comparator node halves. Kit
+capacitors across the string make the taps follow fast ramps, and the top
+one is 15% larger than the divider ratio asks, so the taps lead a ramp by
+about as much as the comparator lags it. The mirror's mismatch then set most
+of the release's spread, with a sigma of 46 mV at W/L 8 (30 samples at tt,
+DC sweeps of the flag alone), and a mirror made longer for matching lost its
+headroom at vccd 1.62 V (at W/L 0.5 the release fell by 90 mV there). The
+mirror is W/L 8 with 94 kOhm in each source, which cuts the sigma to 19 mV.
+Over 20 samples it was 14 mV at ss_cold and 21 mV at ff_hot.
+
+The guard bench ramps the rail at 10 mV/us with every other fault input held
+good. The table gives its levels at vccd 1.62 and 1.98 V, at the three
+corners and at crossings run in a configuration that adds them to the
+sign-off corners. Every run read the fault high and rail_ok low at 1.0 V.
+
+==========================================  ==============  ==============
+Corner                                      Release (V)     Assert (V)
+==========================================  ==============  ==============
+tt                                          2.583 to 2.599  2.532 to 2.537
+ss_cold                                     2.578 to 2.596  2.522 to 2.534
+ff_hot                                      2.614 to 2.626  2.558 to 2.562
+ss, 125 C, high and low passives            2.579 to 2.593  2.518 to 2.528
+ff, -40 C, low and high passives            2.574 to 2.609  2.540 to 2.552
+ff, 125 C, 3.1 V rail, low passives         2.614 to 2.626  2.558 to 2.562
+ss, 27 C, low and high passives             2.571 to 2.589  2.514 to 2.526
+ff, 27 C, low and high passives             2.582 to 2.608  2.538 to 2.548
+==========================================  ==============  ==============
+
+The guard's hysteresis on that ramp is 34 to 67 mV. On the 0.55 V/us ramp of
+the flag block test it releases at 2.626 to 2.682 V and asserts at 2.454 to
+2.518 V at the three corners. The trip bench at tt still reads a UV trip of
+2.894 V with 98.6 mV of hysteresis, as before the change. At ss_cold with vccd
+1.98 V it reads 2.913 V with 78.6 mV, and at ff, -40 C, low passives and vccd
+1.98 V it reads 2.891 V with 84.4 mV, so the detector sets the UV trip there
+again. The function bench has no flag error at the three corners. The flag
+draws 0.56 to 0.70 uA from the rail at 3.3 V and 0.94 to 1.17 uA at 5.5 V,
+nearly all of it in the string, and the current bench at tt reads 45.17 uA
+against 44.77 uA with the rail sense. The comparator draws 2.1 to 3.6 uA from
+vccd at a 3.3 V rail and up to 7.5 uA at 5.5 V (DC sweeps of the flag alone at
+tt, ss_cold, ff_hot and ff, -40 C).
 
 3 Simulation Notes
 ==================

@@ -16,7 +16,7 @@ vdd ──┬─[cal switch]─[Rtop]─ x ─[up segments]─ u ─[down segmen
       │                                                             │
 [bias: beta multiplier] ── nbias, pbias ──▶ follower, detector    [L sink, mirror
       │                                                           of the detector]
-      └─ out ─▶ [Schmitt] ─ in_window ─▶ [flag: rail sense, bias_ok, ready] ─▶ fault
+      └─ out ─▶ [Schmitt] ─ in_window ─▶ [flag: rail guard, bias_ok, ready] ─▶ fault
                               └─ hyst = in_window or hold ─▶ M2, hysteresis segments
 logic (uvov_ctrl.sv, d_cosim): clk, en, det ─▶ trim[5:0], cal, hold, ready ─▶ [level shifters]
 ```
