@@ -2,9 +2,13 @@
 # Makefile  build, benches and tests of the UV/OV supervisor
 # ------------------------------------------------------------------------------
 
-PYTHON  ?= python3
-NGSPICE ?= ngspice
 BUILD   := build
+VENV    := $(BUILD)/venv
+PYTHON  ?= $(VENV)/bin/python
+NGSPICE ?= ngspice
+
+# Command benches call python3, so the environment's comes first on PATH.
+export PATH := $(abspath $(VENV))/bin:$(PATH)
 
 .PHONY: all deps test trip clean
 
@@ -91,11 +95,11 @@ flow:
 # Setup and tests
 # ------------------------------------------------------------------------------
 
-deps: $(BUILD)/.deps
+deps: $(VENV)/.installed
 
-$(BUILD)/.deps: scripts/install-deps.sh
+$(VENV)/.installed: scripts/install-deps.sh
 	bash scripts/install-deps.sh
-	mkdir -p $(BUILD) && touch $@
+	touch $@
 
 # Every configuration in signoff/, the locked limits aside, is signed off.
 test: deps logic-lib

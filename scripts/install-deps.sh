@@ -6,6 +6,7 @@
 # adds the packages from Debian and PyPI that the project uses on top.
 
 set -euo pipefail
+cd "$(dirname "$0")/.."
 
 # ------------------------------------------------------------------------------
 # Debian packages
@@ -22,7 +23,20 @@ fi
 # ------------------------------------------------------------------------------
 # Python packages
 # ------------------------------------------------------------------------------
-python3 -m pip install -q --disable-pip-version-check pytest numpy
+# pip runs in a virtual environment under build/, because a system Python may
+# be externally managed. The machine's own packages (numpy, klayout) stay
+# visible through --system-site-packages.
+venv=build/venv
+if [ ! -x "$venv/bin/python" ]; then
+  rm -rf "$venv"
+  # Debian's Python leaves ensurepip, which venv needs, to python3-venv.
+  if ! python3 -c "import ensurepip" 2> /dev/null; then
+    apt-get update -q
+    DEBIAN_FRONTEND=noninteractive apt-get install -y -q python3-venv
+  fi
+  python3 -m venv --system-site-packages "$venv"
+fi
+"$venv/bin/python" -m pip install -q --disable-pip-version-check pytest numpy
 
 # ------------------------------------------------------------------------------
 # Machine tools
