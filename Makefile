@@ -10,7 +10,7 @@ NGSPICE ?= ngspice
 # Command benches call python3, so the environment's comes first on PATH.
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: all deps test trip clean
+.PHONY: all deps test trip crossings clean
 
 all: logic-lib
 
@@ -81,6 +81,12 @@ divider:
 # Trip bench at the typical corner, without mismatch: trips and the code.
 trip: deps logic-lib
 	signoff sim signoff/uvov.toml trip --corner tt --samples 0
+
+# Benches at the crossings, outside CI, recorded in doc/crossings.rst.
+CROSSING_JOBS ?= 4
+
+crossings: deps logic-lib
+	$(PYTHON) scripts/crossings.py -j $(CROSSING_JOBS)
 
 # ------------------------------------------------------------------------------
 # Flow
