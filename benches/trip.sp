@@ -3,14 +3,17 @@ trip: UV and OV trip points and hysteresis after calibration
 * trip.sp  UV and OV trips on slow ramps after calibration
 * ------------------------------------------------------------------------------
 * Each trip band is crossed at 2 mV/us and the gaps between bands at up to
-* 60 mV/us. The bands cover every trip seen over corners with margin.
+* 60 mV/us. The bands cover every trip seen over the corners and crossings,
+* and a trip 10 mV beyond each limit of the specification, with margin.
 
 * ------------------------------------------------------------------------------
 * Rail and enable
 * ------------------------------------------------------------------------------
+* Bands: UV falling 3.07 to 2.83 V, UV rising 2.88 to 3.17 V, OV rising
+* 3.42 to 4.18 V, OV falling 4.13 to 3.26 V.
 vrail rail_src 0 pwl(0 0  1u {vdd}  60u {vdd}
-+                    64u 2.97   134u 2.83   138u 2.91   228u 3.09
-+                   236u 3.45   661u 4.30   665u 4.28  1075u 3.46 1079u 3.46)
++                    66u 3.07   186u 2.83   188u 2.88   333u 3.17
++                   338u 3.42   718u 4.18   721u 4.13  1156u 3.26)
 ven   en_b     0 pwl(0 {vlogic} {3.0/vdd*1u} {vlogic} {3.0/vdd*1u+10n} 0)
 
 .include $ROOT/benches/uvov_harness.spice
@@ -18,18 +21,24 @@ ven   en_b     0 pwl(0 {vlogic} {3.0/vdd*1u} {vlogic} {3.0/vdd*1u+10n} 0)
 .control
 save v(fault) v(vdd) v(vccd) v(en) v(ready)
 +    v(xtop.trim_p5) v(xtop.trim_p4) v(xtop.trim_p3) v(xtop.trim_p2) v(xtop.trim_p1) v(xtop.trim_p0)
-tran 0.2u 1079u
+tran 0.2u 1156u
 
 * ------------------------------------------------------------------------------
 * Trips
 * ------------------------------------------------------------------------------
-meas tran vl      find v(vccd) at=5u
+* Each window spans the trip's band and the gaps on both sides of it, so a
+* trip that leaves its band is still found and reported below.
+meas tran vl        find v(vccd) at=5u
 let half = vl/2
-meas tran uv_fall find v(vdd) when v(fault)=half rise=1 from=60u  to=134u
-meas tran uv_rise find v(vdd) when v(fault)=half fall=1 from=134u to=236u
-meas tran ov_rise find v(vdd) when v(fault)=half rise=1 from=236u to=665u
-meas tran ov_fall find v(vdd) when v(fault)=half fall=1 from=665u to=1079u
-meas tran t_cal   trig v(en) val=half rise=1 targ v(ready) val=half rise=1
+meas tran uv_fall   find v(vdd) when v(fault)=half rise=1 from=60u  to=188u
+meas tran uv_rise   find v(vdd) when v(fault)=half fall=1 from=186u to=338u
+meas tran ov_rise   find v(vdd) when v(fault)=half rise=1 from=333u to=721u
+meas tran ov_fall   find v(vdd) when v(fault)=half fall=1 from=718u to=1156u
+meas tran t_uv_fall when v(fault)=half rise=1 from=60u  to=188u
+meas tran t_uv_rise when v(fault)=half fall=1 from=186u to=338u
+meas tran t_ov_rise when v(fault)=half rise=1 from=333u to=721u
+meas tran t_ov_fall when v(fault)=half fall=1 from=718u to=1156u
+meas tran t_cal     trig v(en) val=half rise=1 targ v(ready) val=half rise=1
 
 * ------------------------------------------------------------------------------
 * Calibrated code
@@ -51,5 +60,28 @@ let uv_hyst_mv = 1000*(uv_rise - uv_fall)
 let ov_hyst_mv = 1000*(ov_rise - ov_fall)
 let cal_cycles = ceil(t_cal/1u)
 print uv_fall uv_hyst_mv ov_rise ov_hyst_mv cal_cycles code
+
+* ------------------------------------------------------------------------------
+* Band check
+* ------------------------------------------------------------------------------
+* A trip closer than 10 mV (5 us) to either end of its own band was taken
+* off the slow ramp, so the run fails rather than print a wrong hysteresis.
+set left = ( )
+if t_uv_fall lt 71e-6  or t_uv_fall gt 181e-6
+  set left = ( $left uv_fall )
+end
+if t_uv_rise lt 193e-6 or t_uv_rise gt 328e-6
+  set left = ( $left uv_rise )
+end
+if t_ov_rise lt 343e-6 or t_ov_rise gt 713e-6
+  set left = ( $left ov_rise )
+end
+if t_ov_fall lt 726e-6 or t_ov_fall gt 1151e-6
+  set left = ( $left ov_fall )
+end
+if $#left gt 0
+  echo trips outside their slow bands: $left
+  quit 1
+end
 .endc
 .end
