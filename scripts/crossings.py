@@ -79,7 +79,7 @@ class Run:
         if self.failures:
             return "run failed"
         if self.rows_not_met():
-            return "rows not met"
+            return f"rows not met: {len(self.rows_not_met())} of {len(self.rows)}"
         if self.rows:
             return "rows met"
         return "no row judged"
@@ -163,8 +163,8 @@ def simulate(bench, corner):
 
 
 def log_end(text):
-    """The last line of the run log that signoff points to, or None."""
-    match = re.search(r"see (\S+/run\.log)", text)
+    """The last line of a deck that ngspice left with an error, or None."""
+    match = re.search(r"ngspice: exit code \d+; see (\S+/run\.log)", text)
     path = match and ROOT / match.group(1)
     if not path or not path.is_file():
         return None
@@ -254,12 +254,13 @@ def record(runs, corners, benches, commit, date, jobs):
         f"   signoff sim {CONFIG} BENCH --corner CROSSING --samples 0 -j 1 \\",
         f"       --out {OUT}/CROSSING.BENCH",
         "",
-        *paragraph("Rows that take mismatch samples (the trip rows) are left "
-                   "out by ``--samples 0``, so the trip bench gives figures "
-                   "and no row. Rows, their status and every failure are "
-                   "quoted as signoff printed them. The crossings are the "
-                   f"corners below, which {CONFIG} adds to the sign-off "
-                   "corners."),
+        *paragraph("Rows that take mismatch samples are left out by "
+                   f"``--samples 0``, so {CONFIG} judges the trip figures "
+                   "against the same limits in rows of its own, named with "
+                   "_nominal. Rows, their status and every failure are quoted "
+                   "as signoff printed them, and stretch rows are among "
+                   "them. The crossings are the corners below, which "
+                   f"{CONFIG} adds to the sign-off corners."),
         *table(["Crossing", "Process", "Temperature", "Rail", "Passives",
                 "vlogic"], [describe(corner) for corner in corners]),
         "2 Summary",

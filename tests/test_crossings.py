@@ -51,7 +51,7 @@ def test_missed_rows():
     assert run.rows[1] == ("flag_delay_ov", "met on the schematic",
                            "109.6 ns (at most 250) at tt")
     assert run.failures == []
-    assert run.outcome() == "rows not met"
+    assert run.outcome() == "rows not met: 3 of 4"
 
 
 # ------------------------------------------------------------------------------
@@ -64,6 +64,22 @@ def test_failed_run():
     assert run.figures == {}
     assert run.failures[0].startswith("ngspice: exit code 1")
     assert run.rows_not_met()[0][:2] == ("rail_current", "not measured")
+    assert run.outcome() == "run failed"
+
+
+def test_failed_measure():
+    run = parse("delay_failed.txt", "delay", "ss_cold_high_logic", 1)
+    assert run.figures == {}
+    assert run.failures[0].startswith("the measure uv_trip, t_uv_step found nothing")
+    assert len(run.rows_not_met()) == 4
+    assert run.outcome() == "run failed"
+
+
+def test_failed_command():
+    run = parse("model_failed.txt", "model", "ff_res_high", 1)
+    assert run.figures == {}
+    assert "rail 2.2743 V outside the divider's sweep" in run.failures[0]
+    assert [row[1] for row in run.rows] == ["not measured"] * 4
     assert run.outcome() == "run failed"
 
 
@@ -136,7 +152,7 @@ def test_record_states_failures_and_passes():
 
     summary = text.split("2 Summary")[1].split("3 Crossings")[0]
     cells = [re.split(r"\s{2,}", line) for line in summary.splitlines()]
-    assert ["delay", "rows not met", "not run"] in cells
+    assert ["delay", "rows not met: 3 of 4", "not run"] in cells
     assert ["current", "rows met", "run failed"] in cells
     assert ["guard", "not run", "run failed"] in cells
     assert ["delay.uv_delay_ns", "486.8", "not run"] in cells
@@ -155,3 +171,4 @@ def test_log_end_of_a_failed_deck(tmp_path):
     assert crossings.log_end(f"trip tt: ngspice: exit code 1; see {log}") == "uv_fall left its band"
     assert crossings.log_end(f"trip tt: ngspice: exit code 1; see {tmp_path}/none/run.log") is None
     assert crossings.log_end("SIGNOFF ERROR: there is no bench guard") is None
+    assert crossings.log_end(f"trip tt: the measure uv_rise found nothing; see {log}") is None
