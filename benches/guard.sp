@@ -18,7 +18,7 @@ vvccd  vccd     0    {vlogic}
 * ------------------------------------------------------------------------------
 * out at 0 drives in_window to the rail, where its port is tied as well.
 * bias_ok sits on the rail and ready on vccd.
-xflag  vdd 0 vccd 0 0 vccd vdd hyst hyst_n det fault vdd rail_ok uvov_flag
+xflag  vdd 0 vccd 0 0 vccd vdd hyst hyst_n det fault vdd rail_ok search_ok uvov_flag
 chyst   hyst    0 20f
 chyst_n hyst_n  0 20f
 cdet    det     0 5f

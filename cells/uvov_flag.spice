@@ -9,7 +9,7 @@
 * one threshold. Its output rail_ok lives on vccd and is low from a 0 V rail
 * up to the trip.
 
-.subckt uvov_flag vdd vss vccd out hold ready in_window hyst hyst_n det fault bias_ok rail_ok
+.subckt uvov_flag vdd vss vccd out hold ready in_window hyst hyst_n det fault bias_ok rail_ok search_ok
 
 * ------------------------------------------------------------------------------
 * Schmitt inverter
@@ -78,6 +78,18 @@ xlin    rail_ok   rail_low  vss       vss  sky130_fd_pr__nfet_g5v0d10v5 w=1    l
 xlip    rail_ok   rail_low  vccd      vccd sky130_fd_pr__pfet_g5v0d10v5 w=2    l=0.5 ad=0.58  as=0.58  pd=4.58  ps=4.58
 
 * ------------------------------------------------------------------------------
+* Search permit
+* ------------------------------------------------------------------------------
+* rail_ok and bias_ok into a NAND on vccd and a unit inverter; the logic
+* holds or restarts the trim search while search_ok is low
+xkp1    permit_n  rail_ok   vccd      vccd sky130_fd_pr__pfet_g5v0d10v5 w=1    l=0.5 ad=0.29  as=0.29  pd=2.58  ps=2.58
+xkp2    permit_n  bias_ok   vccd      vccd sky130_fd_pr__pfet_g5v0d10v5 w=1    l=0.5 ad=0.29  as=0.29  pd=2.58  ps=2.58
+xkn1    permit_n  rail_ok   permit_m  vss  sky130_fd_pr__nfet_g5v0d10v5 w=1    l=0.5 ad=0.29  as=0.29  pd=2.58  ps=2.58
+xkn2    permit_m  bias_ok   vss       vss  sky130_fd_pr__nfet_g5v0d10v5 w=1    l=0.5 ad=0.29  as=0.29  pd=2.58  ps=2.58
+xkin    search_ok permit_n  vss       vss  sky130_fd_pr__nfet_g5v0d10v5 w=1    l=0.5 ad=0.29  as=0.29  pd=2.58  ps=2.58
+xkip    search_ok permit_n  vccd      vccd sky130_fd_pr__pfet_g5v0d10v5 w=2    l=0.5 ad=0.58  as=0.58  pd=4.58  ps=4.58
+
+* ------------------------------------------------------------------------------
 * Fault gate
 * ------------------------------------------------------------------------------
 * NAND on vccd, in_window last in and next to the output; 1 um pull-ups,
@@ -114,6 +126,8 @@ cw_mirror_a  mirror_a  vss 1f
 cw_mirror_b  mirror_b  vss 1f
 cw_rail_low  rail_low  vss 1f
 cw_rail_ok   rail_ok   vss 2f
+cw_permit_n  permit_n  vss 1f
+cw_permit_m  permit_m  vss 1f
 cw_good_n    good_n    vss 1f
 cw_fault_1   fault_1   vss 1f
 cw_fault_2   fault_2   vss 1f

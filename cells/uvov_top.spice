@@ -18,15 +18,15 @@ xbias vdd vss nbias pbias ncas pcas bias_ok uvov_bias
 * ------------------------------------------------------------------------------
 * Flag
 * ------------------------------------------------------------------------------
-xflag vdd vss vccd out hold ready_r in_window hyst hyst_n det fault bias_ok rail_ok uvov_flag
+xflag vdd vss vccd out hold ready_r in_window hyst hyst_n det fault bias_ok rail_ok search_ok uvov_flag
 
 * ------------------------------------------------------------------------------
 * Logic
 * ------------------------------------------------------------------------------
-abin  [clk en det] [clk_d en_d det_d] logic_in
+abin  [clk en det search_ok] [clk_d en_d det_d search_d] logic_in
 aout  [ready_d hold_d cal_d trim5_d trim4_d trim3_d trim2_d trim1_d trim0_d]
 +     [ready_a hold_a cal_a trim5_a trim4_a trim3_a trim2_a trim1_a trim0_a] logic_out
-actrl [det_d en_d clk_d] [ready_d hold_d cal_d trim5_d trim4_d trim3_d trim2_d trim1_d trim0_d] uvov_ctrl
+actrl [search_d det_d en_d clk_d] [ready_d hold_d cal_d trim5_d trim4_d trim3_d trim2_d trim1_d trim0_d] uvov_ctrl
 
 .model logic_in  adc_bridge (in_low=0.7 in_high=1.1 rise_delay=1p fall_delay=1p)
 .model logic_out dac_bridge (out_low=0 out_high={vlogic} out_undef={vlogic/2} t_rise=2n t_fall=2n)

@@ -15,7 +15,7 @@ LOW_RAIL       = (1.0, 2.4)
 RELEASE_RAIL   = 2.8
 SWEEP_US       = 10
 
-PORTS = "vccd {out} {hold} {ready} {in_window} {hyst} {hyst_n} {det} {fault} {bias_ok} {rail_ok} uvov_flag"
+PORTS = "vccd {out} {hold} {ready} {in_window} {hyst} {hyst_n} {det} {fault} {bias_ok} {rail_ok} {search_ok} uvov_flag"
 
 # ------------------------------------------------------------------------------
 # Switching bench
@@ -135,7 +135,7 @@ echo "{copy}_assert_v = $&{copy}_assert_v"
 
 def ports(suffix, out, bias_ok, ready="rdy", hold="0"):
     names = dict(out=out, hold=hold, ready=ready, bias_ok=bias_ok)
-    for port in ("in_window", "hyst", "hyst_n", "det", "fault", "rail_ok"):
+    for port in ("in_window", "hyst", "hyst_n", "det", "fault", "rail_ok", "search_ok"):
         names[port] = port + suffix
     return PORTS.format(**names)
 

@@ -13,15 +13,16 @@ UV/OV supervisor logic through d_cosim
 
 vclk clk_a 0 pulse(0 1 0 1n 1n 499n 1u)
 ven  en_a  0 pulse(0 1 2.3u 1n 1n 1 2)
+vok  ok_a  0 1
 
-ain [clk_a en_a det_a] [clk en det] input_bridge
+ain [clk_a en_a det_a ok_a] [clk en det ok] input_bridge
 .model input_bridge adc_bridge in_low=0.4 in_high=0.6 rise_delay=1n fall_delay=1n
 
 * ------------------------------------------------------------------------------
 * Logic
 * ------------------------------------------------------------------------------
 
-actrl [det en clk] [ready hold cal trim5 trim4 trim3 trim2 trim1 trim0] uvov_ctrl
+actrl [ok det en clk] [ready hold cal trim5 trim4 trim3 trim2 trim1 trim0] uvov_ctrl
 .model uvov_ctrl d_cosim simulation="build/logic/uvov_ctrl_cosim.so" delay=1n
 
 aout [ready hold cal trim5 trim4 trim3 trim2 trim1 trim0]
