@@ -73,6 +73,20 @@ meas tran t_uv_flag  when v(fault)=half   rise=1 from=169.9u to=176u
 meas tran t_ov_step  when v(vdd)=ov_trip  rise=1 from=679.9u to=680.1u
 meas tran t_ov_flag  when v(fault)=half   rise=1 from=679.9u to=686u
 
+* Each held trip must lie 10 mV inside its 2 mV/us band, 2.98 to 2.82 V for
+* UV and 3.45 to 4.35 V for OV, or the steps would not straddle it.
+set left = ( )
+if uv_trip gt 2.97 or uv_trip lt 2.83
+  set left = ( $left uv_trip )
+end
+if ov_trip lt 3.46 or ov_trip gt 4.34
+  set left = ( $left ov_trip )
+end
+if $#left gt 0
+  echo trips outside their slow bands: $left
+  quit 1
+end
+
 * ------------------------------------------------------------------------------
 * Figures
 * ------------------------------------------------------------------------------
