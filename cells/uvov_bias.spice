@@ -59,11 +59,14 @@ xpk1 k1    vss   vdd   vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0
 xpk2 k2    vss   k1    vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.4 ps=1.4
 xpk3 k3    vss   k2    vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.4 ps=1.4
 xpk4 kick  vss   k3    vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.4 ps=1.4
-* running core outpulls the pull-up, so kick sits near 0 V
-xnk  kick  nbias vss   vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.6 ps=20.6
-* kick pulls pbias and pcas down, so the PMOS side feeds nbias and ncas
+* Running core outpulls the pull-up 10 to 1, so kick sits near 0 V. The
+* device is long, like the units, so charge left on nbias by a short
+* rail-off (0.43 V against 0.68 V at ff, 125 C) no longer holds kick low.
+xnk  kick  nbias vss   vss sky130_fd_pr__nfet_g5v0d10v5 w=40 l=2  ad=11.6 as=11.6 pd=80.6 ps=80.6
+* kick pulls pbias and pcas down and ncas up, so every branch starts at once
 xns  pbias kick  vss   vss sky130_fd_pr__nfet_g5v0d10v5 w=1  l=1  ad=0.29 as=0.29 pd=2.6 ps=2.6
 xnsc pcas  kick  vss   vss sky130_fd_pr__nfet_g5v0d10v5 w=1  l=1  ad=0.29 as=0.29 pd=2.6 ps=2.6
+xnsn vdd   kick  ncas  vss sky130_fd_pr__nfet_g5v0d10v5 w=1  l=1  ad=0.29 as=0.29 pd=2.6 ps=2.6
 
 * ------------------------------------------------------------------------------
 * Bias good

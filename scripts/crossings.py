@@ -32,6 +32,9 @@ BENCHES = [
     "startup",
     "settle",
     "model",
+    "guard",
+    "biasstep",
+    "repower",
 ]
 
 MAIN_FIGURES = [
@@ -57,8 +60,9 @@ MAIN_FIGURES = [
 # Reading signoff sim
 # ------------------------------------------------------------------------------
 
-NUMBER = re.compile(r"[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?|[-+]?(nan|inf)",
-                    re.IGNORECASE)
+NUMBER = r"(?:[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?|[-+]?(?:nan|inf))"
+# a value, or the range of one that a run printed more than once
+VALUE  = re.compile(rf"{NUMBER}(?:\.\.{NUMBER})?(?:\(sigma {NUMBER}\))?", re.IGNORECASE)
 ROW    = re.compile(r"row (\w+), ([^:]+): (.+)")
 CLOSE  = "Not a sign-off."
 ERROR  = "SIGNOFF ERROR:"
@@ -90,7 +94,7 @@ def read_figures(text):
     figures = {}
     for pair in text.split(", "):
         name, equals, value = pair.partition("=")
-        if not equals or not re.fullmatch(r"\w+", name) or not NUMBER.fullmatch(value):
+        if not equals or not re.fullmatch(r"\w+", name) or not VALUE.fullmatch(value):
             return None
         figures[name] = value
     return figures
@@ -99,7 +103,8 @@ def read_figures(text):
 def parse(text, bench, corner, status):
     """Tabulate one signoff sim call, as printed, with its exit status."""
     run = Run(bench, corner)
-    head = f"{bench} {corner}: "
+    # a row's own parameter values follow the corner, as in "t_off=5u"
+    head = re.compile(rf"{re.escape(bench)} {re.escape(corner)}((?: [\w.]+=\S+)*): (.*)")
     closed = False
 
     for line in text.splitlines():
@@ -107,10 +112,14 @@ def parse(text, bench, corner, status):
         row = ROW.fullmatch(line)
         if not line:
             continue
-        elif line.startswith(head):
-            figures = read_figures(line[len(head):])
+        elif head.fullmatch(line):
+            variant, text = head.fullmatch(line).groups()
+            figures = read_figures(text)
             if figures is None:
-                run.failures.append(line[len(head):])
+                run.failures.append(text)
+            elif variant:
+                run.figures.update({f"{name}[{variant.strip()}]": value
+                                    for name, value in figures.items()})
             else:
                 run.figures.update(figures)
         elif row:

@@ -172,3 +172,33 @@ def test_log_end_of_a_failed_deck(tmp_path):
     assert crossings.log_end(f"trip tt: ngspice: exit code 1; see {tmp_path}/none/run.log") is None
     assert crossings.log_end("SIGNOFF ERROR: there is no bench guard") is None
     assert crossings.log_end(f"trip tt: the measure uv_rise found nothing; see {log}") is None
+
+
+# ------------------------------------------------------------------------------
+# Ranges and row parameters
+# ------------------------------------------------------------------------------
+
+
+def test_range_of_a_repeated_measure():
+    run = parse("biasstep_ss_hot.txt", "biasstep", "ss_hot", 0)
+    assert run.figures["bias_step_pct"] == "0.44483"
+    assert run.figures["settled"] == "-1.1989e-06..0.10176"
+    assert run.failures == []
+    assert run.outcome() == "rows met"
+
+
+def test_figures_of_each_row_parameter():
+    run = parse("repower_ss_hot.txt", "repower", "ss_hot", 0)
+    assert run.figures["repower_error[t_off=5u]"] == "0"
+    assert run.figures["code_repower[t_off=1m]"] == "43"
+    assert run.figures["code_cold"] == "43"
+    assert "code_cold[t_off=5u]" in run.figures
+    assert run.failures == []
+    assert run.outcome() == "rows met"
+
+
+def test_row_parameter_of_another_corner_is_unread():
+    text = (CASES / "repower_ss_hot.txt").read_text().replace("ss_hot t_off=5u:", "ff_cold t_off=5u:")
+    run = crossings.parse(text, "repower", "ss_hot", 0)
+    assert any(failure.startswith("unread line: repower ff_cold") for failure in run.failures)
+    assert run.outcome() == "run failed"
