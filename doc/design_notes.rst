@@ -264,7 +264,7 @@ good. The table gives its levels at vccd 1.62 and 1.98 V, at the three
 corners and at crossings run in a configuration that adds them to the
 sign-off corners. Every run read the fault high and rail_ok low at 1.0 V.
 
-==========================================  ==============  ==============
+==========================================  ==============  =======
 Corner                                      Release (V)     Assert (V)
 ==========================================  ==============  ==============
 tt                                          2.583 to 2.599  2.532 to 2.537
@@ -289,6 +289,88 @@ nearly all of it in the string, and the current bench at tt reads 45.17 uA
 against 44.77 uA with the rail sense. The comparator draws 2.1 to 3.6 uA from
 vccd at a 3.3 V rail and up to 7.5 uA at 5.5 V (DC sweeps of the flag alone at
 tt, ss_cold, ff_hot and ff, -40 C).
+=======
+2.20 Trim window at the passive crossings
+-----------------------------------------
+
+At ss, 27 C, with low passives the search runs out of trim. The tap U that puts
+the detector at its edge, with the taps at their 2.90 V values, sits at 1.189 V
+there against 1.190 V at x (model detector deck at that crossing), so no
+placement of the ladder reaches it, and the model bench puts code 63 at
+3.035 V. The table below gives the calibrated code of the present design at the
+three corners and the six crossings, from the model bench and the trip bench,
+each without mismatch and over ten samples at the three corners.
+
+=====================================  ===========  ==================  ==========  =================
+Corner                                 Model bench  Model, ten samples  Trip bench  Trip, ten samples
+=====================================  ===========  ==================  ==========  =================
+tt                                     43           37 to 49            44          40 to 48
+ss_cold                                54           48 to 59            53          50 to 58
+ff_hot                                 42           35 to 49            44          39 to 48
+ss, 125 C, high passives, 3.1 V        36                               35
+ff, -40 C, low passives, 3.4 V         46                               47
+ff, 125 C, low passives, 3.1 V         42                               43
+ff, 27 C, high passives, 3.3 V         20                               20
+ss, 27 C, low passives, 3.3 V          beyond 63                        63
+ss, -40 C, high passives, vccd 1.98 V  54                               53
+=====================================  ===========  ==================  ==========  =================
+
+The model bench does not see the rail or vccd, so the two crossings that differ
+from ss_cold and ff_hot only in those repeat their figures. Over the same ten
+samples the model's step at ff_hot reaches 19.5 mV, while the step row, taken
+at the corner without mismatch, reads 16.7 mV. With L held at 0.261 V (DC
+search of follower, clamp, detector and bias), U at the edge rises 48 mV from
+tt to ss and 51 mV from tt to low passives, and at ss with low passives the two
+add. The passive term is the follower's overdrive, which follows the absolute
+PTAT current as 1/R. Little of the ladder lies above tt. The span from code 32
+to code 63 must reach 480 mV while the step at ff_hot, about 6% larger than at
+tt, stays under 18 mV, which holds tt at code 40 or above, and code 63 must
+stay under x. That leaves about 19 codes, some 70 mV of U, above tt, and
+mismatch alone moves the code by four to six either way, mostly through the
+unit current.
+
+Three changes were tried. The first re-centred the ladder alone, which cannot
+reach ss with low passives for the reason above and gains at most three codes
+of margin at the other corners (model block tables with the ladder moved). The
+second widened the follower and put a res_high_po in its source path, whose
+drop 8 Iu Rs is a resistor ratio times n Vt ln 8 and so does not follow 1/R.
+The table below gives U at tt and its rise at three corners (model detector
+deck with the present ladder), and the step at ff_hot over the step at tt.
+
+================  =========  =======  =======  ================  ======  ==========
+Follower          Source     U at tt  ss_cold  ss, low passives  ff_hot  Step ratio
+================  =========  =======  =======  ================  ======  ==========
+W 2.4, L 4 (now)  none       1.093 V  +37 mV   +96 mV            -4 mV   1.05
+W 3.0, L 4        2.58 kOhm  1.066 V  +47 mV   +92 mV            -22 mV  1.09
+W 3.6, L 4        4.88 kOhm  1.051 V  +54 mV   +86 mV            -34 mV  1.11
+W 4.8, L 4        7.19 kOhm  1.024 V  +66 mV   +79 mV            -55 mV  1.16
+W 9.6, L 4        24.5 kOhm  1.108 V  +56 mV   +66 mV            -50 mV  1.13
+W 14.4, L 4       27.9 kOhm  1.106 V  +60 mV   +62 mV            -59 mV  1.14
+================  =========  =======  =======  ================  ======  ==========
+
+With W 9.6 and 24.5 kOhm, and code 32 moved to 3.10 V with a 17.0 mV step at
+tt, the model bench calibrates tt at 42 (40 to 46 over ten samples), ss_cold at
+58 (56 to 61), ff_hot at 29 (26 to 32), ss with low passives at 61 and ff with
+high passives at 26, and the step at ff_hot is 18.25 mV. The trip bench puts ss
+with low passives at code 62 with a UV trip of 2.892 V, ss_cold at 58, ff_hot
+at 30 and tt at 44. It was dropped, because the step row fails at ff_hot and
+two corners sit within four codes of the end. The third made the bias resistor
+a res_generic_nd (W 1, L 697, 80.6 kOhm at tt). Its value follows the
+transistor corner through the active width, its temperature coefficient of
+about 1400 ppm/K against 500 ppm/K makes the current less PTAT, and it leaks
+25 nA to the substrate at 125 C. U rose 93 mV at ss with low passives, 67 mV at
+ss_cold and fell 78 mV at ff_hot, so it was dropped as well.
+
+The window is out of reach with these four parts alone. At the trip the
+gate-source voltages of a follower of W 24 and of the detector drift by -0.65
+and -0.89 mV/K (same DC search), so a flat U from a ratio drop needs about
+0.46 V of it, which U cannot hold under x. The overdrive gives the same drift
+from less voltage but follows 1/R, and every follower of the family above
+trades U at ss with low passives against ss_cold and the ff_hot step one for
+one or worse. A window with four codes to spare needs U at ss with low passives
+no more than about 65 mV above tt, with ff_hot's step within 6% of tt's, which
+calls for a smaller mismatch of the unit current or a positive drift that costs
+no headroom under x.
 
 3 Simulation Notes
 ==================
@@ -297,4 +379,6 @@ ngspice's reset followed by a second transient does not restart the d_cosim
 logic, whose state carries over, so every bench runs one transient. XSPICE
 lowers trtol to 1 once an A device is present, which tripled the time points;
 the benches set xtrtol back to 7. Inline comments in netlists use a semicolon,
-since an asterisk starts a comment only at the start of a line.
+since an asterisk starts a comment only at the start of a line. The model
+bench sweeps the divider from 1.8 to 5.5 V, because code 63 trips at 2.289 V
+at ff with high passives and code 0 above 4.5 V at ss with low ones.

@@ -19,7 +19,7 @@ CORE = ROOT / "cells" / "uvov_core.spice"
 # Sweeps
 # ------------------------------------------------------------------------------
 
-RAIL_SWEEP   = (2.3, 4.5, 0.05)       # divider rail, V
+RAIL_SWEEP   = (1.8, 5.5, 0.05)       # divider rail, V
 INJECTED_A   = 100e-9                 # test current into L
 BLOCK_RAILS  = (2.8, 3.6)             # follower and detector rail, V
 LEVELS       = tuple(round(0.20 + 0.01 * k, 2) for k in range(19))    # L source, V
