@@ -50,28 +50,47 @@ ready    output     1.8 V logic, high once calibration is done
 ---------------
 
 While en is low the trim code is 32 and fault is held high. The sequence
-below runs once on each rising en.
+below runs on each rising en once the search permit is high. The permit,
+search_ok, is the flag block's low-rail guard and the bias good output taken
+together on vccd.
 
 =====================================================  ======
 Step                                                    Cycles
 =====================================================  ======
-enable through a two-stage synchroniser                 2
-cal and hold asserted, taps settle                      2
-six bits, each set, settled 2 us, judged through a      24
-two-stage synchroniser of det
-divider restored, hold released                         1
-ready asserted                                          1
+enable and permit through two-stage synchronisers       2
+cal and hold asserted                                   1
+taps settle at code 32                                  2
+six bits, each set, settled three cycles and judged     30
+through a two-stage synchroniser of det
+divider restored and hold released, then ready          1
 =====================================================  ======
 
-A bit is cleared when det shows the detector conducting, because the code
-is then too high. A falling en returns every output to its reset value.
+The sequence takes 36 cycles from en to ready when the permit is already high
+at en, and one more when the bias good output rises in the cycle after en, as
+on a 1 us rail ramp with en raised at 3.0 V. A bit is cleared when det shows
+the detector conducting, because the code is then too high. A falling en
+returns every output to its reset value.
 
-3.2 Fault flag
+3.2 Lost rail during calibration
+--------------------------------
+
+When the permit falls before the divider is restored, the logic drops cal
+and hold at once and starts the search again from code 32 when the permit
+returns. The bias good output falls when the bias stops, and the guard when
+the rail falls below about 2.5 V. A dip that stays above the guard lets the
+search run on, and it still ends at the cold-start code (re-power bench,
+2.75 V dip). After calibration a lost permit leaves the code as it is, and
+fault is held high by the flag while the bias or the rail is low.
+
+3.3 Fault flag
 --------------
 
 fault is low only while the rail lies inside the window, ready is high and
 the bias is running. A low-rail guard in the flag holds fault high below
-about 2.6 V, where the rail-level nodes cannot be trusted.
+about 2.6 V, where the rail-level nodes cannot be trusted. It is referenced to
+the difference of a thick-oxide and a native threshold over a resistor ratio,
+so it follows neither vccd nor one threshold, and it releases at 2.57 to
+2.63 V over the corners, the crossings and vccd from 1.62 to 1.98 V.
 
 4 Characteristics
 =================
@@ -150,13 +169,16 @@ uvov_divider    480 kOhm res_high_po string, six complementary binary segment
                 pairs and a hysteresis pair with W 40 switches, kit capacitors
                 compensating every section to 96 ns
 uvov_follower   native follower at 8 Iu with a 9 Iu drain limit from the same
-                row of NMOS units, 1 pF at a
-uvov_clamp      native diode at 1 Iu from a to a 30 kOhm vref tap
+                row of NMOS units, both cascoded, 1 pF at a
+uvov_clamp      native diode at 1 Iu from a to a 32 kOhm vref tap at 0.251
+                vref
 uvov_detector   four native units and a switched fifth, cascoded current-mode
-                load, 0.96 mirror of the detector's own current into l
-uvov_bias       weak-inversion beta multiplier with a start-up branch and a
-                bias good output
-uvov_flag       Schmitt inverter, hysteresis gate, rail guard and fault gate
+                load, half copy against a 2 Iu reference from a local diode,
+                0.96 mirror of the detector's own current into l
+uvov_bias       weak-inversion beta multiplier with every mirror cascoded, the
+                cascode biases, a start-up branch and a bias good output
+uvov_flag       Schmitt inverter, hysteresis gate, low-rail guard, search
+                permit and fault gate
 uvov_lsup       1.8 V to rail level shifter, both polarities
 ==============  ===============================================================
 
@@ -178,6 +200,11 @@ current   rail current averaged over 20 clock periods after calibration
 function  0 to 5.5 V with a dip to 1.0 V, flag checked at levels clear of
           every trip band
 startup   rail ramped in 1 us and in 1 ms, PTAT current 20 us after each
+biasstep  200 mV rail steps with 10 ns edges about 2.9 and 3.8 V, PTAT
+          currents against their settled values
+repower   calibrated code after a rail-off of 5 us or 1 ms and after rail
+          dips to 0 V and 2.75 V during the search, against a cold start
+guard     rail ramped at 10 mV/us, the guard's release and assert levels
 settle    tap u 2 us after the 31 to 32 trim step, reference forced
 model     block simulations, behavioural model of the UV trip against code
 logic     Verilator bench of the logic around a behavioural comparator

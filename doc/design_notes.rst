@@ -372,6 +372,111 @@ no more than about 65 mV above tt, with ff_hot's step within 6% of tt's, which
 calls for a smaller mismatch of the unit current or a positive drift that costs
 no headroom under x.
 
+The bias of section 2.21 leaves this unchanged. With it the trip bench
+calibrates at codes 45 to 52 at tt, 56 to 62 at ss_cold and 43 to 51 at
+ff_hot over ten samples each (signoff sim on commit 518f309). At the
+crossings without mismatch it calibrates at 43 at ss, 125 C, 46 at ff,
+-40 C, 46 at ff, 125 C with a 3.1 V rail, 21 at ff with high passives and 57
+at ss, -40 C with vccd 1.98 V, and runs out at code 63 at ss with low
+passives (crossings record on the same commit). With high passives at ff the
+step around the calibrated code is 18.9 mV (model bench). A fourth change,
+code 32 moved from 3.11 to 3.22 V, raised every calibrated code by three or
+four, since a higher trip at code 32 asks for a higher code at 2.90 V, while
+code 32 below 3.11 V takes the span below it under 480 mV at tt (model bench),
+so the ladder stays as it is. The window stays open in the pending list.
+
+2.21 Bias moved by rail-swinging drains
+---------------------------------------
+
+A 200 mV rail step with a 10 ns edge moved every PTAT current of the first
+cut by up to 6.4% at tt (bias-step bench on the first cut's cells), and
+nbias dipped 3.5 mV and took about 2.5 us to recover. The follower's sinks
+sit on nbias, so a was held high against the UV edge and the flag took 443 to
+559 ns. The cause is the overlap capacitance of mirror devices whose drains
+move with the rail or with a gain node: the ratio-8 group at pbias, the nine
+drain-limit units at pref, the eight sinks at a and the comparator's
+reference at c. Every mirror on nbias and pbias now sits under a cascode,
+with ncas and pcas from W/L 0.25 and W/L 0.125 diodes at 1 Iu, which leave
+about 0.23 V on each NMOS mirror and 0.44 V on each PMOS one.
+
+The first cascoded cut still moved the currents by 2.5% at tt. Three more
+sources were found by probing the bias-step bench, each removed in turn.
+The detector's current limit (W 160, in triode) carried the movement of its
+drain pl into pbias through its large gate, so its gate is now a local
+diode. pbias and pcas lagged the rail through their wire and junction
+capacitance to ground, so pbias has 3 pF to the rail and pcas 2 pF. With
+those, tt read 0.66% but ss_cold 1.54%, because the comparator's reference
+left saturation whenever c fell and its channel charge landed on nbias (a
+fixed gate in its place removed that part). The reference now also takes
+its gate from a local diode fed by a PMOS unit. The cascodes whose drains
+swing with the rail or c are narrow, and ncas carries 4 pF. A narrower
+cascode on the drain limit (W 4 for 9 Iu) was tried and starved the
+follower, since the limit's units left saturation and fell below the sink:
+a sat at 0.40 V at a 3.3 V rail and the detector never conducted. It is W
+20. The bias-step bench now reads 0.55% at tt, 0.55% at ss_cold and 0.71%
+at ff_hot (signoff sim without mismatch, commit 715a22d).
+
+2.22 OV flag after the stiff bias
+---------------------------------
+
+With the bias stiff, the UV flag took 169, 190 and 158 ns at tt, ss_cold and
+ff_hot, but the OV flag slowed from 110 to 194 ns at tt and to 243 ns at
+ss_cold (delay bench without mismatch). In the first cut the OV step had
+raised nbias by 4 mV, which raised the comparator's reference by 11% just
+when c had to fall. The comparator is now a half copy against 2 Iu, which
+keeps the trip at 4 Iu and doubles the current that slews c. The flag then
+took 137, 155 and 130 ns after the UV step and 147, 166 and 126 ns after the
+OV step.
+
+2.23 Clamp current and the OV trip
+----------------------------------
+
+The cascodes moved the OV trip at tt from 3.75 to 3.52 V, and at ss_cold
+below the delay bench's 3.45 V band. In the first cut the drain limit's
+units ran at about 2 V of drain against the sinks' 0.5 V, so the clamp got
+more than its 1 Iu. Under equal cascodes it gets exactly 1 Iu. VM is raised
+from 0.236 to 0.251 of vref, and the OV trip reads 3.763, 3.676 and
+3.913 V at tt, ss_cold and ff_hot (trip bench without mismatch).
+
+2.24 Calibration point after the bias change
+--------------------------------------------
+
+With the new bias, S and g fitted at tt moved from 0.3662 and 0.5731 to
+0.3937 and 0.6121, code 32 fell to 2.999 V and the span below it to 442 mV.
+The calibrated trip at tt rose to 2.929 V, since the offset between
+calibration and normal operation went from -31 mV to +2 mV. The ladder is
+resized from the new fit and kX is set for 2.898 V. The trip bench then reads
+2.8996, 2.8938 and 2.9042 V at codes 46, 57 and 45, and the model bench a span
+of 480.1 mV below code 32 at tt. Moving code 32 to 3.22 V to gain margin at
+the top of the ladder raised every calibrated code by three or four (model
+bench), since a higher trip at code 32 asks for a higher code at 2.90 V, and
+moving it below 3.11 V takes the span below 480 mV, so it stays there.
+
+2.25 Search through a rail dip
+------------------------------
+
+With the search blind to the rail, a dip to 0 V for 5 us during bit 4 ended
+the calibration at code 60 against a cold start's 46 at tt and 45 at ff_hot
+(re-power bench). The logic now takes search_ok, the guard's rail_ok and the
+bias good on vccd, through a two-stage synchroniser. The search waits for it
+and starts again from code 32 with the divider restored whenever it falls
+before the divider is restored. A dip to 2.75 V leaves the guard released
+and the search running, and still ends at the cold-start code, so a search
+that continues between the guard's release and 3.0 V is shown to decide
+correctly there.
+
+2.26 Start-up held off by residual charge
+-----------------------------------------
+
+At ff, 125 C with a 3.1 V rail, a rail-off of 5 us ended the next
+calibration at code 31 against 46 (re-power bench). nbias kept 0.43 V through
+the rail-off against 0.68 V when running, which held the short kick sensor
+(W 10, L 0.5) on, so kick rose only to 0.4 to 0.7 V and the core crept up from
+2% of its current for 7 us. bias_ok rose at 7.6% of the current, and bit 5
+was judged on an unsettled bias. The kick sensor is now long (W 40, L 2), so
+only a core near its running level holds kick low, and kick also lifts ncas.
+The re-power and dip figures are then 0 codes at every corner and crossing.
+
 3 Simulation Notes
 ==================
 

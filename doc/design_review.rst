@@ -72,3 +72,57 @@ shortest run that would show it.
                                                   current and the rest is a fixed
                                                   offset taken into kX.
 ==  ==================================  ========  ====================================  ==================================
+
+3 Review of the First Landing
+=============================
+
+The first landing was run outside CI at the corners and the crossings, with
+internal nodes saved, and the fix direction was worked through by hand. The
+table lists each failing case found there, its fix and the row or run that
+covers it.
+
+==  ====================================  ========  ====================================  ==============================
+#   Failing case                          Severity  Fix                                   Covered by
+==  ====================================  ========  ====================================  ==============================
+1   UV step at tt, 2.994 to 2.794 V in    high      Every mirror on nbias and pbias       bias_step row, flag_delay_uv,
+    10 ns: nbias fell 4 mV for about 2.5            under a cascode, the current limit    flag_delay_ov
+    us through the overlap of mirror                and the comparator's reference fed
+    drains that move with the rail, a               from local diodes; every PTAT
+    was held high and the comparator's              current within 1% of its settled
+    reference fell, so the flag took 443            value through the step.
+    to 559 ns.
+2   Re-power at tt and ff_hot after 5 us  high      Stiff bias, long kick sensor so       repower_code row at 5 us and 1
+    at 0 V: bit 5 judged on a bias at 28            residual charge on nbias cannot hold  ms off, dip_code row, logic
+    to 55% of its current, calibration              the start-up off, search gated by a   bench
+    ended at code 31.                               synchronised search permit and
+                                                    restarted when it falls.
+3   ss at 27 C with low passives: the     high      Not fixed. The tap U needed at the    pending list; crossings record
+    search ends at code 63 and the true             edge lies above x, so no ladder
+    UV trip is 3.032 V; ff with high                reaches it; three changes were tried
+    passives calibrates near code 20.               and dropped (design notes, section
+                                                    2.20).
+4   ss at -40 C with vccd 1.98 V: the     high      Low-rail guard from a difference of   guard_release, guard_assert
+    flag's rail sense tripped at 3.020              two thresholds over a resistor        and guard_hold rows at vccd
+    V, above the detector, and the UV               ratio, output on vccd, releasing at   1.62 and 1.98 V; crossings
+    trip read 3.014 V with 5.9 mV of                2.57 to 2.63 V.                       record
+    hysteresis.
+5   ss with low passives: the UV trip     medium    The trip and delay benches fail when  trip and delay benches
+    fell at the start of the trip                   a trip lies within 10 mV of either
+    bench's slow band and the rising                end of its slow band, and the bands
+    trip on a 45 mV/us segment, and the             cover every trip at the crossings.
+    bench printed 201.8 mV without an
+    error.
+6   A comparator copy with a 40 um nbias  high      No nbias or pbias device has its      bias_step row,
+    device on c, which swings about 3 V             drain on c; the reference is a local  detector_reference_on_nbias
+    on every decision, kicked nbias by              diode's mirror under a narrow         fault
+    1.8 to 6.6 mV.                                  cascode.
+7   Decoupling alone would need 27 to 45  medium    The coupled charge is removed at its  bias_step row
+    pF more on nbias and slow its                   source; the caps hold each gate to
+    recovery in proportion.                         its own source.
+8   A clamp share under 5% at the UV      medium    Accepted; the clamp carries 10 to     uv_hysteresis, model_agreement
+    edge needs V_OV above 4.38 V or kL              30% at the UV edge, and the model
+    above 0.156.                                    and the UV hysteresis carry the
+                                                    follower's reduced gain.
+9   Doubling the follower's gm adds       low       Not pursued; the stiff bias brings    rail_current, flag_delay_uv
+    about 18 uA and saves 10 to 15 ns.              the UV flag to 130 to 155 ns.
+==  ====================================  ========  ====================================  ==============================
