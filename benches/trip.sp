@@ -9,11 +9,11 @@ trip: UV and OV trip points and hysteresis after calibration
 * ------------------------------------------------------------------------------
 * Rail and enable
 * ------------------------------------------------------------------------------
-* Bands: UV falling 3.07 to 2.83 V, UV rising 2.88 to 3.17 V, OV rising
+* Bands: UV falling 3.10 to 2.83 V, UV rising 2.88 to 3.20 V, OV rising
 * 3.42 to 4.18 V, OV falling 4.13 to 3.26 V.
 vrail rail_src 0 pwl(0 0  1u {vdd}  60u {vdd}
-+                    66u 3.07   186u 2.83   188u 2.88   333u 3.17
-+                   338u 3.42   718u 4.18   721u 4.13  1156u 3.26)
++                    66u 3.10   201u 2.83   203u 2.88   363u 3.20
++                   368u 3.42   748u 4.18   751u 4.13  1186u 3.26)
 ven   en_b     0 pwl(0 {vlogic} {3.0/vdd*1u} {vlogic} {3.0/vdd*1u+10n} 0)
 
 .include $ROOT/benches/uvov_harness.spice
@@ -21,7 +21,7 @@ ven   en_b     0 pwl(0 {vlogic} {3.0/vdd*1u} {vlogic} {3.0/vdd*1u+10n} 0)
 .control
 save v(fault) v(vdd) v(vccd) v(en) v(ready)
 +    v(xtop.trim_p5) v(xtop.trim_p4) v(xtop.trim_p3) v(xtop.trim_p2) v(xtop.trim_p1) v(xtop.trim_p0)
-tran 0.2u 1156u
+tran 0.2u 1186u
 
 * ------------------------------------------------------------------------------
 * Trips
@@ -30,14 +30,14 @@ tran 0.2u 1156u
 * trip that leaves its band is still found and reported below.
 meas tran vl        find v(vccd) at=5u
 let half = vl/2
-meas tran uv_fall   find v(vdd) when v(fault)=half rise=1 from=60u  to=188u
-meas tran uv_rise   find v(vdd) when v(fault)=half fall=1 from=186u to=338u
-meas tran ov_rise   find v(vdd) when v(fault)=half rise=1 from=333u to=721u
-meas tran ov_fall   find v(vdd) when v(fault)=half fall=1 from=718u to=1156u
-meas tran t_uv_fall when v(fault)=half rise=1 from=60u  to=188u
-meas tran t_uv_rise when v(fault)=half fall=1 from=186u to=338u
-meas tran t_ov_rise when v(fault)=half rise=1 from=333u to=721u
-meas tran t_ov_fall when v(fault)=half fall=1 from=718u to=1156u
+meas tran uv_fall   find v(vdd) when v(fault)=half rise=1 from=60u  to=203u
+meas tran uv_rise   find v(vdd) when v(fault)=half fall=1 from=201u to=368u
+meas tran ov_rise   find v(vdd) when v(fault)=half rise=1 from=363u to=751u
+meas tran ov_fall   find v(vdd) when v(fault)=half fall=1 from=748u to=1186u
+meas tran t_uv_fall when v(fault)=half rise=1 from=60u  to=203u
+meas tran t_uv_rise when v(fault)=half fall=1 from=201u to=368u
+meas tran t_ov_rise when v(fault)=half rise=1 from=363u to=751u
+meas tran t_ov_fall when v(fault)=half fall=1 from=748u to=1186u
 meas tran t_cal     trig v(en) val=half rise=1 targ v(ready) val=half rise=1
 
 * ------------------------------------------------------------------------------
@@ -67,16 +67,16 @@ print uv_fall uv_hyst_mv ov_rise ov_hyst_mv cal_cycles code
 * A trip closer than 10 mV (5 us) to either end of its own band was taken
 * off the slow ramp, so the run fails rather than print a wrong hysteresis.
 set left = ( )
-if t_uv_fall lt 71e-6  or t_uv_fall gt 181e-6
+if t_uv_fall lt 71e-6  or t_uv_fall gt 196e-6
   set left = ( $left uv_fall )
 end
-if t_uv_rise lt 193e-6 or t_uv_rise gt 328e-6
+if t_uv_rise lt 208e-6 or t_uv_rise gt 358e-6
   set left = ( $left uv_rise )
 end
-if t_ov_rise lt 343e-6 or t_ov_rise gt 713e-6
+if t_ov_rise lt 373e-6 or t_ov_rise gt 743e-6
   set left = ( $left ov_rise )
 end
-if t_ov_fall lt 726e-6 or t_ov_fall gt 1151e-6
+if t_ov_fall lt 756e-6 or t_ov_fall gt 1181e-6
   set left = ( $left ov_fall )
 end
 if $#left gt 0
