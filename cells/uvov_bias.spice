@@ -42,8 +42,8 @@ xp2c pbias pcas  p2d   vdd sky130_fd_pr__pfet_g5v0d10v5 w=10 l=1  ad=2.9  as=2.9
 * ------------------------------------------------------------------------------
 * Cascode bias
 * ------------------------------------------------------------------------------
-* W/L 0.5 diodes at 1 uA sit about 0.2 V beyond the units, which leaves
-* each mirror that much drain voltage under its cascode
+* W/L 0.25 and 0.125 diodes at 1 uA leave 0.23 V on each NMOS mirror and
+* 0.44 V on each PMOS mirror under its cascode
 xqp  q1    pbias vdd   vdd sky130_fd_pr__pfet_g5v0d10v5 w=16 l=16 ad=4.64 as=4.64 pd=32.6 ps=32.6
 xqpc ncas  pcas  q1    vdd sky130_fd_pr__pfet_g5v0d10v5 w=10 l=1  ad=2.9  as=2.9  pd=20.6 ps=20.6
 xqnd ncas  ncas  vss   vss sky130_fd_pr__nfet_g5v0d10v5 w=1  l=4  ad=0.29 as=0.29 pd=2.6  ps=2.6
@@ -71,7 +71,8 @@ xnsn vdd   kick  ncas  vss sky130_fd_pr__nfet_g5v0d10v5 w=1  l=1  ad=0.29 as=0.2
 * ------------------------------------------------------------------------------
 * Bias good
 * ------------------------------------------------------------------------------
-* 1 uA PMOS mirror against a 0.25 uA NMOS sink: sense is high once running
+* 1 uA PMOS mirror against a 0.25 uA NMOS sink: sense is high once
+* running, and kick holds it low while it acts
 xpo  so    pbias vdd   vdd sky130_fd_pr__pfet_g5v0d10v5 w=4  l=4  ad=1.16 as=1.16 pd=8.6  ps=8.6
 xpoc sense pcas  so    vdd sky130_fd_pr__pfet_g5v0d10v5 w=4  l=1  ad=1.16 as=1.16 pd=8.6  ps=8.6
 xno  sense kick  vss   vss sky130_fd_pr__nfet_g5v0d10v5 w=1  l=0.5 ad=0.29 as=0.29 pd=2.6 ps=2.6
@@ -87,7 +88,7 @@ xni2 bias_ok okb vss   vss sky130_fd_pr__nfet_g5v0d10v5 w=1  l=0.5 ad=0.29 as=0.
 * Gate decoupling
 * ------------------------------------------------------------------------------
 * Each gate is held to its own source, so what little charge the cascodes
-* pass moves it by microvolts.
+* pass moves it by a fraction of a millivolt.
 xcp  pbias vdd sky130_fd_pr__cap_mim_m3_1 w=38.7 l=38.7
 xcn  nbias vss sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
 xccp pcas  vdd sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6

@@ -3,7 +3,7 @@
 * ------------------------------------------------------------------------------
 * M1 is four native units and M2 a narrower fifth, switched in by hyst. The
 * detector's own current is mirrored into a sink at l, so l carries no net
-* current whichever state the detector is in. A quarter copy against 1 Iu
+* current whichever state the detector is in. A half copy against 2 Iu
 * sets the trip at 4 Iu, the clamp's density.
 
 .subckt uvov_detector vdd vss a l out hyst nbias pbias ncas pcas

@@ -5,6 +5,8 @@
 * it holds a. Both come from one row of NMOS units on nbias; the limit
 * reaches the drain through a PMOS mirror, so the clamp current is set by
 * the 8 to 9 ratio of neighbouring units rather than by two mirror types.
+* Both groups sit under cascodes at the same drain voltage, which keeps
+* that ratio exact.
 
 .subckt uvov_follower vdd vss u a nbias pbias ncas
 

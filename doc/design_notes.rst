@@ -264,7 +264,7 @@ good. The table gives its levels at vccd 1.62 and 1.98 V, at the three
 corners and at crossings run in a configuration that adds them to the
 sign-off corners. Every run read the fault high and rail_ok low at 1.0 V.
 
-==========================================  ==============  =======
+==========================================  ==============  ==============
 Corner                                      Release (V)     Assert (V)
 ==========================================  ==============  ==============
 tt                                          2.583 to 2.599  2.532 to 2.537
@@ -447,10 +447,7 @@ The calibrated trip at tt rose to 2.929 V, since the offset between
 calibration and normal operation went from -31 mV to +2 mV. The ladder is
 resized from the new fit and kX is set for 2.898 V. The trip bench then reads
 2.8996, 2.8938 and 2.9042 V at codes 46, 57 and 45, and the model bench a span
-of 480.1 mV below code 32 at tt. Moving code 32 to 3.22 V to gain margin at
-the top of the ladder raised every calibrated code by three or four (model
-bench), since a higher trip at code 32 asks for a higher code at 2.90 V, and
-moving it below 3.11 V takes the span below 480 mV, so it stays there.
+of 480.1 mV below code 32 at tt.
 
 2.25 Search through a rail dip
 ------------------------------

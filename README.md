@@ -14,11 +14,12 @@ vdd ──┬─[cal switch]─[Rtop]─ x ─[up segments]─ u ─[down segmen
       │   vref ─[ref switch]─┘          [follower] ── a ──┬── gate  │ source
       │                                        [clamp to VM]  [detector M1 ∥ M2]
       │                                                             │
-[bias: beta multiplier] ── nbias, pbias ──▶ follower, detector    [L sink, mirror
-      │                                                           of the detector]
+[bias: cascoded beta multiplier] ── nbias, pbias, ncas, pcas ──▶ follower, detector
+      │                                                     [L sink, mirror of the detector]
       └─ out ─▶ [Schmitt] ─ in_window ─▶ [flag: rail guard, bias_ok, ready] ─▶ fault
-                              └─ hyst = in_window or hold ─▶ M2, hysteresis segments
-logic (uvov_ctrl.sv, d_cosim): clk, en, det ─▶ trim[5:0], cal, hold, ready ─▶ [level shifters]
+                              ├─ hyst = in_window or hold ─▶ M2, hysteresis segments
+                              └─ search_ok = rail guard and bias_ok ─▶ logic
+logic (uvov_ctrl.sv, d_cosim): clk, en, det, search_ok ─▶ trim[5:0], cal, hold, ready ─▶ [level shifters]
 ```
 
 ## Results
@@ -77,9 +78,12 @@ with d_cosim and vlnggen, Verilator, Icarus Verilog and the sky130A kit under
 |---|---|
 | `make trip` | installs the packages, builds the logic and runs the trip bench at tt, printing the trips and the calibrated code |
 | `make test` | installs the packages, runs the tests and `signoff run` on every configuration in `signoff/` |
+| `make crossings` | runs each bench once at the six crossings of process, temperature, rail, vccd and passives, outside CI, and writes `doc/crossings.rst` |
 
 `bash .ci/run` is what CI runs: it installs the packages, prints
-`signoff/pending` and then runs `make test`.
+`signoff/pending` and then runs `make test`. The Python packages go into a
+virtual environment under `build/venv`, which the Makefile puts first on
+`PATH`.
 
 ## Layout of the project
 
@@ -91,5 +95,5 @@ with d_cosim and vlnggen, Verilator, Icarus Verilog and the sky130A kit under
 | `tables/` | gm/ID, delay and resistor tables and their generator |
 | `model/` | behavioural model of the UV trip against trim code |
 | `signoff/` | sign-off configuration, locked limits and the pending list |
-| `doc/` | datasheet, design notes and review table |
+| `doc/` | datasheet, design notes, review table and the crossings record |
 | `tests/` | tests of the project's own code, planted faults and test cases |
