@@ -100,54 +100,82 @@ run named at the end of section 6. Every figure is from the schematic with
 estimated wire loads, and worst means furthest towards the limit over the
 corners and samples.
 
-============================================  ==========================  ==========  ========  ==========================
-Row                                           Limit                       Worst       Unit      Status
-============================================  ==========================  ==========  ========  ==========================
-UV falling trip after calibration             at least 2.86, at most      2.9208      V         met on the schematic
-                                              2.94
-OV rising trip, untrimmed                     at least 3.45, at most      3.5503      V         met on the schematic
-                                              4.15
-hysteresis at the UV trip                     at least 60, at most 150    75.845      mV        met on the schematic
-hysteresis at the OV trip                     at least 60, at most 150    68.875      mV        met on the schematic
-clock cycles from enable to calibration done  at most 40                  36          cycles    met on the schematic
-fault flag after a step from 100 mV above to  at most 250                 558.7       ns        missed on the schematic
-100 mV below the UV trip
-fault flag after a step from 100 mV below to  at most 250                 141.8       ns        met on the schematic
-100 mV above the OV trip
-stretch goal for the UV flag delay            at most 100                 558.7       ns        missed on the schematic
-                                                                                                (stretch)
-stretch goal for the OV flag delay            at most 100                 141.8       ns        missed on the schematic
-                                                                                                (stretch)
-rail current at 3.3 V after calibration       at most 60                  44.768      uA        met on the schematic
-wrong flag readings over a 0 to 5.5 V rail    at most 0                   0                     met on the schematic
-sweep, typical corner
-wrong flag readings over a 0 to 5.5 V rail    at most 0                   0                     met on the schematic
-sweep
-PTAT current 20 us after a 1 us rail ramp,    at least 0.98, at most      1                     met on the schematic
-over its settled value                        1.02
-PTAT current 20 us after a 1 ms rail ramp,    at least 0.98, at most      1                     met on the schematic
-over its settled value                        1.02
-model against transistors, UV falling trip    at most 15                  0.70236     mV        met on the schematic
-at trim code 32
-UV trip at code 32 less the trip at code 63   at least 480                489.68      mV        met on the schematic
-UV trip at code 0 less the trip at code 32    at least 480                820.19      mV        met on the schematic
-UV trip step between the two trim codes       at most 18                  16.702      mV        met on the schematic
-around the calibrated point
-self-checking logic bench around the analog   at most 0                   0                     met
-model
-outputs unknown after reset in Icarus         at most 0                   0                     met
-violations after detailed routing of the      at most 0                   0                     met
-logic
-on-chip variation derate applied in timing    at least 5                  5           %         met
-worst setup slack at the slow corner          at least 0                  598.01      ns        met
-worst hold slack at the slow corner           at least 0                  0.694       ns        met
-worst setup slack at the fast corner          at least 0                  599.28      ns        met
-worst hold slack at the fast corner           at least 0                  0.2133      ns        met
-checks made by the logic bench, at least one  at least 64                 4326                  met
-for every trim code
-tap U error 2 us after the 31/32 trim step,   at most 0.1                 0.0031                met on the schematic
-in codes
-============================================  ==========================  ==========  ========  ==========================
+==================  ==================================  ================  =========  ======  ================  ====================
+Row                 Description                         Limit             Worst      Unit    Where             Status
+==================  ==================================  ================  =========  ======  ================  ====================
+uv_trip             UV falling trip after calibration   at least 2.86,    2.8828     V       ss_cold sample 8  met on the schematic
+                                                        at most 2.94
+ov_trip             OV rising trip, untrimmed           at least 3.45,    3.9993     V       ff_hot sample 7   met on the schematic
+                                                        at most 4.15
+uv_hysteresis       hysteresis at the UV trip           at least 60, at   64.431     mV      ss_cold sample 8  met on the schematic
+                                                        most 150
+ov_hysteresis       hysteresis at the OV trip           at least 60, at   67.4       mV      ss_cold sample    met on the schematic
+                                                        most 150                             10
+cal_cycles          clock cycles from enable to         at most 40        37         cycles  tt sample 1       met on the schematic
+                    calibration done
+flag_delay_uv       fault flag after a step from 100    at most 250       155.4      ns      ss_cold           met on the schematic
+                    mV above to 100 mV below the UV
+                    trip
+flag_delay_ov       fault flag after a step from 100    at most 250       166.3      ns      ss_cold           met on the schematic
+                    mV below to 100 mV above the OV
+                    trip
+flag_delay_uv_fast  stretch goal for the UV flag delay  at most 100       155.4      ns      ss_cold           missed on the
+                                                                                                               schematic (stretch)
+flag_delay_ov_fast  stretch goal for the OV flag delay  at most 100       166.3      ns      ss_cold           missed on the
+                                                                                                               schematic (stretch)
+rail_current        rail current at 3.3 V after         at most 60        48.216     uA      tt                met on the schematic
+                    calibration
+function_tt         wrong flag readings over a 0 to     at most 0         0                  tt                met on the schematic
+                    5.5 V rail sweep, typical corner
+function            wrong flag readings over a 0 to     at most 0         0                  tt                met on the schematic
+                    5.5 V rail sweep
+startup_fast        PTAT current 20 us after a 1 us     at least 0.98,    1                  ss_cold           met on the schematic
+                    rail ramp, over its settled value   at most 1.02
+startup_slow        PTAT current 20 us after a 1 ms     at least 0.98,    1                  tt                met on the schematic
+                    rail ramp, over its settled value   at most 1.02
+model_agreement     model against transistors, UV       at most 15        0.32039    mV      ff_hot            met on the schematic
+                    falling trip at trim code 32
+trim_span_down      UV trip at code 32 less the trip    at least 480      480.11     mV      tt                met on the schematic
+                    at code 63
+trim_span_up        UV trip at code 0 less the trip at  at least 480      801.07     mV      tt                met on the schematic
+                    code 32
+trim_step           UV trip step between the two trim   at most 18        15.858     mV      tt                met on the schematic
+                    codes around the calibrated point
+logic_bench         self-checking logic bench around    at most 0         0                  tt                met
+                    the analog model
+logic_reset         outputs unknown after reset in      at most 0         0                  tt                met
+                    Icarus
+flow_violations     violations after detailed routing   at most 0         0                  tt                met
+                    of the logic
+flow_derate         on-chip variation derate applied    at least 5        5          %       tt                met
+                    in timing
+setup_slack_slow    worst setup slack at the slow       at least 0        597.84     ns      tt                met
+                    corner
+hold_slack_slow     worst hold slack at the slow        at least 0        0.6934     ns      tt                met
+                    corner
+setup_slack_fast    worst setup slack at the fast       at least 0        599.22     ns      tt                met
+                    corner
+hold_slack_fast     worst hold slack at the fast        at least 0        0.2129     ns      tt                met
+                    corner
+logic_checks        checks made by the logic bench, at  at least 64       5467               tt                met
+                    least one for every trim code
+bias_step           worst PTAT current change through   at most 1         0.7128     %       ff_hot            met on the schematic
+                    200 mV, 10 ns rail steps at 2.9
+                    and 3.8 V
+repower_code        calibrated code after a rail-off,   at most 1         0          codes   tt t_off=5u       met on the schematic
+                    against a cold start
+dip_code            calibrated code after the rail      at most 1         0          codes   tt                met on the schematic
+                    falls to 0 V or 2.75 V during the
+                    search, against a cold start
+settle_codes        tap U error 2 us after the 31/32    at most 0.1       0.0018065          ss_cold           met on the schematic
+                    trim step, in codes
+guard_release       rising rail at which the low-rail   at least 1, at    2.626      V       ff_hot            met on the schematic
+                    guard releases the fault            most 2.75                            vlogic=1.98
+guard_assert        falling rail at which the low-rail  at least 1, at    2.5623     V       ff_hot            met on the schematic
+                    guard asserts the fault             most 2.75                            vlogic=1.98
+guard_hold          wrong fault or rail_ok readings at  at most 0         0                  tt vlogic=1.62    met on the schematic
+                    a 1.0 V rail
+==================  ==================================  ================  =========  ======  ================  ====================
 
 The figure below shows the UV falling trip against the trim code at the
 three corners, with the hysteresis state of calibration held. It comes from
@@ -211,4 +239,15 @@ logic     Verilator bench of the logic around a behavioural comparator
 reset     Icarus test that no output is unknown after reset
 ========  ======================================================================
 
-The figures of section 4 come from ``make test`` (signoff run of signoff/uvov.toml) on commit ea417f4, 2026-12-25, ending SIGNOFF OPEN with the UV flag delay open. Trip rows take ten fixed-seed mismatch samples at each of tt, ss_cold and ff_hot.
+The figures of section 4 come from ``bash .ci/run`` (``make test``, the
+signoff run of signoff/uvov.toml) on a clean clone of commit RUNCOMMIT,
+2026-12-25. Trip rows take ten fixed-seed mismatch samples at each of tt,
+ss_cold and ff_hot, and the guard rows run at vccd 1.62 and 1.98 V.
+
+The benches were also run once at six crossings of process, temperature,
+rail, vccd and passives by ``make crossings``, and doc/crossings.rst records
+every figure and miss. Every bench works at every crossing, except that at
+ss, 27 C with low passives the trim runs out at code 63 and the UV trip lies
+at 3.084 V. That case, the code of 21 with an 18.9 mV step at ff with high
+passives, and ten ss_cold samples reaching code 62 keep the trim window open
+in signoff/pending, as the core layout does.

@@ -26,42 +26,48 @@ logic (uvov_ctrl.sv, d_cosim): clk, en, det, search_ok ─▶ trim[5:0], cal, ho
 
 The table below is the specification's rows as measured by the sign-off run
 named under it. The transistor figures come from the schematic with
-estimated wire loads, since no block is drawn yet; the model rows come from
+estimated wire loads, since no block is drawn yet. The model rows come from
 the behavioural model against a code-32 transistor run, and the logic rows
 from the Verilator bench, the Icarus reset test and the OpenROAD flow.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| UV falling trip after calibration | at least 2.86, at most 2.94 | 2.9208 | V | ss_cold sample 5 | 2.8817 | 2.9208 | met on the schematic |
-| OV rising trip, untrimmed | at least 3.45, at most 4.15 | 3.5503 | V | ss_cold sample 5 | 3.5503 | 4.0297 | met on the schematic |
-| hysteresis at the UV trip | at least 60, at most 150 | 75.845 | mV | ss_cold sample 8 | 75.845 | 130.44 | met on the schematic |
-| hysteresis at the OV trip | at least 60, at most 150 | 68.875 | mV | ss_cold sample 4 | 68.875 | 131.27 | met on the schematic |
-| clock cycles from enable to calibration done | at most 40 | 36 | cycles | tt sample 1 | 36 | 36 | met on the schematic |
-| fault flag after a step from 100 mV above to 100 mV below the UV trip | at most 250 | 558.7 | ns | ff_hot | 443.4 | 558.7 | missed on the schematic |
-| fault flag after a step from 100 mV below to 100 mV above the OV trip | at most 250 | 141.8 | ns | ss_cold | 85.1 | 141.8 | met on the schematic |
-| stretch goal for the UV flag delay | at most 100 | 558.7 | ns | ff_hot | 443.4 | 558.7 | missed on the schematic (stretch) |
-| stretch goal for the OV flag delay | at most 100 | 141.8 | ns | ss_cold | 85.1 | 141.8 | missed on the schematic (stretch) |
-| rail current at 3.3 V after calibration | at most 60 | 44.768 | uA | tt | 44.768 | 44.768 | met on the schematic |
+| UV falling trip after calibration | at least 2.86, at most 2.94 | 2.8828 | V | ss_cold sample 8 | 2.8828 | 2.9065 | met on the schematic |
+| OV rising trip, untrimmed | at least 3.45, at most 4.15 | 3.9993 | V | ff_hot sample 7 | 3.6132 | 3.9993 | met on the schematic |
+| hysteresis at the UV trip | at least 60, at most 150 | 64.431 | mV | ss_cold sample 8 | 64.431 | 117.76 | met on the schematic |
+| hysteresis at the OV trip | at least 60, at most 150 | 67.4 | mV | ss_cold sample 10 | 67.4 | 122.94 | met on the schematic |
+| clock cycles from enable to calibration done | at most 40 | 37 | cycles | tt sample 1 | 37 | 37 | met on the schematic |
+| fault flag after a step from 100 mV above to 100 mV below the UV trip | at most 250 | 155.4 | ns | ss_cold | 129.8 | 155.4 | met on the schematic |
+| fault flag after a step from 100 mV below to 100 mV above the OV trip | at most 250 | 166.3 | ns | ss_cold | 125.3 | 166.3 | met on the schematic |
+| stretch goal for the UV flag delay | at most 100 | 155.4 | ns | ss_cold | 129.8 | 155.4 | missed on the schematic (stretch) |
+| stretch goal for the OV flag delay | at most 100 | 166.3 | ns | ss_cold | 125.3 | 166.3 | missed on the schematic (stretch) |
+| rail current at 3.3 V after calibration | at most 60 | 48.216 | uA | tt | 48.216 | 48.216 | met on the schematic |
 | wrong flag readings over a 0 to 5.5 V rail sweep, typical corner | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | wrong flag readings over a 0 to 5.5 V rail sweep | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | PTAT current 20 us after a 1 us rail ramp, over its settled value | at least 0.98, at most 1.02 | 1 |  | ss_cold | 1 | 1 | met on the schematic |
 | PTAT current 20 us after a 1 ms rail ramp, over its settled value | at least 0.98, at most 1.02 | 1 |  | tt | 1 | 1 | met on the schematic |
-| model against transistors, UV falling trip at trim code 32 | at most 15 | 0.70236 | mV | ss_cold | 0.48964 | 0.70236 | met on the schematic |
-| UV trip at code 32 less the trip at code 63 | at least 480 | 489.68 | mV | tt | 489.68 | 489.68 | met on the schematic |
-| UV trip at code 0 less the trip at code 32 | at least 480 | 820.19 | mV | tt | 820.19 | 820.19 | met on the schematic |
-| UV trip step between the two trim codes around the calibrated point | at most 18 | 16.702 | mV | ff_hot | 15.814 | 16.702 | met on the schematic |
+| model against transistors, UV falling trip at trim code 32 | at most 15 | 0.32039 | mV | ff_hot | 0.14011 | 0.32039 | met on the schematic |
+| UV trip at code 32 less the trip at code 63 | at least 480 | 480.11 | mV | tt | 480.11 | 480.11 | met on the schematic |
+| UV trip at code 0 less the trip at code 32 | at least 480 | 801.07 | mV | tt | 801.07 | 801.07 | met on the schematic |
+| UV trip step between the two trim codes around the calibrated point | at most 18 | 15.858 | mV | tt | 15.362 | 15.858 | met on the schematic |
 | self-checking logic bench around the analog model | at most 0 | 0 |  | tt | 0 | 0 | met |
 | outputs unknown after reset in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
 | violations after detailed routing of the logic | at most 0 | 0 |  | tt | 0 | 0 | met |
 | on-chip variation derate applied in timing | at least 5 | 5 | % | tt | 5 | 5 | met |
-| worst setup slack at the slow corner | at least 0 | 598.01 | ns | tt | 598.01 | 598.01 | met |
-| worst hold slack at the slow corner | at least 0 | 0.694 | ns | tt | 0.694 | 0.694 | met |
-| worst setup slack at the fast corner | at least 0 | 599.28 | ns | tt | 599.28 | 599.28 | met |
-| worst hold slack at the fast corner | at least 0 | 0.2133 | ns | tt | 0.2133 | 0.2133 | met |
-| checks made by the logic bench, at least one for every trim code | at least 64 | 4326 |  | tt | 4326 | 4326 | met |
-| tap U error 2 us after the 31/32 trim step, in codes | at most 0.1 | 0.0031 |  | ss_cold | 0.00052562 | 0.0031 | met on the schematic |
+| worst setup slack at the slow corner | at least 0 | 597.84 | ns | tt | 597.84 | 597.84 | met |
+| worst hold slack at the slow corner | at least 0 | 0.6934 | ns | tt | 0.6934 | 0.6934 | met |
+| worst setup slack at the fast corner | at least 0 | 599.22 | ns | tt | 599.22 | 599.22 | met |
+| worst hold slack at the fast corner | at least 0 | 0.2129 | ns | tt | 0.2129 | 0.2129 | met |
+| checks made by the logic bench, at least one for every trim code | at least 64 | 5467 |  | tt | 5467 | 5467 | met |
+| worst PTAT current change through 200 mV, 10 ns rail steps at 2.9 and 3.8 V | at most 1 | 0.7128 | % | ff_hot | 0.54972 | 0.7128 | met on the schematic |
+| calibrated code after a rail-off, against a cold start | at most 1 | 0 | codes | tt t_off=5u | 0 | 0 | met on the schematic |
+| calibrated code after the rail falls to 0 V or 2.75 V during the search, against a cold start | at most 1 | 0 | codes | tt | 0 | 0 | met on the schematic |
+| tap U error 2 us after the 31/32 trim step, in codes | at most 0.1 | 0.0018065 |  | ss_cold | 0.0010485 | 0.0018065 | met on the schematic |
+| rising rail at which the low-rail guard releases the fault | at least 1, at most 2.75 | 2.626 | V | ff_hot vlogic=1.98 | 2.578 | 2.626 | met on the schematic |
+| falling rail at which the low-rail guard asserts the fault | at least 1, at most 2.75 | 2.5623 | V | ff_hot vlogic=1.98 | 2.522 | 2.5623 | met on the schematic |
+| wrong fault or rail_ok readings at a 1.0 V rail | at most 0 | 0 |  | tt vlogic=1.62 | 0 | 0 | met on the schematic |
 
-Run: `make test` (signoff run of signoff/uvov.toml) on commit ea417f4, 2026-12-25, ending SIGNOFF OPEN with the UV flag delay open. Trip rows take ten fixed-seed mismatch samples at each of tt, ss_cold and ff_hot.
+Run: `bash .ci/run` (`make test`, signoff run of signoff/uvov.toml) on a clean clone of commit RUNCOMMIT, 2026-12-25, ending VERDICT. Trip rows take ten fixed-seed mismatch samples at each of tt, ss_cold and ff_hot. The crossings are recorded in `doc/crossings.rst`.
 
 Rows not met yet are listed, each with its reason, in `signoff/pending`.
 The datasheet is `doc/datasheet.rst`, the design notes `doc/design_notes.rst`
