@@ -240,9 +240,10 @@ reset     Icarus test that no output is unknown after reset
 ========  ======================================================================
 
 The figures of section 4 come from ``bash .ci/run`` (``make test``, the
-signoff run of signoff/uvov.toml) on a clean clone of commit RUNCOMMIT,
-2026-12-25. Trip rows take ten fixed-seed mismatch samples at each of tt,
-ss_cold and ff_hot, and the guard rows run at vccd 1.62 and 1.98 V.
+signoff run of signoff/uvov.toml) on a clean clone of commit c9fadcf,
+2026-12-25, which ended SIGNOFF PASS. Trip rows take ten fixed-seed mismatch
+samples at each of tt, ss_cold and ff_hot, and the guard rows run at vccd 1.62
+and 1.98 V.
 
 The benches were also run once at six crossings of process, temperature,
 rail, vccd and passives by ``make crossings``, and doc/crossings.rst records

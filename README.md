@@ -67,7 +67,7 @@ from the Verilator bench, the Icarus reset test and the OpenROAD flow.
 | falling rail at which the low-rail guard asserts the fault | at least 1, at most 2.75 | 2.5623 | V | ff_hot vlogic=1.98 | 2.522 | 2.5623 | met on the schematic |
 | wrong fault or rail_ok readings at a 1.0 V rail | at most 0 | 0 |  | tt vlogic=1.62 | 0 | 0 | met on the schematic |
 
-Run: `bash .ci/run` (`make test`, signoff run of signoff/uvov.toml) on a clean clone of commit RUNCOMMIT, 2026-12-25, ending VERDICT. Trip rows take ten fixed-seed mismatch samples at each of tt, ss_cold and ff_hot. The crossings are recorded in `doc/crossings.rst`.
+Run: `bash .ci/run` (`make test`, signoff run of signoff/uvov.toml) on a clean clone of commit c9fadcf, 2026-12-25, ending SIGNOFF PASS, in 15.6 minutes. The project's own open items, the drawn core, its layout fault and the trim window, stay in `signoff/pending`, which signoff does not judge. Trip rows take ten fixed-seed mismatch samples at each of tt, ss_cold and ff_hot. The crossings are recorded in `doc/crossings.rst`.
 
 Rows not met yet are listed, each with its reason, in `signoff/pending`.
 The datasheet is `doc/datasheet.rst`, the design notes `doc/design_notes.rst`
