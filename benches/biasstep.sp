@@ -37,7 +37,7 @@ xpp  probe_p pbias vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 
 .include $ROOT/cells/uvov_core.spice
 
 .control
-save i(vpn) i(vpp) v(xbias.nsrc) v(out)
+save i(vpn) i(vpp) v(xbias.nsrc)
 tran 2n 75u
 
 * ------------------------------------------------------------------------------

@@ -7,7 +7,8 @@ repower: calibrated code after a rail-off and after rail dips during the search
 * 2.85 V, a rail-off of t_off and a 1 us ramp back, with enable raised at
 * 3.0 V. The third and fourth are started at the corner's rail, and the
 * rail falls during bit 4 of the search, to 0 V and to 2.75 V for 5 us.
-* Each code is read once the calibration has had 50 us.
+* Each code is read 0.5 us before enable next falls, at least 48 us after
+* it rose.
 
 .param t_off = 5u
 
@@ -15,6 +16,8 @@ repower: calibrated code after a rail-off and after rail dips during the search
 * Schedule
 * ------------------------------------------------------------------------------
 .param t_en    = {3.0/vdd*1u}
+* t_off reaches the schedule through t_dark, since signoff looks for the
+* parameter in braces of its own
 .param t_dark  = {t_off}
 .param t_back  = {61u + t_dark}
 .param t_cal3  = {t_back + 52u}

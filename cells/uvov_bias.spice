@@ -42,8 +42,10 @@ xp2c pbias pcas  p2d   vdd sky130_fd_pr__pfet_g5v0d10v5 w=10 l=1  ad=2.9  as=2.9
 * ------------------------------------------------------------------------------
 * Cascode bias
 * ------------------------------------------------------------------------------
-* W/L 0.25 and 0.125 diodes at 1 uA leave 0.23 V on each NMOS mirror and
-* 0.44 V on each PMOS mirror under its cascode
+* W/L 0.25 and 0.125 diodes at 1 uA leave 0.23 V on the NMOS mirrors and
+* 0.44 V on the PMOS mirrors (ss_cold) under their cascodes. The ratio-8
+* group has only 0.16 V above its resistor, 0.08 V at ss_cold, which is
+* about four thermal voltages.
 xqp  q1    pbias vdd   vdd sky130_fd_pr__pfet_g5v0d10v5 w=16 l=16 ad=4.64 as=4.64 pd=32.6 ps=32.6
 xqpc ncas  pcas  q1    vdd sky130_fd_pr__pfet_g5v0d10v5 w=10 l=1  ad=2.9  as=2.9  pd=20.6 ps=20.6
 xqnd ncas  ncas  vss   vss sky130_fd_pr__nfet_g5v0d10v5 w=1  l=4  ad=0.29 as=0.29 pd=2.6  ps=2.6

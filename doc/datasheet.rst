@@ -95,8 +95,9 @@ so it follows neither vccd nor one threshold, and it releases at 2.57 to
 4 Characteristics
 =================
 
-The characteristics are the specification's rows, measured by the sign-off
-run named at the end of section 6. Every figure is from the schematic with
+The characteristics are the specification's rows, followed by the project's
+own rows from logic_checks on, measured by the sign-off run named at the end
+of section 6. Every figure is from the schematic with
 estimated wire loads, and worst means furthest towards the limit over the
 corners and samples.
 

@@ -398,7 +398,10 @@ move with the rail or with a gain node: the ratio-8 group at pbias, the nine
 drain-limit units at pref, the eight sinks at a and the comparator's
 reference at c. Every mirror on nbias and pbias now sits under a cascode,
 with ncas and pcas from W/L 0.25 and W/L 0.125 diodes at 1 Iu, which leave
-about 0.23 V on each NMOS mirror and 0.44 V on each PMOS one.
+about 0.23 V on the NMOS mirrors and 0.44 V on the PMOS ones at ss_cold. The
+ratio-8 group keeps only 0.16 V at tt and 0.08 V at ss_cold above its
+resistor, about four thermal voltages, so its current still follows ncas a
+little (probes of the bias-step bench).
 
 The first cascoded cut still moved the currents by 2.5% at tt. Three more
 sources were found by probing the bias-step bench, each removed in turn.

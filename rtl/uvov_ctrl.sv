@@ -8,7 +8,7 @@ module uvov_ctrl (
   input  logic       clk,
   input  logic       en,
   input  logic       det,
-  input  logic       bias_ok,
+  input  logic       search_ok,
   output logic [5:0] trim,
   output logic       cal,
   output logic       hold,
@@ -25,7 +25,7 @@ module uvov_ctrl (
 
   logic [1:0] enable_sync;
   logic [1:0] detect_sync;
-  logic [1:0] bias_sync;
+  logic [1:0] permit_sync;
   logic [2:0] state;
   logic [2:0] phase;
   logic [5:0] trial_bit;
@@ -47,8 +47,8 @@ module uvov_ctrl (
     else     detect_sync <= {detect_sync[0], det};
 
   always_ff @(posedge clk or negedge en)
-    if (!en) bias_sync <= 2'b00;
-    else     bias_sync <= {bias_sync[0], bias_ok};
+    if (!en) permit_sync <= 2'b00;
+    else     permit_sync <= {permit_sync[0], search_ok};
 
   // ---------------------------------------------------------------------------
   // Bit decision
@@ -63,9 +63,9 @@ module uvov_ctrl (
   // Each bit is judged five cycles after it is set. The detector is sampled
   // three cycles after the code changes, since near its edge it needs more
   // than 2 us to turn, and the synchroniser adds two more. The search waits
-  // for a good bias and starts again from the reset code whenever the bias
-  // is lost before the divider is restored, since a decision on a dying rail
-  // is not trusted.
+  // for search_ok, the rail guard and the bias good together, and starts
+  // again from the reset code whenever it falls before the divider is
+  // restored, since a decision on a dying rail is not trusted.
 
   always_ff @(posedge clk or negedge en)
     if (!en) begin
@@ -75,7 +75,7 @@ module uvov_ctrl (
       trim_reg  <= RESET_CODE;
       cal_reg   <= 1'b0;
       ready_reg <= 1'b0;
-    end else if (!bias_sync[1] && state != DONE) begin
+    end else if (!permit_sync[1] && state != DONE) begin
       state   <= WAIT;
       cal_reg <= 1'b0;
     end else begin

@@ -12,14 +12,14 @@ module uvov_ctrl_cosim (
 );
 
   uvov_ctrl ctrl (
-    .clk     (din[0]),
-    .en      (din[1]),
-    .det     (din[2]),
-    .bias_ok (din[3]),
-    .trim    (dout[5:0]),
-    .cal     (dout[6]),
-    .hold    (dout[7]),
-    .ready   (dout[8])
+    .clk       (din[0]),
+    .en        (din[1]),
+    .det       (din[2]),
+    .search_ok (din[3]),
+    .trim      (dout[5:0]),
+    .cal       (dout[6]),
+    .hold      (dout[7]),
+    .ready     (dout[8])
   );
 
 endmodule

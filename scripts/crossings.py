@@ -54,6 +54,12 @@ MAIN_FIGURES = [
     ("model",    "error_mv"),
     ("model",    "calibrated_code"),
     ("model",    "trim_step_mv"),
+    ("guard",    "release_v[vlogic=1.62]"),
+    ("guard",    "release_v[vlogic=1.98]"),
+    ("biasstep", "bias_step_pct"),
+    ("repower",  "repower_error[t_off=5u]"),
+    ("repower",  "repower_error[t_off=1m]"),
+    ("repower",  "dip_error"),
 ]
 
 # ------------------------------------------------------------------------------

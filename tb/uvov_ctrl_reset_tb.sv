@@ -12,7 +12,7 @@ module uvov_ctrl_reset_tb;
   logic       clk = 1'b0;
   logic       en  = 1'b0;
   logic       det;
-  logic       bias_ok = 1'b1;
+  logic       search_ok = 1'b1;
   logic [5:0] trim;
   logic       cal;
   logic       hold;
@@ -22,14 +22,14 @@ module uvov_ctrl_reset_tb;
   int unknown = 0;
 
   uvov_ctrl dut (
-    .clk     (clk),
-    .en      (en),
-    .det     (det),
-    .bias_ok (bias_ok),
-    .trim    (trim),
-    .cal     (cal),
-    .hold    (hold),
-    .ready   (ready)
+    .clk       (clk),
+    .en        (en),
+    .det       (det),
+    .search_ok (search_ok),
+    .trim      (trim),
+    .cal       (cal),
+    .hold      (hold),
+    .ready     (ready)
   );
 
   always #(PERIOD / 2) clk = ~clk;

@@ -17,7 +17,7 @@ module uvov_ctrl_tb;
   logic       en;
   int         edge_code;
   logic       det;
-  logic       bias_ok;
+  logic       search_ok;
   logic [5:0] trim;
   logic       cal;
   logic       hold;
@@ -28,20 +28,20 @@ module uvov_ctrl_tb;
   bit complete = 1'b0;
 
   uvov_ctrl dut (
-    .clk     (clk),
-    .en      (en),
-    .det     (det),
-    .bias_ok (bias_ok),
-    .trim    (trim),
-    .cal     (cal),
-    .hold    (hold),
-    .ready   (ready)
+    .clk       (clk),
+    .en        (en),
+    .det       (det),
+    .search_ok (search_ok),
+    .trim      (trim),
+    .cal       (cal),
+    .hold      (hold),
+    .ready     (ready)
   );
 
   initial begin
     clk       = 1'b0;
     en        = 1'b0;
-    bias_ok   = 1'b1;
+    search_ok = 1'b1;
     edge_code = 0;
   end
 
@@ -159,27 +159,27 @@ module uvov_ctrl_tb;
   endtask
 
   // ---------------------------------------------------------------------------
-  // Lost bias
+  // Lost permit
   // ---------------------------------------------------------------------------
-  // bias_ok falls after lost_cycles of a calibration and comes back
+  // search_ok falls after lost_cycles of a calibration and comes back
   // off_cycles later, or is low at enable when lost_cycles is negative. The
   // divider must be restored within three cycles of the loss, and a whole
-  // search must then give the right code within the limit after bias_ok
+  // search must then give the right code within the limit after search_ok
   // returns.
 
-  task automatic lose_bias(input int edge_value, input int lost_cycles,
-                           input int off_cycles, input int offset);
+  task automatic lose_permit(input int edge_value, input int lost_cycles,
+                             input int off_cycles, input int offset);
     int         cycles;
     logic [5:0] expected;
 
     edge_code = edge_value;
     expected  = (edge_value == 0) ? 6'd0 : 6'(edge_value - 1);
 
-    if (lost_cycles < 0) bias_ok = 1'b0;
+    if (lost_cycles < 0) search_ok = 1'b0;
     #(offset) en = 1'b1;
     if (lost_cycles >= 0) begin
       repeat (lost_cycles) @(posedge clk);
-      #(offset) bias_ok = 1'b0;
+      #(offset) search_ok = 1'b0;
     end
 
     cycles = 0;
@@ -188,19 +188,19 @@ module uvov_ctrl_tb;
       cycles++;
       #1;
       if (cycles > 3)
-        check(!cal && !hold && !ready, "divider restored while bias_ok is low");
+        check(!cal && !hold && !ready, "divider restored while search_ok is low");
     end
 
-    #(offset) bias_ok = 1'b1;
+    #(offset) search_ok = 1'b1;
     cycles = 0;
     while (!ready && cycles < TIMEOUT) begin
       @(posedge clk);
       cycles++;
-      #1 check(hold == cal, "hold follows cal after bias_ok returns");
+      #1 check(hold == cal, "hold follows cal after search_ok returns");
     end
 
-    check(ready && cycles <= LIMIT, "ready within 40 cycles of bias_ok");
-    check(trim == expected, "final code after lost bias");
+    check(ready && cycles <= LIMIT, "ready within 40 cycles of search_ok");
+    check(trim == expected, "final code after a lost permit");
   endtask
 
   // ---------------------------------------------------------------------------
@@ -226,9 +226,9 @@ module uvov_ctrl_tb;
     end
 
     for (int index = 0; index < BREAKS; index++) begin
-      lose_bias((23 + 13 * index) % 65, BREAK_CYCLES[index], 4 + index, 120 + 53 * index);
+      lose_permit((23 + 13 * index) % 65, BREAK_CYCLES[index], 4 + index, 120 + 53 * index);
       drop_enable(300);
-      lose_bias((5 + 19 * index) % 65, -1, 2 + index, 200 + 41 * index);
+      lose_permit((5 + 19 * index) % 65, -1, 2 + index, 200 + 41 * index);
       drop_enable(300);
     end
 

@@ -24,8 +24,8 @@ logic (uvov_ctrl.sv, d_cosim): clk, en, det, search_ok ─▶ trim[5:0], cal, ho
 
 ## Results
 
-The table below is the specification's rows as measured by the sign-off run
-named under it. The transistor figures come from the schematic with
+The table below gives the specification's rows, followed by the project's
+own rows, as measured by the sign-off run named under it. The transistor figures come from the schematic with
 estimated wire loads, since no block is drawn yet. The model rows come from
 the behavioural model against a code-32 transistor run, and the logic rows
 from the Verilator bench, the Icarus reset test and the OpenROAD flow.
