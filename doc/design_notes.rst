@@ -375,11 +375,11 @@ no headroom under x.
 The bias of section 2.21 leaves this unchanged. With it the trip bench
 calibrates at codes 45 to 52 at tt, 56 to 62 at ss_cold and 43 to 51 at ff_hot
 over ten samples each (signoff sim on commit 518f309, the same circuit as
-bf127c9). At the crossings without mismatch it calibrates at 43 at ss, 125 C,
+87626cd). At the crossings without mismatch it calibrates at 43 at ss, 125 C,
 46 at ff, -40 C, 46 at ff, 125 C with a 3.1 V rail, 21 at ff with high
 passives and 57 at ss, -40 C with vccd 1.98 V, and runs out at code 63 at ss
 with low passives, where the UV trip is 3.084 V (crossings record on commit
-bf127c9). With high passives at ff the step around the calibrated code is 18.9
+87626cd). With high passives at ff the step around the calibrated code is 18.9
 mV (model bench). A fourth change, code 32 moved from 3.11 to 3.22 V, raised
 every calibrated code by three or four, since a higher trip at code 32 asks
 for a higher code at 2.90 V, while code 32 below 3.11 V takes the span below
