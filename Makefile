@@ -75,17 +75,32 @@ divider:
 	$(PYTHON) cells/gen_divider.py
 
 # ------------------------------------------------------------------------------
+# Layout
+# ------------------------------------------------------------------------------
+
+.PHONY: layout
+
+GDS := $(BUILD)/gds/uvov_core.gds
+
+layout: $(GDS)
+
+# The drawing reads its devices from the block netlists.
+$(GDS): layout/uvov_core.py cells/uvov_core.spice cells/uvov_divider.spice \
+        cells/uvov_follower.spice cells/uvov_clamp.spice cells/uvov_detector.spice
+	$(PYTHON) layout/uvov_core.py
+
+# ------------------------------------------------------------------------------
 # Main job
 # ------------------------------------------------------------------------------
 
 # Trip bench at the typical corner, without mismatch: trips and the code.
-trip: deps logic-lib
+trip: deps logic-lib layout
 	signoff sim signoff/uvov.toml trip --corner tt --samples 0
 
 # Benches at the crossings, outside CI, recorded in doc/crossings.rst.
 CROSSING_JOBS ?= 4
 
-crossings: deps logic-lib
+crossings: deps logic-lib layout
 	$(PYTHON) scripts/crossings.py -j $(CROSSING_JOBS)
 
 # ------------------------------------------------------------------------------
@@ -108,7 +123,7 @@ $(VENV)/.installed: scripts/install-deps.sh
 	touch $@
 
 # Every configuration in signoff/, the locked limits aside, is signed off.
-test: deps logic-lib
+test: deps logic-lib layout
 	$(PYTHON) -m pytest -q tests
 	for config in signoff/*.toml; do \
 	    case $$config in *.limits.toml) continue ;; esac; \

@@ -7,19 +7,29 @@
 * ------------------------------------------------------------------------------
 * VM tap
 * ------------------------------------------------------------------------------
-* vm = 0.251 vref at 32 kOhm, so 1 Iu of clamp current adds 32 mV
-xrt vref vm vss sky130_fd_pr__res_high_po w=1.41 l=539.2
-xrb vm   vss vss sky130_fd_pr__res_high_po w=1.41 l=180.8
+* vm = vref / 4 from 12 and 4 divider units, 32 kOhm, so 1 Iu of clamp
+* current adds 32 mV. Units of the divider's length keep the ratio a count.
+xrt1  vref t1   vss sky130_fd_pr__res_high_po w=1.41 l=45.76
+xrt2  t1   t2   vss sky130_fd_pr__res_high_po w=1.41 l=45.76
+xrt3  t2   t3   vss sky130_fd_pr__res_high_po w=1.41 l=45.76
+xrt4  t3   t4   vss sky130_fd_pr__res_high_po w=1.41 l=45.76
+xrt5  t4   t5   vss sky130_fd_pr__res_high_po w=1.41 l=45.76
+xrt6  t5   t6   vss sky130_fd_pr__res_high_po w=1.41 l=45.76
+xrt7  t6   t7   vss sky130_fd_pr__res_high_po w=1.41 l=45.76
+xrt8  t7   t8   vss sky130_fd_pr__res_high_po w=1.41 l=45.76
+xrt9  t8   t9   vss sky130_fd_pr__res_high_po w=1.41 l=45.76
+xrt10 t9   t10  vss sky130_fd_pr__res_high_po w=1.41 l=45.76
+xrt11 t10  t11  vss sky130_fd_pr__res_high_po w=1.41 l=45.76
+xrt12 t11  vm   vss sky130_fd_pr__res_high_po w=1.41 l=45.76
+xrb1  vm   b1   vss sky130_fd_pr__res_high_po w=1.41 l=45.76
+xrb2  b1   b2   vss sky130_fd_pr__res_high_po w=1.41 l=45.76
+xrb3  b2   b3   vss sky130_fd_pr__res_high_po w=1.41 l=45.76
+xrb4  b3   vss  vss sky130_fd_pr__res_high_po w=1.41 l=45.76
 
 * ------------------------------------------------------------------------------
 * Clamp diode
 * ------------------------------------------------------------------------------
 * one detector unit at 1 Iu, the detector's trip density, 64 um2
 xc a a vm vss sky130_fd_pr__nfet_05v0_nvt w=16 l=4 ad=4.64 as=4.64 pd=32.6 ps=32.6
-
-* ------------------------------------------------------------------------------
-* Wire loads
-* ------------------------------------------------------------------------------
-cw1 vm vss 5f
 
 .ends uvov_clamp

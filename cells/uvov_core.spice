@@ -13,12 +13,4 @@ xfol vdd vss u a nbias pbias ncas uvov_follower
 xclp a vref vss uvov_clamp
 xdet vdd vss a l out hyst nbias pbias ncas pcas uvov_detector
 
-* ------------------------------------------------------------------------------
-* Wire loads
-* ------------------------------------------------------------------------------
-* long runs along the string
-cwu u vss 20f
-cwl l vss 20f
-cwa a vss 10f
-
 .ends uvov_core

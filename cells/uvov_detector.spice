@@ -76,17 +76,5 @@ xcd2 nc1 nc1 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.6
 xgp  out c vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.6 ps=8.6
 xgn  out c vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 ad=0.12 as=0.12 pd=1.4 ps=1.4
 
-* ------------------------------------------------------------------------------
-* Wire loads
-* ------------------------------------------------------------------------------
-cw1 dn  vss 5f
-cw2 c   vss 3f
-cw3 dp  vss 3f
-cw4 m2  vss 2f
-cw5 kd  vss 2f
-cw6 cr  vss 2f
-cw7 lg  vss 2f
-cw8 lgs vss 2f
-cw9 cg  vss 2f
 
 .ends uvov_detector

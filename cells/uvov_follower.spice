@@ -56,13 +56,5 @@ xpl fd   pref vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=20 l=20 ad=5.8 as=5.8 pd=40
 * couple into it; 1 pF keeps that below a few mV.
 xca a vss sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
 
-* ------------------------------------------------------------------------------
-* Wire loads
-* ------------------------------------------------------------------------------
-cw1 a    vss 10f
-cw2 fd   vss 5f
-cw3 pref vss 5f
-cw4 sd   vss 5f
-cw5 rd   vss 5f
 
 .ends uvov_follower

@@ -55,12 +55,22 @@ def setting(name):
     return value
 
 
+BLOCKS = ("uvov_divider", "uvov_follower", "uvov_clamp", "uvov_detector")
+
+
 def head(title):
     header, netlist = setting("SIGNOFF_HEADER"), setting("SIGNOFF_NETLIST")
     for path in (header, netlist):
         if not Path(path).is_file():
             raise SimulationError(f"{path} is missing")
-    return [title, f".include {header}", f".include {netlist}"]
+    lines = [title, f".include {header}", f".include {netlist}"]
+    # With the core drawn, the netlist holds it extracted and flat, so the
+    # model characterises the core's blocks from their schematics.
+    defined = Path(netlist).read_text().lower()
+    for block in BLOCKS:
+        if f".subckt {block} " not in defined:
+            lines.append(f".include {ROOT / 'cells' / (block + '.spice')}")
+    return lines
 
 
 def simulate(folder, name, lines):

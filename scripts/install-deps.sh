@@ -36,7 +36,7 @@ if [ ! -x "$venv/bin/python" ]; then
   fi
   python3 -m venv --system-site-packages "$venv"
 fi
-"$venv/bin/python" -m pip install -q --disable-pip-version-check pytest numpy
+"$venv/bin/python" -m pip install -q --disable-pip-version-check pytest numpy gdstk matplotlib
 
 # ------------------------------------------------------------------------------
 # Machine tools

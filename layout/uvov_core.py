@@ -1,0 +1,591 @@
+# ------------------------------------------------------------------------------
+# uvov_core.py  draws the supervisor core on sky130
+# ------------------------------------------------------------------------------
+# Devices and their nets are read from the four block netlists, so the drawing
+# and the schematic name the same parts. Placement is typed below as rows;
+# each row has a wiring channel above it with one met2 track per net, pins
+# reach their track on straight met1 stubs, and a net that spans channels
+# climbs a met3 spine at a typed column.
+
+import re
+import sys
+from pathlib import Path
+
+import gdstk
+
+ROOT = Path(__file__).resolve().parent.parent
+GRID = 0.005
+
+# ------------------------------------------------------------------------------
+# Kit layers
+# ------------------------------------------------------------------------------
+LAYER = {
+    "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20),
+    "polyres": (66, 13), "licon": (66, 44), "li": (67, 20), "mcon": (67, 44),
+    "met1": (68, 20), "via": (68, 44), "met2": (69, 20), "via2": (69, 44),
+    "met3": (70, 20), "via3": (70, 44), "met4": (71, 20), "capm": (89, 44),
+    "hvi": (75, 20), "hvntm": (125, 20), "lvtn": (125, 44), "nsdm": (93, 44),
+    "psdm": (94, 20), "npc": (95, 20), "rpm": (86, 20),
+}
+LABEL = {"met1": (68, 5), "met2": (69, 5), "met3": (70, 5)}
+
+# ------------------------------------------------------------------------------
+# Rules used (um)
+# ------------------------------------------------------------------------------
+SD       = 0.29    # source/drain strip between gates
+CUT      = 0.17    # licon and mcon
+GATE_TOP = 0.49    # poly past the diffusion, gate contact row
+GATE_CUT = 0.24    # gate contacts above the diffusion, licon.9 for P
+GATE_BOT = 0.20    # poly endcap
+STUB     = 0.30    # met1 stub width
+TRACK    = 0.30    # met2 track width
+PITCH    = 0.60    # track pitch
+SPINE    = 0.40    # met3 spine width
+RES_W    = 1.41    # res_high_po width
+RES_HEAD = 2.08    # contact head of a poly resistor
+RES_GAP  = 0.48    # poly resistor spacing, as the kit's arrays
+
+cell = gdstk.Cell("uvov_core")
+
+
+def snap(v):
+    return round(round(v / GRID) * GRID, 3)
+
+
+def rect(layer, x0, y0, x1, y1):
+    x0, x1 = sorted((snap(x0), snap(x1)))
+    y0, y1 = sorted((snap(y0), snap(y1)))
+    if x1 > x0 and y1 > y0:
+        l, d = LAYER[layer]
+        cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=l, datatype=d))
+
+
+def cuts(layer, x0, y0, x1, y1, size, space):
+    """Centred array of square cuts inside a box."""
+    nx = max(int((x1 - x0 - size) // (size + space)) + 1, 1)
+    ny = max(int((y1 - y0 - size) // (size + space)) + 1, 1)
+    ox = x0 + (x1 - x0 - nx * size - (nx - 1) * space) / 2
+    oy = y0 + (y1 - y0 - ny * size - (ny - 1) * space) / 2
+    for i in range(nx):
+        for j in range(ny):
+            cx, cy = snap(ox + i * (size + space)), snap(oy + j * (size + space))
+            rect(layer, cx, cy, cx + size, cy + size)
+
+
+def label(layer, text, x, y):
+    l, d = LABEL[layer]
+    cell.add(gdstk.Label(text, (snap(x), snap(y)), layer=l, texttype=d))
+
+
+# ------------------------------------------------------------------------------
+# Netlists
+# ------------------------------------------------------------------------------
+def read_block(name):
+    """Ports and kit devices of one block: name -> (kind, nets, w, l)."""
+    text = (ROOT / "cells" / f"{name}.spice").read_text()
+    text = re.sub(r"\n\+", " ", text)
+    ports, devices = [], {}
+    for line in text.splitlines():
+        line = line.split(";")[0].strip()
+        if line.startswith(".subckt"):
+            ports = line.split()[2:]
+        elif line[:1] == "x" and "sky130_fd_pr__" in line:
+            words = line.split()
+            model = next(w for w in words if w.startswith("sky130_fd_pr__"))
+            nets = words[1:words.index(model)]
+            par = dict(w.split("=") for w in words if "=" in w)
+            devices[words[0]] = (model[14:], nets, float(par["w"]), float(par["l"]))
+    return ports, devices
+
+
+def core_devices():
+    """Every device of the core, named inst_dev, on core net names."""
+    text = re.sub(r"\n\+", " ", (ROOT / "cells" / "uvov_core.spice").read_text())
+    found = {}
+    for line in text.splitlines():
+        words = line.split()
+        if words and words[0] in ("xdiv", "xfol", "xclp", "xdet"):
+            ports, devices = read_block(words[-1])
+            outer = dict(zip(ports, words[1:-1]))
+            for name, (model, nets, w, l) in devices.items():
+                mapped = [outer.get(n, f"{words[0]}_{n}") for n in nets]
+                found[f"{words[0]}_{name}"] = (model, mapped, w, l)
+    return found
+
+
+DEV = core_devices()
+
+# ------------------------------------------------------------------------------
+# Pins and channels
+# ------------------------------------------------------------------------------
+# A pin is (net, x, y, side): a met1 stub of width STUB leaves (x, y) upward
+# (side +1) or downward (side -1) and lands on its net's track.
+PINS = []
+
+
+def pin(net, x, y, side):
+    PINS.append((net, snap(x), snap(y), side))
+
+
+def via1(x, y):
+    rect("via", x - 0.075, y - 0.075, x + 0.075, y + 0.075)
+
+
+def via2(x, y):
+    rect("via2", x - 0.1, y - 0.1, x + 0.1, y + 0.1)
+
+
+class Channel:
+    """Horizontal met2 tracks between two rows. A track holds one net, or
+    several that never overlap (written "a b c")."""
+
+    def __init__(self, y0, tracks):
+        self.y0, self.tracks = y0, [t.split() for t in tracks]
+        self.nets = [n for t in self.tracks for n in t]
+        self.top = y0 + 0.3 + PITCH * len(self.tracks)
+
+    def y(self, net):
+        k = next(i for i, t in enumerate(self.tracks) if net in t)
+        return snap(self.y0 + 0.45 + PITCH * k)
+
+
+CHANNELS = []
+
+
+def wire(spines):
+    """Stubs to tracks, tracks across their pins, spines between channels.
+
+    Pins from the row below climb on met1; pins from the row above come down
+    on met3, so the two sets never meet however their tracks interleave.
+    """
+    span, stubs = {}, []
+    for net, x, y, side in PINS:
+        ch = [c for c in CHANNELS if net in c.nets and (c.y0 - y) * side > -0.01]
+        assert ch, f"no track for {net} at ({x}, {y})"
+        ch = min(ch, key=lambda c: abs(c.y(net) - y))
+        ty = ch.y(net)
+        if side > 0:
+            rect("met1", x - STUB / 2, y, x + STUB / 2, ty + 0.165)
+            via1(x, ty)
+            lo, hi = y, ty + 0.165
+        else:
+            rect("met1", x - 0.15, y, x + 0.15, y + 0.4)
+            via1(x, y + 0.2)
+            rect("met2", x - 0.2, y, x + 0.2, y + 0.4)
+            via2(x, y + 0.2)
+            rect("met3", x - SPINE / 2, ty - 0.2, x + SPINE / 2, y + 0.4)
+            via2(x, ty)
+            lo, hi = ty - 0.2, y + 0.4
+        for other, oside, ox, olo, ohi in stubs:
+            room = STUB + 0.14 if side > 0 else SPINE + 0.3
+            assert other == net or oside != side or abs(ox - x) >= room \
+                or hi <= olo or ohi <= lo, f"stub of {net} at ({x}, {y}) meets {other}"
+        stubs.append((net, side, x, lo, hi))
+        span.setdefault((id(ch), net), [ch, []])[1].append(x)
+    runs = {}
+    for (ch_id, net), (ch, xs) in span.items():
+        if net in spines:
+            xs.append(spines[net])
+        ty = ch.y(net)
+        a, b = min(xs) - 0.2, max(xs) + 0.2
+        for other, c, e in runs.setdefault((ch_id, ty), []):
+            assert b + 0.3 <= c or e + 0.3 <= a, f"{net} meets {other} on a track"
+        runs[(ch_id, ty)].append((net, a, b))
+        rect("met2", a, ty - TRACK / 2, b, ty + TRACK / 2)
+    # Spines run in met4, which only the capacitors' top plates use above
+    # the channels; a met3 pad at each track must miss the met3 stubs.
+    drawn = []
+    for net, sx in spines.items():
+        ys = [ch.y(n) for ch, n in ((v[0], k[1]) for k, v in span.items()) if n == net]
+        if len(ys) < 2:
+            continue
+        lo, hi = min(ys) - 0.2, max(ys) + 0.2
+        for other, ox, olo, ohi in drawn:
+            assert abs(ox - sx) >= SPINE + 0.3 or hi <= olo or ohi <= lo, \
+                f"spine of {net} meets {other}"
+        drawn.append((net, sx, lo, hi))
+        rect("met4", sx - SPINE / 2, lo, sx + SPINE / 2, hi)
+        for ty in ys:
+            for other, oside, ox, olo, ohi in stubs:
+                assert oside > 0 or other == net or abs(ox - sx) >= SPINE + 0.35 \
+                    or ty + 0.6 <= olo or ohi <= ty - 0.6, f"spine of {net} meets {other}"
+            via2(sx, ty)
+            rect("met3", sx - 0.25, ty - 0.3, sx + 0.25, ty + 0.3)
+            rect("via3", sx - 0.1, ty - 0.1, sx + 0.1, ty + 0.1)
+
+
+# ------------------------------------------------------------------------------
+# Devices
+# ------------------------------------------------------------------------------
+def diff_strip(x, y0, y1):
+    """Contacted source/drain strip centred on x, met1 on top."""
+    rect("li", x - 0.085, y0 - 0.02, x + 0.085, y1 + 0.02)
+    n = int((y1 - y0 - 0.12 - CUT) // 0.34) + 1
+    oy = y0 + (y1 - y0 - n * CUT - (n - 1) * 0.17) / 2
+    for j in range(n):
+        rect("licon", x - 0.085, oy + j * 0.34, x + 0.085, oy + j * 0.34 + CUT)
+    cuts("mcon", x - 0.085, y0 + 0.06, x + 0.085, y1 - 0.06, CUT, 0.19)
+    rect("met1", x - 0.115, y0, x + 0.115, y1)
+
+
+def mos(x0, y0, name, nf=1, flip=False):
+    """Fingered HV or native FET, gate contacted along its top edge.
+
+    Sources leave downward and drains upward (flip swaps them); the gate
+    leaves upward from a pad left of the diffusion. Returns the right edge.
+    """
+    model, (d, g, s, b), w, l = DEV[name] if isinstance(name, str) else name
+    kind = "p" if model.startswith("pfet") else "nat" if "nvt" in model else "n"
+    fw = snap(w / nf)
+    pitch = l + SD
+    x1 = x0 + nf * l + (nf + 1) * SD
+    yt = y0 + fw
+    rect("diff", x0, y0, x1, yt)
+    for i in range(nf):
+        gx = x0 + SD + i * pitch
+        rect("poly", gx, y0 - GATE_BOT, gx + l, yt + GATE_TOP)
+        cuts("licon", gx + 0.08, yt + GATE_CUT, gx + l - 0.08, yt + GATE_CUT + CUT, CUT, 0.17)
+    gy = yt + GATE_CUT
+    rect("npc", x0 + SD, gy - 0.1, x1 - SD, gy + CUT + 0.1)
+    rect("li", x0 - 0.535, gy, x1 - SD, gy + CUT)
+    rect("mcon", x0 - 0.535, gy, x0 - 0.365, gy + CUT)
+    rect("met1", x0 - 0.6, gy - 0.06, x0 - 0.3, gy + CUT + 0.06)
+    pin(g, x0 - 0.45, gy + CUT + 0.06, +1)
+    for i in range(nf + 1):
+        x = x0 + SD / 2 + i * pitch
+        diff_strip(x, y0, yt)
+        up = (i % 2 == 1) != flip
+        pin(d if i % 2 else s, x, yt if up else y0, +1 if up else -1)
+    grow = 0.125
+    rect("psdm" if kind == "p" else "nsdm", x0 - grow, y0 - grow, x1 + grow, yt + grow)
+    if kind == "nat":
+        rect("lvtn", x0 + SD - 0.18, y0 - 0.18, x1 - SD + 0.18, yt + 0.18)
+    return x1
+
+
+def ring(x0, y0, x1, y1, kind, net, pin_x):
+    """Tap ring around a row; its pin leaves the bottom edge downward."""
+    for a, b, c, e in ((x0, y0, x1, y0 + 0.29), (x0, y1 - 0.29, x1, y1)):
+        rect("tap", a, b, c, e)
+        rect("li", a + 0.06, b + 0.06, c - 0.06, e - 0.06)
+        cuts("licon", a + 0.14, b + 0.06, c - 0.14, e - 0.06, CUT, 0.17)
+    for a, c in ((x0, x0 + 0.29), (x1 - 0.29, x1)):
+        rect("tap", a, y0, c, y1)
+        rect("li", a + 0.06, y0 + 0.06, c - 0.06, y1 - 0.06)
+        cuts("licon", a + 0.06, y0 + 0.40, c - 0.06, y1 - 0.40, CUT, 0.17)
+    imp = "nsdm" if kind == "p" else "psdm"
+    rect(imp, x0 - 0.125, y0 - 0.125, x1 + 0.125, y0 + 0.415)
+    rect(imp, x0 - 0.125, y1 - 0.415, x1 + 0.125, y1 + 0.125)
+    rect(imp, x0 - 0.125, y0 - 0.125, x0 + 0.415, y1 + 0.125)
+    rect(imp, x1 - 0.415, y0 - 0.125, x1 + 0.125, y1 + 0.125)
+    rect("mcon", pin_x - 0.085, y0 + 0.06, pin_x + 0.085, y0 + 0.23)
+    rect("met1", pin_x - 0.15, y0 - 0.01, pin_x + 0.15, y0 + 0.29)
+    pin(net, pin_x, y0 + 0.03, -1)
+
+
+def resistor(x0, y0, length, top, bottom):
+    """One res_high_po strip of width 1.41, heads at both ends."""
+    y1 = y0 + length + 2 * RES_HEAD
+    rect("poly", x0, y0, x0 + RES_W, y1)
+    rect("polyres", x0, y0 + RES_HEAD, x0 + RES_W, y1 - RES_HEAD)
+    rect("npc", x0 - 0.095, y0 - 0.095, x0 + RES_W + 0.095, y1 + 0.095)
+    for hy in (y0, y1 - RES_HEAD - 0.08):
+        for sx in (0.255, 0.965):
+            rect("licon", x0 + sx, hy + 0.08, x0 + sx + 0.19, hy + 2.08)
+        rect("li", x0, hy, x0 + RES_W, hy + 2.16)
+        cuts("mcon", x0 + 0.08, hy + 0.095, x0 + RES_W - 0.08, hy + 2.065, CUT, 0.19)
+        rect("met1", x0 + 0.05, hy + 0.03, x0 + RES_W - 0.05, hy + 2.135)
+    xc = x0 + RES_W / 2
+    pin(top, xc, y1 - 0.03, +1)
+    pin(bottom, xc, y0 + 0.03, -1)
+    return x0 + RES_W
+
+
+def mim(x0, y0, side, top, bottom):
+    """cap_mim_m3_1; both plates come down to met1 pins below the cap."""
+    rect("capm", x0, y0, x0 + side, y0 + side)
+    rect("met3", x0 - 0.2, y0 - 0.2, x0 + side + 0.2, y0 + side + 0.2)
+    cuts("via3", x0 + 0.4, y0 + 0.4, x0 + side - 0.4, y0 + side - 0.4, 0.2, 0.2)
+    rect("met4", x0 + 0.195, y0 + 0.195, x0 + side - 0.195, y0 + side - 0.195)
+    # bottom plate tab at the left, top plate tab at the right
+    rect("met3", x0 - 0.2, y0 - 1.6, x0 + 0.6, y0)
+    stack(x0 + 0.2, y0 - 1.2, 3)
+    pin(bottom, x0 + 0.2, y0 - 1.4, -1)
+    rect("met4", x0 + side - 1.2, y0 - 2.4, x0 + side - 0.195, y0 + side - 0.195)
+    rect("met3", x0 + side - 1.0, y0 - 2.4, x0 + side - 0.2, y0 - 1.6)
+    rect("via3", x0 + side - 0.7, y0 - 2.1, x0 + side - 0.5, y0 - 1.9)
+    stack(x0 + side - 0.6, y0 - 2.0, 3)
+    pin(top, x0 + side - 0.6, y0 - 2.2, -1)
+    return x0 + side
+
+
+def stack(x, y, top):
+    """Via stack from met1 up to met2 (top 2) or met3 (top 3)."""
+    rect("met1", x - 0.2, y - 0.2, x + 0.2, y + 0.2)
+    via1(x, y)
+    rect("met2", x - 0.2, y - 0.2, x + 0.2, y + 0.2)
+    if top == 3:
+        via2(x, y)
+
+
+# ------------------------------------------------------------------------------
+# Rows
+# ------------------------------------------------------------------------------
+GAP = 1.0          # diffusion to diffusion in a row
+
+
+def part(name, w, nets=None):
+    """A share of a device drawn apart for matching, or a dummy."""
+    model, n, _, l = DEV[name]
+    return (model, nets or n, w, l)
+
+
+def fet_row(y0, items, kind):
+    """FETs bottom-aligned at y0 inside one tap ring; items (device, nf)."""
+    x = X0 + 1.1
+    top = 0
+    for item, nf in items:
+        spec = DEV[item] if isinstance(item, str) else item
+        x = mos(x, y0, spec, nf) + GAP
+        top = max(top, spec[2] / nf)
+    x0, x1 = X0, x - GAP + 0.9
+    y1 = y0 + top + GATE_TOP + 0.6
+    if kind != "p":
+        # one HV N implant over the row; per device they would sit too close
+        rect("hvntm", X0 + 0.915, y0 - 0.185, x - GAP + 0.185, y0 + top + 0.185)
+    net = "vdd" if kind == "p" else "vss"
+    ring(x0, y0 - 0.9, x1, y1, kind, net, x0 + 0.145)
+    grow = 0.33 if kind == "p" else 0.185
+    rect("hvi", x0 - grow, y0 - 0.9 - grow, x1 + grow, y1 + grow)
+    if kind == "p":
+        rect("nwell", x0 - grow, y0 - 0.9 - grow, x1 + grow, y1 + grow)
+    return y1 + grow
+
+
+def res_row(y0, strips):
+    """Resistor strips at the kit's array pitch; strips (length, top, bottom)."""
+    x = X0 + 0.3
+    y1 = y0
+    for length, top, bottom in strips:
+        resistor(x, y0, length, top, bottom)
+        y1 = max(y1, y0 + length + 2 * RES_HEAD)
+        x += RES_W + RES_GAP
+    rect("rpm", X0 + 0.1, y0 - 0.2, x - RES_GAP + 0.2, y1 + 0.2)
+    rect("psdm", X0 + 0.19, y0 - 0.11, x - RES_GAP + 0.11, y1 + 0.11)
+    return y1 + 0.2
+
+
+def chain(units, first_down=True):
+    """Series units, alternately joined at top and bottom: (length, top, bottom)."""
+    out = []
+    for k, name in enumerate(units):
+        model, (a, b, body), w, length = DEV[name]
+        down = (k % 2 == 0) == first_down
+        out.append((length, b, a) if down else (length, a, b))
+    return out
+
+
+# ------------------------------------------------------------------------------
+# Placement
+# ------------------------------------------------------------------------------
+X0 = 0.0
+N = {k: k for k in DEV}             # device names as typed below
+
+# Native row. The clamp unit and M2 sit among the four detector units with one
+# orientation and a dummy at each end, since the clamp's match to the
+# detector's density sets the OV trip. The follower stands apart.
+NAT_DUMMY = part("xdet_xm1a", 16, ["vss", "vss", "vss", "vss"])
+ROW_NATIVE = [(NAT_DUMMY, 1), ("xdet_xm1a", 1), ("xdet_xm1b", 1), ("xdet_xm2", 1),
+              ("xclp_xc", 1), ("xdet_xm1c", 1), ("xdet_xm1d", 1), (NAT_DUMMY, 1),
+              ("xfol_xf", 1)]
+
+# Unit row. The L sink is split into halves placed ABBA about its own
+# centre, beside the detector. The nine drain-limit units alternate with the
+# eight sinks about one centre, since their 9 to 8 ratio sets the clamp
+# current.
+UNIT_DUMMY = part("xfol_xs1", 20, ["vss", "vss", "vss", "vss"])
+ROW_UNITS = ([(part("xdet_xnd", 20), 1), (part("xdet_xns", 19.2), 1),
+              (part("xdet_xns", 19.2), 1), (part("xdet_xnd", 20), 1), ("xdet_xlgn", 1),
+              (UNIT_DUMMY, 1)]
+             + [(f"xfol_x{k}", 1) for k in
+                "r1 s1 r2 s2 r3 s3 r4 s4 r5 s5 r6 s6 r7 s7 r8 s8 r9".split()]
+             + [(UNIT_DUMMY, 1)])
+
+# Switch row: the detector's small NMOS over the native row, then the
+# follower's cascodes and the trim switches in ladder order.
+ROW_SWITCH = ([("xdet_xmc", 1), ("xdet_xsw", 1), ("xdet_xnrc", 1), ("xdet_xgn", 1),
+               ("xdet_xnr", 1), ("xdet_xcgd", 1), ("xdet_xlgc", 1), ("xdet_xcd1", 1),
+               ("xdet_xcd2", 1), ("xfol_xsc", 2), ("xfol_xrc", 1), ("xdiv_xnr", 4)]
+              + [(f"xdiv_xs{k}", 4) for k in
+                 "u5 u4 u3 u2 u1 u0 uh dh d5 d4 d3 d2 d1 d0".split()])
+
+# PMOS row, one well on the rail, the detector's load first.
+ROW_PMOS = [("xdet_xpd", 1), ("xdet_xpc", 1), ("xdet_xpk", 1), ("xdet_xgp", 1),
+            ("xdet_xcgc", 1), ("xdet_xcgp", 1), ("xdet_xcb", 1), ("xdet_xcbc", 1),
+            ("xdet_xlgp", 1), ("xdet_xlim", 8), ("xfol_xpr", 1), ("xfol_xpl", 1),
+            ("xdiv_xpt", 2)]
+
+# Unit array. Rtop (T), R_UL (U) and R_L (L) units are interleaved about the
+# centre with a dummy at each end, since Rtop's ratio to the string is not
+# trimmed out and goes straight into the UV trip. The two pieces (X: R_XU,
+# P: R_UL's remainder) flank the centre. The clamp's tap (A over B) follows
+# with its own centre and dummies.
+HALF = "TUTTLTTUTTTUTTLTTUTX"
+ARRAY = "D" + HALF + "U" + HALF[::-1].replace("X", "P") + "D" + "AABAAABAABAAABAA" + "D"
+CHAINS = {
+    "T": [f"xdiv_xrt{i}" for i in range(1, 27)],
+    "U": [f"xdiv_xrul{i}" for i in range(1, 10)],
+    "L": [f"xdiv_xrl{i}" for i in range(1, 5)],
+    "X": ["xdiv_xrxu"],
+    "P": ["xdiv_xrulp"],
+    "A": [f"xclp_xrt{i}" for i in range(1, 13)],
+    "B": [f"xclp_xrb{i}" for i in range(1, 5)],
+}
+FLIP = {"X": True, "P": False}      # p6 and q0 leave upward, to the trim row
+
+# Trim row, in ladder order from p6 down to q0.
+TRIM = [f"xdiv_xr{k}" for k in "u5 u4 u3 u2 u1 u0 uh dh d5 d4 d3 d2 d1 d0".split()]
+
+# Capacitors, top plate first.
+CAPS = ["xdiv_xctop", "xdiv_xcxu", "xdiv_xcul", "xdiv_xcl", "xfol_xca"]
+
+
+def array_strips():
+    unit = DEV["xdiv_xrt1"][3]
+    oriented = {k: chain(v, not FLIP.get(k, False)) for k, v in CHAINS.items()}
+    strips = []
+    for letter in ARRAY:
+        strips.append((unit, "vss", "vss") if letter == "D" else oriented[letter].pop(0))
+    return strips
+
+
+def cap_row(y0):
+    x = X0 + 1.0
+    top = 0
+    for name in CAPS:
+        model, (a, b), w, l = DEV[name]
+        x = mim(x, y0 + 2.6, w, a, b) + 3.0
+        top = max(top, w)
+    return y0 + 2.6 + top + 0.2
+
+
+def jumpers(letters, side):
+    """Tracks for the internal joints of each chain on one side."""
+    strips = array_strips()
+    tracks = []
+    for group in letters:
+        nets = [s[1] if side > 0 else s[2] for s, c in zip(strips, ARRAY) if c in group]
+        inner = [n for n in nets if n.startswith(("xdiv_r", "xclp_t", "xclp_b"))]
+        tracks.append(" ".join(dict.fromkeys(inner)))
+    return [t for t in tracks if t]
+
+
+ROWS = [
+    ("fet", ROW_NATIVE, "n"),
+    ("fet", ROW_UNITS, "n"),
+    ("fet", ROW_SWITCH, "n"),
+    ("fet", ROW_PMOS, "p"),
+    ("res", array_strips),
+    ("res", lambda: chain(TRIM)),
+    ("cap",),
+]
+
+# Channel track order, below each row. Node a and the gain node c keep a
+# quiet track between them and the rail-swinging gates.
+ORDER = {
+    1: ["xdet_dn", "xdet_m2", "vss", "a", "xfol_fd", "u"],
+    3: ["a", "ncas", "xdet_dn", "xdet_dp", "xdet_lg", "xdet_cg", "xdet_cr", "xfol_pref",
+        "xdet_dcas", "xdet_c"],
+    4: jumpers(["TA", "UB", "L"], -1),
+    5: jumpers(["TA", "UB", "L"], +1),
+}
+
+
+# Spine columns. The detector's nets climb beside their devices, since each
+# femtofarad on dn, dp and c slows the flag. Other nets climb at the right
+# margin in this order, node a between the two rails.
+SPINES = {"xdet_dn": 7.7, "xdet_m2": 14.0, "xdet_dp": 3.2, "xdet_c": 9.6,
+          "xdet_cr": 11.2, "out": 14.6, "xdet_kd": 16.4,
+          "xdet_cg": 19.2, "xdet_nc1": 24.0, "xdet_dcas": 30.0, "xdet_cgp": 32.0,
+          "xdet_lg": 35.0, "xdet_pl": 39.45, "xdet_cb": 45.0, "xfol_pref": 70.0,
+          "xfol_fd": 90.0}
+MARGIN = ["vss", "a", "vdd"]
+
+
+def draw_row(row, y):
+    if row[0] == "fet":
+        return fet_row(y + 0.9, row[1], row[2])
+    if row[0] == "res":
+        return res_row(y, row[1]())
+    return cap_row(y)
+
+
+def draw():
+    global cell
+    # Dry run: which nets each row sends up and down.
+    real, sends = cell, []
+    for row in ROWS:
+        cell = gdstk.Cell("dry")
+        PINS.clear()
+        draw_row(row, 0.0)
+        sends.append(([p[0] for p in PINS if p[3] < 0], [p[0] for p in PINS if p[3] > 0]))
+    cell = real
+    PINS.clear()
+
+    y = 0.0
+    for i, row in enumerate(ROWS):
+        up = sends[i - 1][1] if i else []
+        down = sends[i][0]
+        # Nets from the row below take the low tracks and nets from the row
+        # above the high ones, so their stubs never cross.
+        rank = {n: (n not in up) + (n in down) for n in up + down}
+        typed = [t for t in ORDER.get(i, []) if set(t.split()) & set(rank)]
+        inner = {n for t in typed for n in t.split()}
+        rest = [n for n in dict.fromkeys(up + down) if n not in inner]
+        tracks = typed + rest
+        tracks.sort(key=lambda t: max(rank[n] for n in t.split() if n in rank))
+        CHANNELS.append(Channel(y, tracks))
+        y = draw_row(row, CHANNELS[-1].top + 0.6) + 0.6
+    multi = {}
+    for c in CHANNELS:
+        for n in c.nets:
+            multi[n] = multi.get(n, 0) + 1
+    right = max(p[1] for p in PINS) + 2.0
+    spines = dict(SPINES)
+    margin = [n for n in dict.fromkeys(MARGIN + list(multi)) if multi.get(n, 0) > 1]
+    for k, n in enumerate(n for n in margin if n not in spines):
+        spines[n] = snap(right + 0.8 * k)
+    wire(spines)
+    return spines
+
+
+PORTS = ("vdd vss vref out hyst hyst_n cal cal_n trim_p5 trim_p4 trim_p3 trim_p2 "
+         "trim_p1 trim_p0 trim_n5 trim_n4 trim_n3 trim_n2 trim_n1 trim_n0 "
+         "nbias pbias ncas pcas u").split()
+
+
+def labels(spines):
+    for k, net in enumerate(PORTS):
+        if not any(net in c.nets for c in CHANNELS):
+            # a port that no device of the core uses, kept for the level above
+            rect("met2", X0 + 1.0 * k, -1.5, X0 + 1.0 * k + 0.5, -1.0)
+            label("met2", net, X0 + 1.0 * k + 0.25, -1.25)
+        elif net in spines:
+            ys = [c.y(net) for c in CHANNELS if net in c.nets]
+            label("met3", net, spines[net], ys[0])
+        else:
+            c = next(c for c in CHANNELS if net in c.nets)
+            xs = [p[1] for p in PINS if p[0] == net]
+            label("met2", net, xs[0], c.y(net))
+
+
+if __name__ == "__main__":
+    spines = draw()
+    labels(spines)
+    out = ROOT / "build" / "gds" / "uvov_core.gds"
+    out.parent.mkdir(parents=True, exist_ok=True)
+    lib = gdstk.Library(unit=1e-6, precision=5e-9)
+    lib.add(cell)
+    lib.write_gds(out)
+    (x0, y0), (x1, y1) = cell.bounding_box()
+    print(f"uvov_core: {x1 - x0:.1f} x {y1 - y0:.1f} um, {len(DEV)} devices")
