@@ -411,13 +411,16 @@ ROW_UNITS = ([(part("xdet_xnd", 20), 1), (part("xdet_xns", 19.2), 1),
                 "r1 s1 r2 s2 r3 s3 r4 s4 r5 s5 r6 s6 r7 s7 r8 s8 r9".split()]
              + [(UNIT_DUMMY, 1)])
 
-# Switch row: the detector's small NMOS over the native row, then the
-# follower's cascodes and the trim switches in ladder order.
-ROW_SWITCH = ([("xdet_xmc", 1), ("xdet_xsw", 1), ("xdet_xnrc", 1), ("xdet_xgn", 1),
-               ("xdet_xnr", 1), ("xdet_xcgd", 1), ("xdet_xlgc", 1), ("xdet_xcd1", 1),
-               ("xdet_xcd2", 1), ("xfol_xsc", 2), ("xfol_xrc", 1), ("xdiv_xnr", 4)]
-              + [(f"xdiv_xs{k}", 4) for k in
-                 "u5 u4 u3 u2 u1 u0 uh dh d5 d4 d3 d2 d1 d0".split()])
+# Small NMOS row: the detector's devices over the native row, then the
+# follower's cascodes.
+ROW_SMALL = [("xdet_xmc", 1), ("xdet_xsw", 1), ("xdet_xnrc", 1), ("xdet_xgn", 1),
+             ("xdet_xnr", 1), ("xdet_xcgd", 1), ("xdet_xlgc", 1), ("xdet_xcd1", 1),
+             ("xdet_xcd2", 1), ("xfol_xsc", 2), ("xfol_xrc", 1)]
+
+# Switch row under the array: the trim switches in ladder order and the
+# reference switch. Their thirty nets stay out of the detector's channels.
+ROW_SWITCH = ([(f"xdiv_xs{k}", 4) for k in "u5 u4 u3 u2 u1 u0 uh dh d5 d4 d3 d2 d1 d0".split()]
+              + [("xdiv_xnr", 4)])
 
 # PMOS row, one well on the rail, the detector's load first.
 ROW_PMOS = [("xdet_xpd", 1), ("xdet_xpc", 1), ("xdet_xpk", 1), ("xdet_xgp", 1),
@@ -483,21 +486,24 @@ def jumpers(letters, side):
 ROWS = [
     ("fet", ROW_NATIVE, "n"),
     ("fet", ROW_UNITS, "n"),
-    ("fet", ROW_SWITCH, "n"),
+    ("fet", ROW_SMALL, "n"),
     ("fet", ROW_PMOS, "p"),
+    ("fet", ROW_SWITCH, "n"),
     ("res", array_strips),
     ("res", lambda: chain(TRIM)),
     ("cap",),
 ]
 
-# Channel track order, below each row. Node a and the gain node c keep a
-# quiet track between them and the rail-swinging gates.
+# Channel track order, below each row. The gain node c takes the lowest
+# track, under bias lines, since every femtofarad from c to out or dp
+# is multiplied by the gain stage; node a keeps clear of the trim gates.
 ORDER = {
     1: ["xdet_dn", "xdet_m2", "vss", "a", "xfol_fd", "u"],
-    3: ["a", "ncas", "xdet_dn", "xdet_dp", "xdet_lg", "xdet_cg", "xdet_cr", "xfol_pref",
-        "xdet_dcas", "xdet_c"],
-    4: jumpers(["TA", "UB", "L"], -1),
-    5: jumpers(["TA", "UB", "L"], +1),
+    3: ["xdet_c", "xdet_cg", "xdet_cr", "ncas", "a", "xdet_dn", "xfol_pref", "xdet_lg",
+        "xdet_dcas", "xdet_dp"],
+    4: ["xdet_c", "pbias", "pcas", "xdet_cgp", "xdet_cb", "xdet_lg", "xdet_dp"],
+    5: jumpers(["TA", "UB", "L"], -1),
+    6: jumpers(["TA", "UB", "L"], +1),
 }
 
 
