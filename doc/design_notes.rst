@@ -478,6 +478,63 @@ was judged on an unsettled bias. The kick sensor is now long (W 40, L 2), so
 only a core near its running level holds kick low, and kick also lifts ncas.
 The re-power and dip figures are then 0 codes at every corner and crossing.
 
+2.27 Drawing the core
+---------------------
+
+The core is drawn by layout/uvov_core.py, which reads its devices from the
+four block netlists. Rtop could not stay one 1220 um resistor in a matched
+array, so the divider generator now writes it as 26 units of l 45.76, R_L as
+4 units and R_UL as 9 units and one 34.86 um piece. R_L rounds from 3.994 to
+4 units, a rise of 0.16% in kL, and R_XU gives up the 66 Ohm, which keeps kX.
+The clamp's VM tap is now 12 units over 4, so VM is vref / 4 against 0.251
+vref before. Both move the OV trip down by about 0.5%, and the delay bench
+then reads 3.653 to 3.896 V at ss_cold, tt and ff_hot without mismatch.
+
+The first drawing failed in five ways, each found by the kit's KLayout deck,
+Magic or LVS through signoff:
+
+- A native FET drawn without its LVTN layer was read as an nfet_g5v0d10v5.
+  The drawing now takes each device's kind from its model name.
+- Gate contacts 0.19 um above a P diffusion broke Magic's licon.9 plus
+  psdm.5a (0.235 um). They sit 0.24 um above every diffusion now.
+- HV N implants drawn per device left 0.63 um gaps against a 0.7 um spacing.
+  One implant now covers each NMOS row.
+- Source stubs from the row above and drain stubs from the row below met in
+  the channels, which joined the follower's sink node to ground. Stubs from
+  above now come down on met3, and the script refuses any two stubs or
+  spines that touch.
+- Tap rings 0.31 um from the last diffusion broke Magic's 0.37 um
+  diffusion-to-tap spacing. The rings now clear every device by 0.9 um.
+
+2.28 Flag delay on the extracted core
+-------------------------------------
+
+With the core extracted, the flag delays rose from 130 to 155 ns (UV) and 125
+to 166 ns (OV) on the schematic to 311 and 599 ns at tt. Scaling the wiring
+capacitance of one net at a time to a tenth in the tt delay deck showed the
+gain node c as the cause. Its tenth took the OV delay from 322 to 220 ns and
+the UV delay from 221 to 166 ns. dp came next (322 to 288 ns), and dn, kd,
+pl, m2 and dcas each moved it by less than 10 ns. c's coupling to out (2.1
+fF) and to dp (2.6 fF) is multiplied by the gain stage. Four layout attempts
+were made, each with DRC and LVS clean:
+
+=================================================  ===========  ===========
+Attempt                                            UV delay ns  OV delay ns
+=================================================  ===========  ===========
+1 spines at the right margin, tracks across        311 (tt)     599 (tt)
+2 met4 spines beside the detector, rows reordered  205 to 255   271 to 372
+3 c on the lowest track, under bias lines          202 to 249   271 to 369
+4 trim switches in a row of their own              190 to 233   243 to 331
+=================================================  ===========  ===========
+
+Attempts 2 to 4 are the delay bench at ff_hot, tt and ss_cold without
+mismatch. After attempt 4, c carries 14 fF against the 3 fF estimate. The UV
+row is met with 17 ns to spare at ss_cold, and the OV row is missed at tt and
+ss_cold and stays in signoff/pending. Most of what is left on c lies in the
+two gain devices and the comparator pair, where the drain strips run beside
+the gate of the other side. The next lever is the circuit: a full copy against
+4 Iu doubles the current that slews c, at about 2 uA of rail current.
+
 3 Simulation Notes
 ==================
 

@@ -585,6 +585,30 @@ def labels(spines):
             label("met2", net, xs[0], c.y(net))
 
 
+def plot(path):
+    """Small picture of the drawn core, for the datasheet."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    from matplotlib.collections import PolyCollection
+    shown = [("nwell", "#d8e8d0"), ("rpm", "#f3e0c0"), ("diff", "#7fbf7f"), ("poly", "#d04040"),
+             ("met2", "#8080e0"), ("met4", "#707070"), ("capm", "#c0a0d0")]
+    (x0, y0), (x1, y1) = cell.bounding_box()
+    fig, ax = plt.subplots(figsize=(3.2, 3.2 * (y1 - y0) / (x1 - x0)), dpi=110)
+    for layer, colour in shown:
+        l, d = LAYER[layer]
+        polys = [p.points for p in cell.polygons if (p.layer, p.datatype) == (l, d)]
+        ax.add_collection(PolyCollection(polys, facecolors=colour, edgecolors="none", alpha=0.8))
+    ax.set_xlim(x0, x1)
+    ax.set_ylim(y0, y1)
+    ax.set_aspect("equal")
+    ax.set_xlabel("um")
+    ax.set_title(f"uvov_core, {x1 - x0:.0f} x {y1 - y0:.0f} um", fontsize=8)
+    ax.tick_params(labelsize=6)
+    fig.tight_layout()
+    fig.savefig(path)
+
+
 if __name__ == "__main__":
     spines = draw()
     labels(spines)
@@ -595,3 +619,5 @@ if __name__ == "__main__":
     lib.write_gds(out)
     (x0, y0), (x1, y1) = cell.bounding_box()
     print(f"uvov_core: {x1 - x0:.1f} x {y1 - y0:.1f} um, {len(DEV)} devices")
+    if "--png" in sys.argv:
+        plot(sys.argv[sys.argv.index("--png") + 1])
