@@ -3,7 +3,7 @@
 * ------------------------------------------------------------------------------
 * M1 is four native units and M2 a narrower fifth, switched in by hyst. The
 * detector's own current is mirrored into a sink at l, so l carries no net
-* current whichever state the detector is in. A half copy against 2 Iu
+* current whichever state the detector is in. A full copy against 4 Iu
 * sets the trip at 4 Iu, the clamp's density.
 
 .subckt uvov_detector vdd vss a l out hyst nbias pbias ncas pcas
@@ -34,11 +34,11 @@ xlgp lg lg    vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.
 xlgc lg ncas  lgs vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.6 ps=4.6
 xlgn lgs nbias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=4 ad=5.8 as=5.8 pd=40.6 ps=40.6
 xpd  dp dp pl vdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.6 ps=16.6
-* Half copy against 2 Iu: c rises once the detector passes 4 Iu. It keeps
-* the diode's length, so the ratio holds. Twice the quarter copy's current
-* slews c twice as fast for the same share of overdrive.
-xpc  c  dp pl vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.6 ps=8.6
-xnr  cr cg    vss vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=2 ad=5.8 as=5.8 pd=40.6 ps=40.6
+* Full copy against 4 Iu: c rises once the detector passes 4 Iu. It keeps
+* the diode's length, so the ratio holds. Twice the half copy's current
+* slews c twice as fast, which the drawn core's wiring on c needs.
+xpc  c  dp pl vdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.6 ps=16.6
+xnr  cr cg    vss vss sky130_fd_pr__nfet_g5v0d10v5 w=40 l=2 ad=11.6 as=11.6 pd=80.6 ps=80.6
 * c swings the rail, so its cascode is narrow to keep the charge off ncas
 xnrc c  ncas  cr  vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.6 ps=4.6
 * The reference's gate is a local diode fed from pbias, since xnr leaves

@@ -97,8 +97,10 @@ so it follows neither vccd nor one threshold, and it releases at 2.57 to
 
 The characteristics are the specification's rows, followed by the project's
 own rows from logic_checks on, measured by the sign-off run named at the end
-of section 6. Every figure is from the schematic with
-estimated wire loads, and worst means furthest towards the limit over the
+of section 7. The core is simulated as drawn and extracted (capacitance only)
+in every bench that contains it, which the Core column marks. The bias, flag
+and level shifters keep estimated wire loads, so signoff's status reads
+"schematic" for those rows. Worst means furthest towards the limit over the
 corners and samples.
 
 ==================  ==================================  ================  =========  ======  ================  ====================
@@ -194,15 +196,16 @@ the bias unit Iu, about 1 uA at tt and PTAT over the resistor.
 ==============  ===============================================================
 Block           Contents
 ==============  ===============================================================
-uvov_divider    480 kOhm res_high_po string, six complementary binary segment
-                pairs and a hysteresis pair with W 40 switches, kit capacitors
+uvov_divider    480 kOhm res_high_po string with Rtop, R_UL and R_L in units
+                of l 45.76, six complementary binary segment pairs and a
+                hysteresis pair with W 40 switches, kit capacitors
                 compensating every section to 96 ns
 uvov_follower   native follower at 8 Iu with a 9 Iu drain limit from the same
                 row of NMOS units, both cascoded, 1 pF at a
-uvov_clamp      native diode at 1 Iu from a to a 32 kOhm vref tap at 0.251
-                vref
+uvov_clamp      native diode at 1 Iu from a to a 32 kOhm vref tap at vref / 4,
+                12 divider units over 4
 uvov_detector   four native units and a switched fifth, cascoded current-mode
-                load, half copy against a 2 Iu reference from a local diode,
+                load, full copy against a 4 Iu reference from a local diode,
                 0.96 mirror of the detector's own current into l
 uvov_bias       weak-inversion beta multiplier with every mirror cascoded, the
                 cascode biases, a start-up branch and a bias good output
@@ -211,7 +214,47 @@ uvov_flag       Schmitt inverter, hysteresis gate, low-rail guard, search
 uvov_lsup       1.8 V to rail level shifter, both polarities
 ==============  ===============================================================
 
-6 Verification
+6 Layout
+========
+
+The core (divider, follower, clamp and detector) is drawn by
+layout/uvov_core.py and measures 169.7 by 378.1 um, 64,158 um2 by the
+sign-off's LVS figure. The blocks outside it (bias, flag and level shifters)
+are schematics with estimated wire loads. The drawing has eight rows, shown
+below from the bottom.
+
+=============  ================================================================
+Row            Contents
+=============  ================================================================
+native         M1's four units, M2 and the clamp unit in one orientation with a
+               dummy at each end, then the follower, in one guard ring
+unit NMOS      the L sink as ABBA halves, then the nine drain-limit units
+               alternating with the eight sinks about one centre, dummies at
+               both ends
+small NMOS     the detector's load, reference and gain devices over the native
+               row, and the follower's cascodes
+PMOS           the detector's load mirror and limit, the follower's mirror and
+               the calibration switch, in one well; the load diode, its copies
+               and the gain PMOS face down, next to their NMOS
+switches       the fourteen trim switches in ladder order and the reference
+               switch
+unit array     26 Rtop, 9 R_UL and 4 R_L units interleaved about one centre
+               with R_XU and R_UL's piece beside it, then the clamp's 12 over 4
+               units about their own centre, dummies between and at both ends
+trim           the fourteen trim segments in ladder order
+capacitors     the four divider capacitors and the 1 pF at a
+=============  ================================================================
+
+Each row has a channel below it with one met2 track a net. Pins reach their
+track on met1 from below and on met3 from above, and nets that span channels
+climb met4 spines, beside the detector for its own nets. DRC is clean in the
+kit's KLayout deck and in Magic, and LVS matches 142 devices and 24 ports
+(signoff/core.toml). The benches of the supervisor simulate the core as
+extracted, capacitance only.
+
+.. image:: layout.png
+
+7 Verification
 ==============
 
 The benches below run at tt (3.3 V, 27 C), ss_cold (3.1 V, -40 C, high
@@ -252,4 +295,4 @@ every figure and miss. Every bench works at every crossing, except that at
 ss, 27 C with low passives the trim runs out at code 63 and the UV trip lies
 at 3.084 V. That case, the code of 21 with an 18.9 mV step at ff with high
 passives, and ten ss_cold samples reaching code 62 keep the trim window open
-in signoff/pending, as the core layout does.
+in signoff/pending. That record was made before the core was drawn.

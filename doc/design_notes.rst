@@ -488,7 +488,7 @@ array, so the divider generator now writes it as 26 units of l 45.76, R_L as
 4 units, a rise of 0.16% in kL, and R_XU gives up the 66 Ohm, which keeps kX.
 The clamp's VM tap is now 12 units over 4, so VM is vref / 4 against 0.251
 vref before. Both move the OV trip down by about 0.5%, and the delay bench
-then reads 3.653 to 3.896 V at ss_cold, tt and ff_hot without mismatch.
+then reads 3.643 to 3.886 V at ss_cold, tt and ff_hot without mismatch.
 
 The first drawing failed in five ways, each found by the kit's KLayout deck,
 Magic or LVS through signoff:
@@ -514,9 +514,10 @@ to 166 ns (OV) on the schematic to 311 and 599 ns at tt. Scaling the wiring
 capacitance of one net at a time to a tenth in the tt delay deck showed the
 gain node c as the cause. Its tenth took the OV delay from 322 to 220 ns and
 the UV delay from 221 to 166 ns. dp came next (322 to 288 ns), and dn, kd,
-pl, m2 and dcas each moved it by less than 10 ns. c's coupling to out (2.1
-fF) and to dp (2.6 fF) is multiplied by the gain stage. Four layout attempts
-were made, each with DRC and LVS clean:
+pl, m2 and dcas each moved it by less than 10 ns. c's coupling to out and to
+dp is multiplied by the gain stage. The table gives each step, all with DRC
+and LVS clean, from the delay bench at ff_hot, tt and ss_cold without
+mismatch (the first at tt alone).
 
 =================================================  ===========  ===========
 Attempt                                            UV delay ns  OV delay ns
@@ -525,15 +526,19 @@ Attempt                                            UV delay ns  OV delay ns
 2 met4 spines beside the detector, rows reordered  205 to 255   271 to 372
 3 c on the lowest track, under bias lines          202 to 249   271 to 369
 4 trim switches in a row of their own              190 to 233   243 to 331
+5 full copy against 4 Iu in the comparator         169 to 202   204 to 270
+6 load, copies and gain PMOS facing down           163 to 193   189 to 253
+7 hyst and out moved off c's neighbour tracks      162 to 193   191 to 246
 =================================================  ===========  ===========
 
-Attempts 2 to 4 are the delay bench at ff_hot, tt and ss_cold without
-mismatch. After attempt 4, c carries 14 fF against the 3 fF estimate. The UV
-row is met with 17 ns to spare at ss_cold, and the OV row is missed at tt and
-ss_cold and stays in signoff/pending. Most of what is left on c lies in the
-two gain devices and the comparator pair, where the drain strips run beside
-the gate of the other side. The next lever is the circuit: a full copy against
-4 Iu doubles the current that slews c, at about 2 uA of rail current.
+The comparator is now a full copy (W 8) against 4 Iu (W 40), which doubles
+the current that slews c for the same trip and adds about 2 uA to the rail
+current (49.3 uA at tt). The detector's load diode, its two copies and the
+gain PMOS are drawn facing down, so dp, c and out are wired in the one
+channel between the PMOS and small NMOS rows and need no spine. c carries
+10.9 fF against 14.0 fF after attempt 4 and 3 fF estimated, and the largest
+coupling left is to dp (1.8 fF) and out (1.3 fF), inside the devices. The OV
+delay keeps 4 ns to spare at ss_cold.
 
 3 Simulation Notes
 ==================

@@ -207,7 +207,7 @@ def wire(spines):
         rect("met4", sx - SPINE / 2, lo, sx + SPINE / 2, hi)
         for ty in ys:
             for other, oside, ox, olo, ohi in stubs:
-                assert oside > 0 or other == net or abs(ox - sx) >= SPINE + 0.35 \
+                assert oside > 0 or (other == net and ox == sx) or abs(ox - sx) >= SPINE + 0.35 \
                     or ty + 0.6 <= olo or ohi <= ty - 0.6, f"spine of {net} meets {other}"
             via2(sx, ty)
             rect("met3", sx - 0.25, ty - 0.3, sx + 0.25, ty + 0.3)
@@ -229,10 +229,11 @@ def diff_strip(x, y0, y1):
 
 
 def mos(x0, y0, name, nf=1, flip=False):
-    """Fingered HV or native FET, gate contacted along its top edge.
+    """Fingered HV or native FET, gate contacted along one edge.
 
-    Sources leave downward and drains upward (flip swaps them); the gate
-    leaves upward from a pad left of the diffusion. Returns the right edge.
+    Sources leave downward, drains and the gate upward from a pad left of the
+    diffusion. flip mirrors the device top to bottom, so drains and gate
+    leave downward. Returns the right edge.
     """
     model, (d, g, s, b), w, l = DEV[name] if isinstance(name, str) else name
     kind = "p" if model.startswith("pfet") else "nat" if "nvt" in model else "n"
@@ -241,16 +242,22 @@ def mos(x0, y0, name, nf=1, flip=False):
     x1 = x0 + nf * l + (nf + 1) * SD
     yt = y0 + fw
     rect("diff", x0, y0, x1, yt)
+    gy = y0 - GATE_CUT - CUT if flip else yt + GATE_CUT
     for i in range(nf):
         gx = x0 + SD + i * pitch
-        rect("poly", gx, y0 - GATE_BOT, gx + l, yt + GATE_TOP)
-        cuts("licon", gx + 0.08, yt + GATE_CUT, gx + l - 0.08, yt + GATE_CUT + CUT, CUT, 0.17)
-    gy = yt + GATE_CUT
+        if flip:
+            rect("poly", gx, y0 - GATE_TOP, gx + l, yt + GATE_BOT)
+        else:
+            rect("poly", gx, y0 - GATE_BOT, gx + l, yt + GATE_TOP)
+        cuts("licon", gx + 0.08, gy, gx + l - 0.08, gy + CUT, CUT, 0.17)
     rect("npc", x0 + SD, gy - 0.1, x1 - SD, gy + CUT + 0.1)
     rect("li", x0 - 0.535, gy, x1 - SD, gy + CUT)
     rect("mcon", x0 - 0.535, gy, x0 - 0.365, gy + CUT)
     rect("met1", x0 - 0.6, gy - 0.06, x0 - 0.3, gy + CUT + 0.06)
-    pin(g, x0 - 0.45, gy + CUT + 0.06, +1)
+    if flip:
+        pin(g, x0 - 0.45, gy - 0.06, -1)
+    else:
+        pin(g, x0 - 0.45, gy + CUT + 0.06, +1)
     for i in range(nf + 1):
         x = x0 + SD / 2 + i * pitch
         diff_strip(x, y0, yt)
@@ -331,7 +338,7 @@ def stack(x, y, top):
 # ------------------------------------------------------------------------------
 # Rows
 # ------------------------------------------------------------------------------
-GAP = 1.0          # diffusion to diffusion in a row
+GAP = 1.2          # diffusion to diffusion in a row
 
 
 def part(name, w, nets=None):
@@ -341,24 +348,25 @@ def part(name, w, nets=None):
 
 
 def fet_row(y0, items, kind):
-    """FETs bottom-aligned at y0 inside one tap ring; items (device, nf)."""
-    x = X0 + 1.1
+    """FETs bottom-aligned at y0 inside one tap ring; items (device, nf) or
+    (device, nf, "flip")."""
+    x = X0 + 1.5
     top = 0
-    for item, nf in items:
-        spec = DEV[item] if isinstance(item, str) else item
-        x = mos(x, y0, spec, nf) + GAP
-        top = max(top, spec[2] / nf)
+    for item in items:
+        spec = DEV[item[0]] if isinstance(item[0], str) else item[0]
+        x = mos(x, y0, spec, item[1], flip=len(item) > 2) + GAP
+        top = max(top, spec[2] / item[1])
     x0, x1 = X0, x - GAP + 0.9
     y1 = y0 + top + GATE_TOP + 0.6
     if kind != "p":
         # one HV N implant over the row; per device they would sit too close
-        rect("hvntm", X0 + 0.915, y0 - 0.185, x - GAP + 0.185, y0 + top + 0.185)
+        rect("hvntm", X0 + 1.315, y0 - 0.185, x - GAP + 0.185, y0 + top + 0.185)
     net = "vdd" if kind == "p" else "vss"
-    ring(x0, y0 - 0.9, x1, y1, kind, net, x0 + 0.145)
+    ring(x0, y0 - 1.2, x1, y1, kind, net, x0 + 0.145)
     grow = 0.33 if kind == "p" else 0.185
-    rect("hvi", x0 - grow, y0 - 0.9 - grow, x1 + grow, y1 + grow)
+    rect("hvi", x0 - grow, y0 - 1.2 - grow, x1 + grow, y1 + grow)
     if kind == "p":
-        rect("nwell", x0 - grow, y0 - 0.9 - grow, x1 + grow, y1 + grow)
+        rect("nwell", x0 - grow, y0 - 1.2 - grow, x1 + grow, y1 + grow)
     return y1 + grow
 
 
@@ -414,7 +422,7 @@ ROW_UNITS = ([(part("xdet_xnd", 20), 1), (part("xdet_xns", 19.2), 1),
 # Small NMOS row: the detector's devices over the native row, then the
 # follower's cascodes.
 ROW_SMALL = [("xdet_xmc", 1), ("xdet_xsw", 1), ("xdet_xnrc", 1), ("xdet_xgn", 1),
-             ("xdet_xnr", 1), ("xdet_xcgd", 1), ("xdet_xlgc", 1), ("xdet_xcd1", 1),
+             ("xdet_xnr", 2), ("xdet_xcgd", 1), ("xdet_xlgc", 1), ("xdet_xcd1", 1),
              ("xdet_xcd2", 1), ("xfol_xsc", 2), ("xfol_xrc", 1)]
 
 # Switch row under the array: the trim switches in ladder order and the
@@ -422,8 +430,11 @@ ROW_SMALL = [("xdet_xmc", 1), ("xdet_xsw", 1), ("xdet_xnrc", 1), ("xdet_xgn", 1)
 ROW_SWITCH = ([(f"xdiv_xs{k}", 4) for k in "u5 u4 u3 u2 u1 u0 uh dh d5 d4 d3 d2 d1 d0".split()]
               + [("xdiv_xnr", 4)])
 
-# PMOS row, one well on the rail, the detector's load first.
-ROW_PMOS = [("xdet_xpd", 1), ("xdet_xpc", 1), ("xdet_xpk", 1), ("xdet_xgp", 1),
+# PMOS row, one well on the rail, the detector's load first. Its load
+# diode, comparator copy, L-sink copy and gain PMOS face down, so dp, c and
+# out stay in the one channel below, next to their NMOS.
+ROW_PMOS = [("xdet_xpd", 1, "flip"), ("xdet_xpc", 1, "flip"), ("xdet_xpk", 1, "flip"),
+            ("xdet_xgp", 1, "flip"),
             ("xdet_xcgc", 1), ("xdet_xcgp", 1), ("xdet_xcb", 1), ("xdet_xcbc", 1),
             ("xdet_xlgp", 1), ("xdet_xlim", 8), ("xfol_xpr", 1), ("xfol_xpl", 1),
             ("xdiv_xpt", 2)]
@@ -494,13 +505,14 @@ ROWS = [
     ("cap",),
 ]
 
-# Channel track order, below each row. The gain node c takes the lowest
-# track, under bias lines, since every femtofarad from c to out or dp
-# is multiplied by the gain stage; node a keeps clear of the trim gates.
+# Channel track order, below each row. The gain node c sits next to a bias
+# line and away from hyst and out, since every femtofarad from c to a
+# moving net is multiplied by the gain stage; node a keeps clear of the
+# trim gates.
 ORDER = {
     1: ["xdet_dn", "xdet_m2", "vss", "a", "xfol_fd", "u"],
-    3: ["xdet_c", "xdet_cg", "xdet_cr", "ncas", "a", "xdet_dn", "xfol_pref", "xdet_lg",
-        "xdet_dcas", "xdet_dp"],
+    3: ["hyst", "xdet_cg", "xdet_cr", "ncas", "a", "xdet_dn", "xfol_pref", "xdet_lg",
+        "xdet_dcas", "xdet_nc1", "xdet_c", "xdet_dp", "out"],
     4: ["xdet_c", "pbias", "pcas", "xdet_cgp", "xdet_cb", "xdet_lg", "xdet_dp"],
     5: jumpers(["TA", "UB", "L"], -1),
     6: jumpers(["TA", "UB", "L"], +1),
@@ -508,19 +520,18 @@ ORDER = {
 
 
 # Spine columns. The detector's nets climb beside their devices, since each
-# femtofarad on dn, dp and c slows the flag. Other nets climb at the right
-# margin in this order, node a between the two rails.
-SPINES = {"xdet_dn": 7.7, "xdet_m2": 14.0, "xdet_dp": 3.2, "xdet_c": 9.6,
-          "xdet_cr": 11.2, "out": 14.6, "xdet_kd": 16.4,
-          "xdet_cg": 19.2, "xdet_nc1": 24.0, "xdet_dcas": 30.0, "xdet_cgp": 32.0,
-          "xdet_lg": 35.0, "xdet_pl": 39.45, "xdet_cb": 45.0, "xfol_pref": 70.0,
-          "xfol_fd": 90.0}
+# femtofarad on them slows the flag; dp, c and out need none, as their PMOS
+# face down. Other nets climb at the right margin in this order, node a
+# between the two rails.
+SPINES = {"xdet_dn": 7.7, "xdet_m2": 14.05, "xdet_cr": 11.2, "xdet_kd": 16.4,
+          "xdet_cg": 19.2, "xdet_nc1": 23.9, "xdet_dcas": 30.0, "xdet_cgp": 32.0,
+          "xdet_lg": 35.0, "xdet_cb": 45.0, "xfol_pref": 70.0, "xfol_fd": 90.0}
 MARGIN = ["vss", "a", "vdd"]
 
 
 def draw_row(row, y):
     if row[0] == "fet":
-        return fet_row(y + 0.9, row[1], row[2])
+        return fet_row(y + 1.2, row[1], row[2])
     if row[0] == "res":
         return res_row(y, row[1]())
     return cap_row(y)
@@ -557,7 +568,7 @@ def draw():
         for n in c.nets:
             multi[n] = multi.get(n, 0) + 1
     right = max(p[1] for p in PINS) + 2.0
-    spines = dict(SPINES)
+    spines = {n: x for n, x in SPINES.items() if multi.get(n, 0) > 1}
     margin = [n for n in dict.fromkeys(MARGIN + list(multi)) if multi.get(n, 0) > 1]
     for k, n in enumerate(n for n in margin if n not in spines):
         spines[n] = snap(right + 0.8 * k)

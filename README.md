@@ -25,10 +25,14 @@ logic (uvov_ctrl.sv, d_cosim): clk, en, det, search_ok ─▶ trim[5:0], cal, ho
 ## Results
 
 The table below gives the specification's rows, followed by the project's
-own rows, as measured by the sign-off run named under it. The transistor figures come from the schematic with
-estimated wire loads, since no block is drawn yet. The model rows come from
-the behavioural model against a code-32 transistor run, and the logic rows
-from the Verilator bench, the Icarus reset test and the OpenROAD flow.
+own rows, as measured by the sign-off run named under it. The core (divider,
+follower, clamp and detector) is drawn and every bench that contains it
+simulates it as extracted, capacitance only. The Core column says so for each
+row. The bias, flag and level shifters stay schematics with estimated wire
+loads, so signoff still calls those figures schematic ones. The model rows
+compare the behavioural model with the extracted core at code 32, and the
+logic rows come from the Verilator bench, the Icarus reset test and the
+OpenROAD flow.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -84,6 +88,7 @@ with d_cosim and vlnggen, Verilator, Icarus Verilog and the sky130A kit under
 |---|---|
 | `make trip` | installs the packages, builds the logic and runs the trip bench at tt, printing the trips and the calibrated code |
 | `make test` | installs the packages, runs the tests and `signoff run` on every configuration in `signoff/` |
+| `make layout` | draws the core into `build/gds/uvov_core.gds`; `python layout/uvov_core.py --png doc/layout.png` also plots it |
 | `make crossings` | runs each bench once at the six crossings of process, temperature, rail, vccd and passives, outside CI, and writes `doc/crossings.rst` |
 
 `bash .ci/run` is what CI runs: it installs the packages, prints
@@ -100,6 +105,7 @@ virtual environment under `build/venv`, which the Makefile puts first on
 | `benches/` | ngspice decks of the sign-off benches and their shared drive |
 | `tables/` | gm/ID, delay and resistor tables and their generator |
 | `model/` | behavioural model of the UV trip against trim code |
-| `signoff/` | sign-off configuration, locked limits and the pending list |
+| `layout/` | the gdstk script that draws the core |
+| `signoff/` | sign-off configurations (the supervisor in `uvov.toml`, the drawn core in `core.toml`), locked limits and the pending list |
 | `doc/` | datasheet, design notes, review table and the crossings record |
 | `tests/` | tests of the project's own code, planted faults and test cases |
