@@ -99,86 +99,82 @@ The characteristics are the specification's rows, followed by the project's
 own rows from logic_checks on, measured by the sign-off run named at the end
 of section 7. The core is simulated as drawn and extracted (capacitance only)
 in every bench that contains it, which the Core column marks. The bias, flag
-and level shifters keep estimated wire loads, so signoff's status reads
-"schematic" for those rows. Worst means furthest towards the limit over the
+and level shifters keep estimated wire loads, so signoff itself names these
+figures schematic ones. Worst means furthest towards the limit over the
 corners and samples.
 
-==================  ==================================  ================  =========  ======  ================  ====================
-Row                 Description                         Limit             Worst      Unit    Where             Status
-==================  ==================================  ================  =========  ======  ================  ====================
-uv_trip             UV falling trip after calibration   at least 2.86,    2.8828     V       ss_cold sample 8  met on the schematic
+==================  ==================================  ================  =========  ======  ================  ===========  ======
+Row                 Description                         Limit             Worst      Unit    Where             Core         Status
+==================  ==================================  ================  =========  ======  ================  ===========  ======
+uv_trip             UV falling trip after calibration   at least 2.86,    2.877652   V       ss_cold sample 5  extracted    met
                                                         at most 2.94
-ov_trip             OV rising trip, untrimmed           at least 3.45,    3.9993     V       ff_hot sample 7   met on the schematic
+ov_trip             OV rising trip, untrimmed           at least 3.45,    3.535979   V       ss_cold sample 5  extracted    met
                                                         at most 4.15
-uv_hysteresis       hysteresis at the UV trip           at least 60, at   64.431     mV      ss_cold sample 8  met on the schematic
+uv_hysteresis       hysteresis at the UV trip           at least 60, at   64.751     mV      ss_cold sample 2  extracted    met
                                                         most 150
-ov_hysteresis       hysteresis at the OV trip           at least 60, at   67.4       mV      ss_cold sample    met on the schematic
-                                                        most 150                             10
-cal_cycles          clock cycles from enable to         at most 40        37         cycles  tt sample 1       met on the schematic
+ov_hysteresis       hysteresis at the OV trip           at least 60, at   63.931     mV      ss_cold sample 2  extracted    met
+                                                        most 150
+cal_cycles          clock cycles from enable to         at most 40        37         cycles  tt sample 1       extracted    met
                     calibration done
-flag_delay_uv       fault flag after a step from 100    at most 250       155.4      ns      ss_cold           met on the schematic
+flag_delay_uv       fault flag after a step from 100    at most 250       192.7      ns      ss_cold           extracted    met
                     mV above to 100 mV below the UV
                     trip
-flag_delay_ov       fault flag after a step from 100    at most 250       166.3      ns      ss_cold           met on the schematic
+flag_delay_ov       fault flag after a step from 100    at most 250       245.6      ns      ss_cold           extracted    met
                     mV below to 100 mV above the OV
                     trip
-flag_delay_uv_fast  stretch goal for the UV flag delay  at most 100       155.4      ns      ss_cold           missed on the
-                                                                                                               schematic (stretch)
-flag_delay_ov_fast  stretch goal for the OV flag delay  at most 100       166.3      ns      ss_cold           missed on the
-                                                                                                               schematic (stretch)
-rail_current        rail current at 3.3 V after         at most 60        48.216     uA      tt                met on the schematic
+rail_current        rail current at 3.3 V after         at most 60        49.29012   uA      tt                extracted    met
                     calibration
-function_tt         wrong flag readings over a 0 to     at most 0         0                  tt                met on the schematic
+function_tt         wrong flag readings over a 0 to     at most 0         0                  tt                extracted    met
                     5.5 V rail sweep, typical corner
-function            wrong flag readings over a 0 to     at most 0         0                  tt                met on the schematic
+function            wrong flag readings over a 0 to     at most 0         0                  tt                extracted    met
                     5.5 V rail sweep
-startup_fast        PTAT current 20 us after a 1 us     at least 0.98,    1                  ss_cold           met on the schematic
+startup_fast        PTAT current 20 us after a 1 us     at least 0.98,    1                  ss_cold           extracted    met
                     rail ramp, over its settled value   at most 1.02
-startup_slow        PTAT current 20 us after a 1 ms     at least 0.98,    1                  tt                met on the schematic
+startup_slow        PTAT current 20 us after a 1 ms     at least 0.98,    1                  tt                extracted    met
                     rail ramp, over its settled value   at most 1.02
-model_agreement     model against transistors, UV       at most 15        0.32039    mV      ff_hot            met on the schematic
+model_agreement     model against transistors, UV       at most 15        1.85406    mV      ff_hot            extracted    met
                     falling trip at trim code 32
-trim_span_down      UV trip at code 32 less the trip    at least 480      480.11     mV      tt                met on the schematic
+trim_span_down      UV trip at code 32 less the trip    at least 480      483.345    mV      tt                extracted    met
                     at code 63
-trim_span_up        UV trip at code 0 less the trip at  at least 480      801.07     mV      tt                met on the schematic
+trim_span_up        UV trip at code 0 less the trip at  at least 480      809.522    mV      tt                extracted    met
                     code 32
-trim_step           UV trip step between the two trim   at most 18        15.858     mV      tt                met on the schematic
+trim_step           UV trip step between the two trim   at most 18        16.0029    mV      ff_hot            extracted    met
                     codes around the calibrated point
-logic_bench         self-checking logic bench around    at most 0         0                  tt                met
-                    the analog model
-logic_reset         outputs unknown after reset in      at most 0         0                  tt                met
-                    Icarus
-flow_violations     violations after detailed routing   at most 0         0                  tt                met
-                    of the logic
-flow_derate         on-chip variation derate applied    at least 5        5          %       tt                met
-                    in timing
-setup_slack_slow    worst setup slack at the slow       at least 0        597.84     ns      tt                met
-                    corner
-hold_slack_slow     worst hold slack at the slow        at least 0        0.6934     ns      tt                met
-                    corner
-setup_slack_fast    worst setup slack at the fast       at least 0        599.22     ns      tt                met
-                    corner
-hold_slack_fast     worst hold slack at the fast        at least 0        0.2129     ns      tt                met
-                    corner
-logic_checks        checks made by the logic bench, at  at least 64       5467               tt                met
-                    least one for every trim code
-bias_step           worst PTAT current change through   at most 1         0.7128     %       ff_hot            met on the schematic
+logic_bench         self-checking logic bench around    at most 0         0                  tt                not in the   met
+                    the analog model                                                                           bench
+logic_reset         outputs unknown after reset in      at most 0         0                  tt                not in the   met
+                    Icarus                                                                                     bench
+flow_violations     violations after detailed routing   at most 0         0                  tt                not in the   met
+                    of the logic                                                                               bench
+flow_derate         on-chip variation derate applied    at least 5        5          %       tt                not in the   met
+                    in timing                                                                                  bench
+setup_slack_slow    worst setup slack at the slow       at least 0        597.8657   ns      tt                not in the   met
+                    corner                                                                                     bench
+hold_slack_slow     worst hold slack at the slow        at least 0        0.693      ns      tt                not in the   met
+                    corner                                                                                     bench
+setup_slack_fast    worst setup slack at the fast       at least 0        599.2281   ns      tt                not in the   met
+                    corner                                                                                     bench
+hold_slack_fast     worst hold slack at the fast        at least 0        0.2128     ns      tt                not in the   met
+                    corner                                                                                     bench
+logic_checks        checks made by the logic bench, at  at least 64       5467               tt                not in the   met
+                    least one for every trim code                                                              bench
+bias_step           worst PTAT current change through   at most 1         0.791878   %       ff_hot            extracted    met
                     200 mV, 10 ns rail steps at 2.9
                     and 3.8 V
-repower_code        calibrated code after a rail-off,   at most 1         0          codes   tt t_off=5u       met on the schematic
+repower_code        calibrated code after a rail-off,   at most 1         0          codes   tt t_off=5u       extracted    met
                     against a cold start
-dip_code            calibrated code after the rail      at most 1         0          codes   tt                met on the schematic
+dip_code            calibrated code after the rail      at most 1         0          codes   tt                extracted    met
                     falls to 0 V or 2.75 V during the
                     search, against a cold start
-settle_codes        tap U error 2 us after the 31/32    at most 0.1       0.0018065          ss_cold           met on the schematic
-                    trim step, in codes
-guard_release       rising rail at which the low-rail   at least 1, at    2.626      V       ff_hot            met on the schematic
-                    guard releases the fault            most 2.75                            vlogic=1.98
-guard_assert        falling rail at which the low-rail  at least 1, at    2.5623     V       ff_hot            met on the schematic
-                    guard asserts the fault             most 2.75                            vlogic=1.98
-guard_hold          wrong fault or rail_ok readings at  at most 0         0                  tt vlogic=1.62    met on the schematic
-                    a 1.0 V rail
-==================  ==================================  ================  =========  ======  ================  ====================
+settle_codes        tap U error 2 us after the 31/32    at most 0.1       0.0054109          ss_cold           extracted    met
+                    trim step, in codes                                   77
+guard_release       rising rail at which the low-rail   at least 1, at    2.626001   V       ff_hot            not in the   met
+                    guard releases the fault            most 2.75                            vlogic=1.98       bench
+guard_assert        falling rail at which the low-rail  at least 1, at    2.56226    V       ff_hot            not in the   met
+                    guard asserts the fault             most 2.75                            vlogic=1.98       bench
+guard_hold          wrong fault or rail_ok readings at  at most 0         0                  tt vlogic=1.62    not in the   met
+                    a 1.0 V rail                                                                               bench
+==================  ==================================  ================  =========  ======  ================  ===========  ======
 
 The figure below shows the UV falling trip against the trim code at the
 three corners, with the hysteresis state of calibration held. It comes from
@@ -284,10 +280,11 @@ reset     Icarus test that no output is unknown after reset
 ========  ======================================================================
 
 The figures of section 4 come from ``bash .ci/run`` (``make test``, the
-signoff run of signoff/uvov.toml) on a clean clone of commit c9fadcf,
-2026-12-25, which ended SIGNOFF PASS. Trip rows take ten fixed-seed mismatch
-samples at each of tt, ss_cold and ff_hot, and the guard rows run at vccd 1.62
-and 1.98 V.
+signoff runs of signoff/core.toml and signoff/uvov.toml) on a clean clone of
+commit 55e706a, 2026-12-25, which both ended SIGNOFF PASS. Trip rows take ten
+fixed-seed mismatch samples at each of tt, ss_cold and ff_hot, and the guard
+rows run at vccd 1.62 and 1.98 V. The same run gave the drawn core's own row,
+the UV trip at code 32, as 3.1368 to 3.3233 V over tt, ss_cold and ff_hot.
 
 The benches were also run once at six crossings of process, temperature,
 rail, vccd and passives by ``make crossings``, and doc/crossings.rst records

@@ -124,5 +124,7 @@ covers it.
     above 0.156.                                    and the UV hysteresis carry the
                                                     follower's reduced gain.
 9   Doubling the follower's gm adds       low       Not pursued; the stiff bias brings    rail_current, flag_delay_uv
-    about 18 uA and saves 10 to 15 ns.              the UV flag to 130 to 155 ns.
+    about 18 uA and saves 10 to 15 ns.              the UV flag to 130 to 155 ns on the
+                                                    schematic and 162 to 193 ns on the
+                                                    drawn core.
 ==  ====================================  ========  ====================================  ==============================

@@ -34,44 +34,42 @@ compare the behavioural model with the extracted core at code 32, and the
 logic rows come from the Verilator bench, the Icarus reset test and the
 OpenROAD flow.
 
-| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
-|---|---|---|---|---|---|---|---|
-| UV falling trip after calibration | at least 2.86, at most 2.94 | 2.8828 | V | ss_cold sample 8 | 2.8828 | 2.9065 | met on the schematic |
-| OV rising trip, untrimmed | at least 3.45, at most 4.15 | 3.9993 | V | ff_hot sample 7 | 3.6132 | 3.9993 | met on the schematic |
-| hysteresis at the UV trip | at least 60, at most 150 | 64.431 | mV | ss_cold sample 8 | 64.431 | 117.76 | met on the schematic |
-| hysteresis at the OV trip | at least 60, at most 150 | 67.4 | mV | ss_cold sample 10 | 67.4 | 122.94 | met on the schematic |
-| clock cycles from enable to calibration done | at most 40 | 37 | cycles | tt sample 1 | 37 | 37 | met on the schematic |
-| fault flag after a step from 100 mV above to 100 mV below the UV trip | at most 250 | 155.4 | ns | ss_cold | 129.8 | 155.4 | met on the schematic |
-| fault flag after a step from 100 mV below to 100 mV above the OV trip | at most 250 | 166.3 | ns | ss_cold | 125.3 | 166.3 | met on the schematic |
-| stretch goal for the UV flag delay | at most 100 | 155.4 | ns | ss_cold | 129.8 | 155.4 | missed on the schematic (stretch) |
-| stretch goal for the OV flag delay | at most 100 | 166.3 | ns | ss_cold | 125.3 | 166.3 | missed on the schematic (stretch) |
-| rail current at 3.3 V after calibration | at most 60 | 48.216 | uA | tt | 48.216 | 48.216 | met on the schematic |
-| wrong flag readings over a 0 to 5.5 V rail sweep, typical corner | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| wrong flag readings over a 0 to 5.5 V rail sweep | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| PTAT current 20 us after a 1 us rail ramp, over its settled value | at least 0.98, at most 1.02 | 1 |  | ss_cold | 1 | 1 | met on the schematic |
-| PTAT current 20 us after a 1 ms rail ramp, over its settled value | at least 0.98, at most 1.02 | 1 |  | tt | 1 | 1 | met on the schematic |
-| model against transistors, UV falling trip at trim code 32 | at most 15 | 0.32039 | mV | ff_hot | 0.14011 | 0.32039 | met on the schematic |
-| UV trip at code 32 less the trip at code 63 | at least 480 | 480.11 | mV | tt | 480.11 | 480.11 | met on the schematic |
-| UV trip at code 0 less the trip at code 32 | at least 480 | 801.07 | mV | tt | 801.07 | 801.07 | met on the schematic |
-| UV trip step between the two trim codes around the calibrated point | at most 18 | 15.858 | mV | tt | 15.362 | 15.858 | met on the schematic |
-| self-checking logic bench around the analog model | at most 0 | 0 |  | tt | 0 | 0 | met |
-| outputs unknown after reset in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
-| violations after detailed routing of the logic | at most 0 | 0 |  | tt | 0 | 0 | met |
-| on-chip variation derate applied in timing | at least 5 | 5 | % | tt | 5 | 5 | met |
-| worst setup slack at the slow corner | at least 0 | 597.84 | ns | tt | 597.84 | 597.84 | met |
-| worst hold slack at the slow corner | at least 0 | 0.6934 | ns | tt | 0.6934 | 0.6934 | met |
-| worst setup slack at the fast corner | at least 0 | 599.22 | ns | tt | 599.22 | 599.22 | met |
-| worst hold slack at the fast corner | at least 0 | 0.2129 | ns | tt | 0.2129 | 0.2129 | met |
-| checks made by the logic bench, at least one for every trim code | at least 64 | 5467 |  | tt | 5467 | 5467 | met |
-| worst PTAT current change through 200 mV, 10 ns rail steps at 2.9 and 3.8 V | at most 1 | 0.7128 | % | ff_hot | 0.54972 | 0.7128 | met on the schematic |
-| calibrated code after a rail-off, against a cold start | at most 1 | 0 | codes | tt t_off=5u | 0 | 0 | met on the schematic |
-| calibrated code after the rail falls to 0 V or 2.75 V during the search, against a cold start | at most 1 | 0 | codes | tt | 0 | 0 | met on the schematic |
-| tap U error 2 us after the 31/32 trim step, in codes | at most 0.1 | 0.0018065 |  | ss_cold | 0.0010485 | 0.0018065 | met on the schematic |
-| rising rail at which the low-rail guard releases the fault | at least 1, at most 2.75 | 2.626 | V | ff_hot vlogic=1.98 | 2.578 | 2.626 | met on the schematic |
-| falling rail at which the low-rail guard asserts the fault | at least 1, at most 2.75 | 2.5623 | V | ff_hot vlogic=1.98 | 2.522 | 2.5623 | met on the schematic |
-| wrong fault or rail_ok readings at a 1.0 V rail | at most 0 | 0 |  | tt vlogic=1.62 | 0 | 0 | met on the schematic |
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Core | Status |
+|---|---|---|---|---|---|---|---|---|
+| UV falling trip after calibration | at least 2.86, at most 2.94 | 2.877652 | V | ss_cold sample 5 | 2.8777 | 2.9082 | extracted | met |
+| OV rising trip, untrimmed | at least 3.45, at most 4.15 | 3.535979 | V | ss_cold sample 5 | 3.536 | 4.0123 | extracted | met |
+| hysteresis at the UV trip | at least 60, at most 150 | 64.751 | mV | ss_cold sample 2 | 64.751 | 116.81 | extracted | met |
+| hysteresis at the OV trip | at least 60, at most 150 | 63.931 | mV | ss_cold sample 2 | 63.931 | 123.12 | extracted | met |
+| clock cycles from enable to calibration done | at most 40 | 37 | cycles | tt sample 1 | 37 | 37 | extracted | met |
+| fault flag after a step from 100 mV above to 100 mV below the UV trip | at most 250 | 192.7 | ns | ss_cold | 162.3 | 192.7 | extracted | met |
+| fault flag after a step from 100 mV below to 100 mV above the OV trip | at most 250 | 245.6 | ns | ss_cold | 190.6 | 245.6 | extracted | met |
+| rail current at 3.3 V after calibration | at most 60 | 49.29012 | uA | tt | 49.29012 | 49.29012 | extracted | met |
+| wrong flag readings over a 0 to 5.5 V rail sweep, typical corner | at most 0 | 0 |  | tt | 0 | 0 | extracted | met |
+| wrong flag readings over a 0 to 5.5 V rail sweep | at most 0 | 0 |  | tt | 0 | 0 | extracted | met |
+| PTAT current 20 us after a 1 us rail ramp, over its settled value | at least 0.98, at most 1.02 | 1 |  | ss_cold | 1 | 1 | extracted | met |
+| PTAT current 20 us after a 1 ms rail ramp, over its settled value | at least 0.98, at most 1.02 | 1 |  | tt | 1 | 1 | extracted | met |
+| model against transistors, UV falling trip at trim code 32 | at most 15 | 1.85406 | mV | ff_hot | 0.11926 | 1.8541 | extracted | met |
+| UV trip at code 32 less the trip at code 63 | at least 480 | 483.345 | mV | tt | 483.345 | 483.345 | extracted | met |
+| UV trip at code 0 less the trip at code 32 | at least 480 | 809.522 | mV | tt | 809.522 | 809.522 | extracted | met |
+| UV trip step between the two trim codes around the calibrated point | at most 18 | 16.0029 | mV | ff_hot | 14.211 | 16.003 | extracted | met |
+| self-checking logic bench around the analog model | at most 0 | 0 |  | tt | 0 | 0 | not in the bench | met |
+| outputs unknown after reset in Icarus | at most 0 | 0 |  | tt | 0 | 0 | not in the bench | met |
+| violations after detailed routing of the logic | at most 0 | 0 |  | tt | 0 | 0 | not in the bench | met |
+| on-chip variation derate applied in timing | at least 5 | 5 | % | tt | 5 | 5 | not in the bench | met |
+| worst setup slack at the slow corner | at least 0 | 597.8657 | ns | tt | 597.8657 | 597.8657 | not in the bench | met |
+| worst hold slack at the slow corner | at least 0 | 0.693 | ns | tt | 0.693 | 0.693 | not in the bench | met |
+| worst setup slack at the fast corner | at least 0 | 599.2281 | ns | tt | 599.2281 | 599.2281 | not in the bench | met |
+| worst hold slack at the fast corner | at least 0 | 0.2128 | ns | tt | 0.2128 | 0.2128 | not in the bench | met |
+| checks made by the logic bench, at least one for every trim code | at least 64 | 5467 |  | tt | 5467 | 5467 | not in the bench | met |
+| worst PTAT current change through 200 mV, 10 ns rail steps at 2.9 and 3.8 V | at most 1 | 0.791878 | % | ff_hot | 0.71243 | 0.79188 | extracted | met |
+| calibrated code after a rail-off, against a cold start | at most 1 | 0 | codes | tt t_off=5u | 0 | 0 | extracted | met |
+| calibrated code after the rail falls to 0 V or 2.75 V during the search, against a cold start | at most 1 | 0 | codes | tt | 0 | 0 | extracted | met |
+| tap U error 2 us after the 31/32 trim step, in codes | at most 0.1 | 0.005410977 |  | ss_cold | 0.0035646 | 0.005411 | extracted | met |
+| rising rail at which the low-rail guard releases the fault | at least 1, at most 2.75 | 2.626001 | V | ff_hot vlogic=1.98 | 2.578 | 2.626 | not in the bench | met |
+| falling rail at which the low-rail guard asserts the fault | at least 1, at most 2.75 | 2.56226 | V | ff_hot vlogic=1.98 | 2.522 | 2.5623 | not in the bench | met |
+| wrong fault or rail_ok readings at a 1.0 V rail | at most 0 | 0 |  | tt vlogic=1.62 | 0 | 0 | not in the bench | met |
 
-Run: `bash .ci/run` (`make test`, signoff run of signoff/uvov.toml) on a clean clone of commit c9fadcf, 2026-12-25, ending SIGNOFF PASS, in 15.6 minutes. The project's own open items, the drawn core, its layout fault and the trim window, stay in `signoff/pending`, which signoff does not judge. Trip rows take ten fixed-seed mismatch samples at each of tt, ss_cold and ff_hot. The crossings are recorded in `doc/crossings.rst`.
+Run: `bash .ci/run` (`make test`, the signoff runs of signoff/core.toml and signoff/uvov.toml) on a clean clone of commit 55e706a, 2026-12-25, both ending SIGNOFF PASS, in 22.3 minutes. The drawn core's own row, core_trip32, read 3.1368 to 3.3233 V (at least 2.45, at most 3.35) at tt, ss_cold and ff_hot, and its DRC, LVS and planted layout fault passed. The project's own open items, the records and the trim window, stay in `signoff/pending`, which signoff does not judge. Trip rows take ten fixed-seed mismatch samples at each of tt, ss_cold and ff_hot. The crossings in `doc/crossings.rst` were recorded before the core was drawn.
 
 Rows not met yet are listed, each with its reason, in `signoff/pending`.
 The datasheet is `doc/datasheet.rst`, the design notes `doc/design_notes.rst`
