@@ -214,7 +214,7 @@ uvov_lsup       1.8 V to rail level shifter, both polarities
 ========
 
 The core (divider, follower, clamp and detector) is drawn by
-layout/uvov_core.py and measures 169.7 by 378.1 um, 64,158 um2 by the
+layout/uvov_core.py and measures 168.9 by 378.1 um, 63,855 um2 by the
 sign-off's LVS figure. The blocks outside it (bias, flag and level shifters)
 are schematics with estimated wire loads. The drawing has eight rows, shown
 below from the bottom.
@@ -238,12 +238,13 @@ unit array     26 Rtop, 9 R_UL and 4 R_L units interleaved about one centre
                with R_XU and R_UL's piece beside it, then the clamp's 12 over 4
                units about their own centre, dummies between and at both ends
 trim           the fourteen trim segments in ladder order
-capacitors     the four divider capacitors and the 1 pF at a
+capacitors     the 1 pF at a over the detector's column, then the four divider
+               capacitors
 =============  ================================================================
 
 Each row has a channel below it with one met2 track a net. Pins reach their
 track on met1 from below and on met3 from above, and nets that span channels
-climb met4 spines, beside the detector for its own nets. DRC is clean in the
+climb met4 spines, beside the detector for its own nets and for a. DRC is clean in the
 kit's KLayout deck and in Magic, and LVS matches 142 devices and 24 ports
 (signoff/core.toml). The benches of the supervisor simulate the core as
 extracted, capacitance only.

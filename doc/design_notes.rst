@@ -529,16 +529,25 @@ Attempt                                            UV delay ns  OV delay ns
 5 full copy against 4 Iu in the comparator         169 to 202   204 to 270
 6 load, copies and gain PMOS facing down           163 to 193   189 to 253
 7 hyst and out moved off c's neighbour tracks      162 to 193   191 to 246
+8 a's spine beside the native row, its 1 pF first  165 to 194   158 to 207
 =================================================  ===========  ===========
 
 The comparator is now a full copy (W 8) against 4 Iu (W 40), which doubles
 the current that slews c for the same trip and adds about 2 uA to the rail
 current (49.3 uA at tt). The detector's load diode, its two copies and the
 gain PMOS are drawn facing down, so dp, c and out are wired in the one
-channel between the PMOS and small NMOS rows and need no spine. c carries
-10.9 fF against 14.0 fF after attempt 4 and 3 fF estimated, and the largest
-coupling left is to dp (1.8 fF) and out (1.3 fF), inside the devices. The OV
-delay keeps 4 ns to spare at ss_cold.
+channel between the PMOS and small NMOS rows and need no spine. After attempt
+7, c carries 10.9 fF against 14.0 fF after attempt 4 and 3 fF estimated, and the largest
+coupling left is to dp (1.8 fF) and out (1.3 fF), inside the devices.
+
+The same scaling at ss_cold then showed node a second only to c: a tenth of
+a's wiring took the OV delay from 246 to 197 ns. The clamp holds a through
+about 40 kOhm, so a's capacitance sets how far a rises on the OV step before
+the clamp catches it. a climbed the right margin to its 1 pF capacitor at
+the far end of the capacitor row, with tracks across the whole core. The
+capacitor is now first in its row, over the detector's column, and a climbs
+one spine beside the native row, which takes a from 180 to 122 fF. The OV
+delay then keeps 43 ns to spare and the UV delay 56 ns at ss_cold.
 
 3 Simulation Notes
 ==================

@@ -460,8 +460,9 @@ FLIP = {"X": True, "P": False}      # p6 and q0 leave upward, to the trim row
 # Trim row, in ladder order from p6 down to q0.
 TRIM = [f"xdiv_xr{k}" for k in "u5 u4 u3 u2 u1 u0 uh dh d5 d4 d3 d2 d1 d0".split()]
 
-# Capacitors, top plate first.
-CAPS = ["xdiv_xctop", "xdiv_xcxu", "xdiv_xcul", "xdiv_xcl", "xfol_xca"]
+# Capacitors, top plate first; the 1 pF at a sits over the detector's
+# column, so a climbs one short spine.
+CAPS = ["xfol_xca", "xdiv_xctop", "xdiv_xcxu", "xdiv_xcul", "xdiv_xcl"]
 
 
 def array_strips():
@@ -521,12 +522,13 @@ ORDER = {
 
 # Spine columns. The detector's nets climb beside their devices, since each
 # femtofarad on them slows the flag; dp, c and out need none, as their PMOS
-# face down. Other nets climb at the right margin in this order, node a
-# between the two rails.
+# face down. Node a climbs beside the native row to its capacitor. Other
+# nets climb at the right margin.
 SPINES = {"xdet_dn": 7.7, "xdet_m2": 14.05, "xdet_cr": 11.2, "xdet_kd": 16.4,
           "xdet_cg": 19.2, "xdet_nc1": 23.9, "xdet_dcas": 30.0, "xdet_cgp": 32.0,
-          "xdet_lg": 35.0, "xdet_cb": 45.0, "xfol_pref": 70.0, "xfol_fd": 90.0}
-MARGIN = ["vss", "a", "vdd"]
+          "xdet_lg": 35.0, "xdet_cb": 45.0, "xfol_pref": 70.0, "xfol_fd": 90.0,
+          "a": 12.0}
+MARGIN = ["vss", "vdd"]
 
 
 def draw_row(row, y):
