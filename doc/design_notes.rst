@@ -490,8 +490,9 @@ The clamp's VM tap is now 12 units over 4, so VM is vref / 4 against 0.251
 vref before. Both move the OV trip down by about 0.5%, and the delay bench
 then reads 3.643 to 3.886 V at ss_cold, tt and ff_hot without mismatch.
 
-The first drawing failed in five ways, each found by the kit's KLayout deck,
-Magic or LVS through signoff:
+The first drawings, of one device of each kind and then of the core, failed
+in five ways, each found by the kit's KLayout deck, by Magic's rules or by
+LVS:
 
 - A native FET drawn without its LVTN layer was read as an nfet_g5v0d10v5.
   The drawing now takes each device's kind from its model name.
