@@ -550,6 +550,23 @@ capacitor is now first in its row, over the detector's column, and a climbs
 one spine beside the native row, which takes a from 180 to 122 fF. The OV
 delay then keeps 43 ns to spare and the UV delay 56 ns at ss_cold.
 
+2.29 Bias step through the drawn core
+-------------------------------------
+
+The crossings run on the drawn core read a bias step of 1.086% at ff_cold
+(-40 C, 3.4 V, low passives) against the 1% row, where the schematic had read
+0.79%. The same deck with the schematic core and the new comparator read
+0.80%, so the drawing added about 0.3%. nbias had 10.8 fF to l, whose track
+ran beside it across the unit row to a spine at the right margin, and ncas
+lay beside vdd. The tracks are now typed from the bottom of each channel:
+nbias beside vss, ncas beside cg and cr, pbias and pcas beside vdd. The
+coupling from nbias to l is gone, and the bench reads 1.015% at ff_cold and
+0.66 to 0.75% at ss_cold, tt and ff_hot. A reference with a quarter of the
+gate area (W 20, L 1 against W 40, L 2) took ff_cold only to 1.008% and moved
+the OV trip at ff_hot up by 59 mV, so it was dropped. What is left lies in
+the unit row, where each sink's drain strip runs beside its nbias gate, and
+the ff_cold crossing stays a recorded miss outside the sign-off corners.
+
 3 Simulation Notes
 ==================
 

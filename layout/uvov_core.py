@@ -506,15 +506,17 @@ ROWS = [
     ("cap",),
 ]
 
-# Channel track order, below each row. The gain node c sits next to a bias
-# line and away from hyst and out, since every femtofarad from c to a
-# moving net is multiplied by the gain stage; node a keeps clear of the
-# trim gates.
+# Channel track order, from the bottom of the channel below each row. nbias
+# and ncas lie beside ground-referred lines and pbias and pcas beside the
+# rail, since charge coupled from moving nets shifts every mirror. The gain node c sits next to a bias line and away
+# from hyst and out, since every femtofarad from c to a moving net is
+# multiplied by the gain stage.
 ORDER = {
     1: ["xdet_dn", "xdet_m2", "vss", "a", "xfol_fd", "u"],
-    3: ["hyst", "xdet_cg", "xdet_cr", "ncas", "a", "xdet_dn", "xfol_pref", "xdet_lg",
-        "xdet_dcas", "xdet_nc1", "xdet_c", "xdet_dp", "out"],
-    4: ["xdet_c", "pbias", "pcas", "xdet_cgp", "xdet_cb", "xdet_lg", "xdet_dp"],
+    2: ["nbias", "vss", "xdet_lgs", "xdet_kd", "l", "xfol_rd", "xfol_sd"],
+    3: ["ncas", "xdet_cg", "xdet_cr", "vdd", "hyst", "a", "xdet_dn", "xfol_pref",
+        "xdet_lg", "xdet_dcas", "xdet_nc1", "xdet_c", "xdet_dp", "out"],
+    4: ["vdd", "pbias", "pcas", "xdet_cgp", "xdet_cb", "xdet_lg", "xdet_dp"],
     5: jumpers(["TA", "UB", "L"], -1),
     6: jumpers(["TA", "UB", "L"], +1),
 }
@@ -525,7 +527,7 @@ ORDER = {
 # face down. Node a climbs beside the native row to its capacitor. Other
 # nets climb at the right margin.
 SPINES = {"xdet_dn": 7.7, "xdet_m2": 14.05, "xdet_cr": 11.2, "xdet_kd": 16.4,
-          "xdet_cg": 19.2, "xdet_nc1": 23.9, "xdet_dcas": 30.0, "xdet_cgp": 32.0,
+          "xdet_cg": 19.2, "xdet_nc1": 24.8, "xdet_dcas": 30.0, "xdet_cgp": 32.0,
           "xdet_lg": 35.0, "xdet_cb": 45.0, "xfol_pref": 70.0, "xfol_fd": 90.0,
           "a": 12.0}
 MARGIN = ["vss", "vdd"]
@@ -555,14 +557,15 @@ def draw():
     for i, row in enumerate(ROWS):
         up = sends[i - 1][1] if i else []
         down = sends[i][0]
-        # Nets from the row below take the low tracks and nets from the row
-        # above the high ones, so their stubs never cross.
+        # Typed tracks come first, from the bottom. Of the rest, nets from the
+        # row below take the low tracks and nets from the row above the high
+        # ones, which keeps their stubs short.
         rank = {n: (n not in up) + (n in down) for n in up + down}
         typed = [t for t in ORDER.get(i, []) if set(t.split()) & set(rank)]
         inner = {n for t in typed for n in t.split()}
         rest = [n for n in dict.fromkeys(up + down) if n not in inner]
+        rest.sort(key=lambda n: rank[n])
         tracks = typed + rest
-        tracks.sort(key=lambda t: max(rank[n] for n in t.split() if n in rank))
         CHANNELS.append(Channel(y, tracks))
         y = draw_row(row, CHANNELS[-1].top + 0.6) + 0.6
     multi = {}
