@@ -2,10 +2,10 @@
 # uvov_core.py  draws the supervisor core on sky130
 # ------------------------------------------------------------------------------
 # Devices and their nets are read from the four block netlists, so the drawing
-# and the schematic name the same parts. Placement is typed below as rows;
-# each row has a wiring channel above it with one met2 track per net, pins
-# reach their track on straight met1 stubs, and a net that spans channels
-# climbs a met3 spine at a typed column.
+# and the schematic name the same parts. Placement is typed below as rows.
+# Each row has a wiring channel below it with one met2 track per net, pins
+# reach their track on straight stubs, and a net that spans channels climbs
+# a met4 spine at a typed column.
 
 import re
 import sys
@@ -118,8 +118,8 @@ DEV = core_devices()
 # ------------------------------------------------------------------------------
 # Pins and channels
 # ------------------------------------------------------------------------------
-# A pin is (net, x, y, side): a met1 stub of width STUB leaves (x, y) upward
-# (side +1) or downward (side -1) and lands on its net's track.
+# A pin is (net, x, y, side): a stub leaves (x, y) upward (side +1, met1) or
+# downward (side -1, met3) and lands on its net's track.
 PINS = []
 
 
@@ -508,9 +508,9 @@ ROWS = [
 
 # Channel track order, from the bottom of the channel below each row. nbias
 # and ncas lie beside ground-referred lines and pbias and pcas beside the
-# rail, since charge coupled from moving nets shifts every mirror. The gain node c sits next to a bias line and away
-# from hyst and out, since every femtofarad from c to a moving net is
-# multiplied by the gain stage.
+# rail, since charge coupled from moving nets shifts every mirror. The gain
+# node c sits next to a bias line and away from hyst and out, since every
+# femtofarad from c to a moving net is multiplied by the gain stage.
 ORDER = {
     1: ["xdet_dn", "xdet_m2", "vss", "a", "xfol_fd", "u"],
     2: ["nbias", "vss", "xdet_lgs", "xdet_kd", "l", "xfol_rd", "xfol_sd"],
