@@ -106,20 +106,20 @@ corners and samples.
 ==================  ==================================  ================  =========  ======  ================  ===========  ======
 Row                 Description                         Limit             Worst      Unit    Where             Core         Status
 ==================  ==================================  ================  =========  ======  ================  ===========  ======
-uv_trip             UV falling trip after calibration   at least 2.86,    2.877428   V       ff_hot sample 1   extracted    met
+uv_trip             UV falling trip after calibration   at least 2.86,    2.877427   V       ff_hot sample 1   extracted    met
                                                         at most 2.94
-ov_trip             OV rising trip, untrimmed           at least 3.45,    3.540034   V       ss_cold sample    extracted    met
+ov_trip             OV rising trip, untrimmed           at least 3.45,    3.540137   V       ss_cold sample    extracted    met
                                                         at most 4.15                         10
-uv_hysteresis       hysteresis at the UV trip           at least 60, at   65.739     mV      ss_cold sample 3  extracted    met
+uv_hysteresis       hysteresis at the UV trip           at least 60, at   65.906     mV      ss_cold sample 3  extracted    met
                                                         most 150
-ov_hysteresis       hysteresis at the OV trip           at least 60, at   66.463     mV      ss_cold sample 2  extracted    met
+ov_hysteresis       hysteresis at the OV trip           at least 60, at   66.33      mV      ss_cold sample 2  extracted    met
                                                         most 150
 cal_cycles          clock cycles from enable to         at most 40        37         cycles  tt sample 1       extracted    met
                     calibration done
-flag_delay_uv       fault flag after a step from 100    at most 250       194.2      ns      ss_cold           extracted    met
+flag_delay_uv       fault flag after a step from 100    at most 250       195.9      ns      ss_cold           extracted    met
                     mV above to 100 mV below the UV
                     trip
-flag_delay_ov       fault flag after a step from 100    at most 250       207        ns      ss_cold           extracted    met
+flag_delay_ov       fault flag after a step from 100    at most 250       207.6      ns      ss_cold           extracted    met
                     mV below to 100 mV above the OV
                     trip
 rail_current        rail current at 3.3 V after         at most 60        49.29011   uA      tt                extracted    met
@@ -158,7 +158,7 @@ hold_slack_fast     worst hold slack at the fast        at least 0        0.2128
                     corner                                                                                     bench
 logic_checks        checks made by the logic bench, at  at least 64       5467               tt                not in the   met
                     least one for every trim code                                                              bench
-bias_step           worst PTAT current change through   at most 1         0.7922883  %       ff_hot            extracted    met
+bias_step           worst PTAT current change through   at most 1         0.7517113  %       ff_hot            extracted    met
                     200 mV, 10 ns rail steps at 2.9
                     and 3.8 V
 repower_code        calibrated code after a rail-off,   at most 1         0          codes   tt t_off=5u       extracted    met
@@ -166,8 +166,8 @@ repower_code        calibrated code after a rail-off,   at most 1         0     
 dip_code            calibrated code after the rail      at most 1         0          codes   tt                extracted    met
                     falls to 0 V or 2.75 V during the
                     search, against a cold start
-settle_codes        tap U error 2 us after the 31/32    at most 0.1       0.0051533          ss_cold           extracted    met
-                    trim step, in codes                                   11
+settle_codes        tap U error 2 us after the 31/32    at most 0.1       0.0043803          ss_cold           extracted    met
+                    trim step, in codes                                   14
 guard_release       rising rail at which the low-rail   at least 1, at    2.626001   V       ff_hot            not in the   met
                     guard releases the fault            most 2.75                            vlogic=1.98       bench
 guard_assert        falling rail at which the low-rail  at least 1, at    2.56226    V       ff_hot            not in the   met
@@ -282,7 +282,7 @@ reset     Icarus test that no output is unknown after reset
 
 The figures of section 4 come from ``bash .ci/run`` (``make test``, the
 signoff runs of signoff/core.toml and signoff/uvov.toml) on a clean clone of
-commit 7be9fb9, 2026-12-25, which both ended SIGNOFF PASS. Trip rows take ten
+commit 10db0a2, 2026-12-25, which both ended SIGNOFF PASS. Trip rows take ten
 fixed-seed mismatch samples at each of tt, ss_cold and ff_hot, and the guard
 rows run at vccd 1.62 and 1.98 V. The same run gave the drawn core's own row,
 the UV trip at code 32, as 3.1425 to 3.3296 V over tt, ss_cold and ff_hot.

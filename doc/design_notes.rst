@@ -548,7 +548,7 @@ the clamp catches it. a climbed the right margin to its 1 pF capacitor at
 the far end of the capacitor row, with tracks across the whole core. The
 capacitor is now first in its row, over the detector's column, and a climbs
 one spine beside the native row, which takes a from 180 to 122 fF. The OV
-delay then keeps 43 ns to spare and the UV delay 56 ns at ss_cold.
+delay then kept 43 ns to spare and the UV delay 56 ns at ss_cold.
 
 2.29 Bias step through the drawn core
 -------------------------------------
@@ -561,7 +561,8 @@ ran beside it across the unit row to a spine at the right margin, and ncas
 lay beside vdd. The tracks are now typed from the bottom of each channel:
 nbias beside vss, ncas beside cg and cr, pbias and pcas beside vdd. The
 coupling from nbias to l is gone, and the bench reads 1.015% at ff_cold and
-0.66 to 0.75% at ss_cold, tt and ff_hot. A reference with a quarter of the
+0.66 to 0.75% at ss_cold, tt and ff_hot. The flag delays then read 166 to 196
+ns (UV) and 164 to 208 ns (OV) at the three corners. A reference with a quarter of the
 gate area (W 20, L 1 against W 40, L 2) took ff_cold only to 1.008% and moved
 the OV trip at ff_hot up by 59 mV, so it was dropped. What is left lies in
 the unit row, where each sink's drain strip runs beside its nbias gate, and

@@ -36,13 +36,13 @@ OpenROAD flow.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Core | Status |
 |---|---|---|---|---|---|---|---|---|
-| UV falling trip after calibration | at least 2.86, at most 2.94 | 2.877428 | V | ff_hot sample 1 | 2.8774 | 2.9037 | extracted | met |
-| OV rising trip, untrimmed | at least 3.45, at most 4.15 | 3.540034 | V | ss_cold sample 10 | 3.54 | 3.9959 | extracted | met |
-| hysteresis at the UV trip | at least 60, at most 150 | 65.739 | mV | ss_cold sample 3 | 65.739 | 117.39 | extracted | met |
-| hysteresis at the OV trip | at least 60, at most 150 | 66.463 | mV | ss_cold sample 2 | 66.463 | 121.22 | extracted | met |
+| UV falling trip after calibration | at least 2.86, at most 2.94 | 2.877427 | V | ff_hot sample 1 | 2.8774 | 2.9038 | extracted | met |
+| OV rising trip, untrimmed | at least 3.45, at most 4.15 | 3.540137 | V | ss_cold sample 10 | 3.5401 | 3.9959 | extracted | met |
+| hysteresis at the UV trip | at least 60, at most 150 | 65.906 | mV | ss_cold sample 3 | 65.906 | 117.41 | extracted | met |
+| hysteresis at the OV trip | at least 60, at most 150 | 66.33 | mV | ss_cold sample 2 | 66.33 | 121.33 | extracted | met |
 | clock cycles from enable to calibration done | at most 40 | 37 | cycles | tt sample 1 | 37 | 37 | extracted | met |
-| fault flag after a step from 100 mV above to 100 mV below the UV trip | at most 250 | 194.2 | ns | ss_cold | 164.7 | 194.2 | extracted | met |
-| fault flag after a step from 100 mV below to 100 mV above the OV trip | at most 250 | 207 | ns | ss_cold | 157.9 | 207 | extracted | met |
+| fault flag after a step from 100 mV above to 100 mV below the UV trip | at most 250 | 195.9 | ns | ss_cold | 166.4 | 195.9 | extracted | met |
+| fault flag after a step from 100 mV below to 100 mV above the OV trip | at most 250 | 207.6 | ns | ss_cold | 164.3 | 207.6 | extracted | met |
 | rail current at 3.3 V after calibration | at most 60 | 49.29011 | uA | tt | 49.29011 | 49.29011 | extracted | met |
 | wrong flag readings over a 0 to 5.5 V rail sweep, typical corner | at most 0 | 0 |  | tt | 0 | 0 | extracted | met |
 | wrong flag readings over a 0 to 5.5 V rail sweep | at most 0 | 0 |  | tt | 0 | 0 | extracted | met |
@@ -61,15 +61,15 @@ OpenROAD flow.
 | worst setup slack at the fast corner | at least 0 | 599.2281 | ns | tt | 599.2281 | 599.2281 | not in the bench | met |
 | worst hold slack at the fast corner | at least 0 | 0.2128 | ns | tt | 0.2128 | 0.2128 | not in the bench | met |
 | checks made by the logic bench, at least one for every trim code | at least 64 | 5467 |  | tt | 5467 | 5467 | not in the bench | met |
-| worst PTAT current change through 200 mV, 10 ns rail steps at 2.9 and 3.8 V | at most 1 | 0.7922883 | % | ff_hot | 0.71547 | 0.79229 | extracted | met |
+| worst PTAT current change through 200 mV, 10 ns rail steps at 2.9 and 3.8 V | at most 1 | 0.7517113 | % | ff_hot | 0.65854 | 0.75171 | extracted | met |
 | calibrated code after a rail-off, against a cold start | at most 1 | 0 | codes | tt t_off=5u | 0 | 0 | extracted | met |
 | calibrated code after the rail falls to 0 V or 2.75 V during the search, against a cold start | at most 1 | 0 | codes | tt | 0 | 0 | extracted | met |
-| tap U error 2 us after the 31/32 trim step, in codes | at most 0.1 | 0.005153311 |  | ss_cold | 0.0035646 | 0.0051533 | extracted | met |
+| tap U error 2 us after the 31/32 trim step, in codes | at most 0.1 | 0.004380314 |  | ss_cold | 0.0032904 | 0.0043803 | extracted | met |
 | rising rail at which the low-rail guard releases the fault | at least 1, at most 2.75 | 2.626001 | V | ff_hot vlogic=1.98 | 2.578 | 2.626 | not in the bench | met |
 | falling rail at which the low-rail guard asserts the fault | at least 1, at most 2.75 | 2.56226 | V | ff_hot vlogic=1.98 | 2.522 | 2.5623 | not in the bench | met |
 | wrong fault or rail_ok readings at a 1.0 V rail | at most 0 | 0 |  | tt vlogic=1.62 | 0 | 0 | not in the bench | met |
 
-Run: `bash .ci/run` (`make test`, the signoff runs of signoff/core.toml and signoff/uvov.toml) on a clean clone of commit 7be9fb9, 2026-12-25, both ending SIGNOFF PASS, in 22.0 minutes. The drawn core's own row, core_trip32, read 3.1425 to 3.3296 V (at least 2.45, at most 3.35) at tt, ss_cold and ff_hot, and its DRC, LVS and planted layout fault passed. The project's own open items, the records and the trim window, stay in `signoff/pending`, which signoff does not judge. Trip rows take ten fixed-seed mismatch samples at each of tt, ss_cold and ff_hot. The crossings in `doc/crossings.rst` were recorded before the core was drawn.
+Run: `bash .ci/run` (`make test`, the signoff runs of signoff/core.toml and signoff/uvov.toml) on a clean clone of commit 10db0a2, 2026-12-25, both ending SIGNOFF PASS, in 25.5 minutes. The drawn core's own row, core_trip32, read 3.1425 to 3.3296 V (at least 2.45, at most 3.35) at tt, ss_cold and ff_hot, and its DRC, LVS and planted layout fault passed. The project's own open items, the records and the trim window, stay in `signoff/pending`, which signoff does not judge. Trip rows take ten fixed-seed mismatch samples at each of tt, ss_cold and ff_hot. The crossings in `doc/crossings.rst` were recorded before the core was drawn.
 
 Rows not met yet are listed, each with its reason, in `signoff/pending`.
 The datasheet is `doc/datasheet.rst`, the design notes `doc/design_notes.rst`
