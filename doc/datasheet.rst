@@ -288,9 +288,13 @@ rows run at vccd 1.62 and 1.98 V. The same run gave the drawn core's own row,
 the UV trip at code 32, as 3.1425 to 3.3296 V over tt, ss_cold and ff_hot.
 
 The benches were also run once at six crossings of process, temperature,
-rail, vccd and passives by ``make crossings``, and doc/crossings.rst records
-every figure and miss. Every bench works at every crossing, except that at
-ss, 27 C with low passives the trim runs out at code 63 and the UV trip lies
-at 3.084 V. That case, the code of 21 with an 18.9 mV step at ff with high
-passives, and ten ss_cold samples reaching code 62 keep the trim window open
-in signoff/pending. That record was made before the core was drawn.
+rail, vccd and passives by ``make crossings`` on the drawn core, and
+doc/crossings.rst records every figure and miss. Every bench works at every
+crossing, except that at ss, 27 C with low passives the trim runs out at code
+63 and the UV trip lies at 3.088 V. That case, the code of 21 with a 17.7 mV
+step at ff with high passives, and ten ss_cold samples reaching code 62 keep
+the trim window open in signoff/pending. The flag delays stay within 141 to
+215 ns at the crossings where the trim works. The bias step exceeds its 1%
+row at ff_cold, at 1.015%, and the rows judged at tt alone
+read 403 to 474 mV of down span (ff with high passives, ss_hot) and 63.0 uA
+of rail current (ff, 125 C, 3.1 V).
