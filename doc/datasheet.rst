@@ -292,9 +292,10 @@ rail, vccd and passives by ``make crossings`` on the drawn core, and
 doc/crossings.rst records every figure and miss. Every bench works at every
 crossing, except that at ss, 27 C with low passives the trim runs out at code
 63 and the UV trip lies at 3.088 V. That case, the code of 21 with a 17.7 mV
-step at ff with high passives, and ten ss_cold samples reaching code 62 keep
-the trim window open in signoff/pending. The flag delays stay within 141 to
-215 ns at the crossings where the trim works. The bias step exceeds its 1%
-row at ff_cold, at 1.015%, and the rows judged at tt alone
+step at ff with high passives, and ss_cold samples reaching code 60 in the
+sign-off run keep the trim window open in signoff/pending. The flag delays
+stay within 141 to 215 ns at the crossings where the trim works. The bias
+step exceeds its 1% row at ff_cold, at 1.015%, which signoff/pending lists
+as well, and the rows judged at tt alone
 read 403 to 474 mV of down span (ff with high passives, ss_hot) and 63.0 uA
 of rail current (ff, 125 C, 3.1 V).

@@ -40,7 +40,7 @@ GATE_BOT = 0.20    # poly endcap
 STUB     = 0.30    # met1 stub width
 TRACK    = 0.30    # met2 track width
 PITCH    = 0.60    # track pitch
-SPINE    = 0.40    # met3 spine width
+SPINE    = 0.40    # met3 stub and met4 spine width
 RES_W    = 1.41    # res_high_po width
 RES_HEAD = 2.08    # contact head of a poly resistor
 RES_GAP  = 0.48    # poly resistor spacing, as the kit's arrays
@@ -81,7 +81,7 @@ def label(layer, text, x, y):
 # Netlists
 # ------------------------------------------------------------------------------
 def read_block(name):
-    """Ports and kit devices of one block: name -> (kind, nets, w, l)."""
+    """Ports and kit devices of one block: name -> (model, nets, w, l)."""
     text = (ROOT / "cells" / f"{name}.spice").read_text()
     text = re.sub(r"\n\+", " ", text)
     ports, devices = [], {}
@@ -196,7 +196,7 @@ def wire(spines):
     # the channels; a met3 pad at each track must miss the met3 stubs.
     drawn = []
     for net, sx in spines.items():
-        ys = [ch.y(n) for ch, n in ((v[0], k[1]) for k, v in span.items()) if n == net]
+        ys = [ch.y(net) for (_, n), (ch, _) in span.items() if n == net]
         if len(ys) < 2:
             continue
         lo, hi = min(ys) - 0.2, max(ys) + 0.2
@@ -220,10 +220,7 @@ def wire(spines):
 def diff_strip(x, y0, y1):
     """Contacted source/drain strip centred on x, met1 on top."""
     rect("li", x - 0.085, y0 - 0.02, x + 0.085, y1 + 0.02)
-    n = int((y1 - y0 - 0.12 - CUT) // 0.34) + 1
-    oy = y0 + (y1 - y0 - n * CUT - (n - 1) * 0.17) / 2
-    for j in range(n):
-        rect("licon", x - 0.085, oy + j * 0.34, x + 0.085, oy + j * 0.34 + CUT)
+    cuts("licon", x - 0.085, y0 + 0.06, x + 0.085, y1 - 0.06, CUT, 0.17)
     cuts("mcon", x - 0.085, y0 + 0.06, x + 0.085, y1 - 0.06, CUT, 0.19)
     rect("met1", x - 0.115, y0, x + 0.115, y1)
 
@@ -309,30 +306,19 @@ def resistor(x0, y0, length, top, bottom):
 
 
 def mim(x0, y0, side, top, bottom):
-    """cap_mim_m3_1; both plates come down to met1 pins below the cap."""
+    """cap_mim_m3_1; both plates reach met3 pins below the cap."""
     rect("capm", x0, y0, x0 + side, y0 + side)
     rect("met3", x0 - 0.2, y0 - 0.2, x0 + side + 0.2, y0 + side + 0.2)
     cuts("via3", x0 + 0.4, y0 + 0.4, x0 + side - 0.4, y0 + side - 0.4, 0.2, 0.2)
     rect("met4", x0 + 0.195, y0 + 0.195, x0 + side - 0.195, y0 + side - 0.195)
     # bottom plate tab at the left, top plate tab at the right
     rect("met3", x0 - 0.2, y0 - 1.6, x0 + 0.6, y0)
-    stack(x0 + 0.2, y0 - 1.2, 3)
     pin(bottom, x0 + 0.2, y0 - 1.4, -1)
     rect("met4", x0 + side - 1.2, y0 - 2.4, x0 + side - 0.195, y0 + side - 0.195)
     rect("met3", x0 + side - 1.0, y0 - 2.4, x0 + side - 0.2, y0 - 1.6)
     rect("via3", x0 + side - 0.7, y0 - 2.1, x0 + side - 0.5, y0 - 1.9)
-    stack(x0 + side - 0.6, y0 - 2.0, 3)
     pin(top, x0 + side - 0.6, y0 - 2.2, -1)
     return x0 + side
-
-
-def stack(x, y, top):
-    """Via stack from met1 up to met2 (top 2) or met3 (top 3)."""
-    rect("met1", x - 0.2, y - 0.2, x + 0.2, y + 0.2)
-    via1(x, y)
-    rect("met2", x - 0.2, y - 0.2, x + 0.2, y + 0.2)
-    if top == 3:
-        via2(x, y)
 
 
 # ------------------------------------------------------------------------------
@@ -397,7 +383,6 @@ def chain(units, first_down=True):
 # Placement
 # ------------------------------------------------------------------------------
 X0 = 0.0
-N = {k: k for k in DEV}             # device names as typed below
 
 # Native row. The clamp unit and M2 sit among the four detector units with one
 # orientation and a dummy at each end, since the clamp's match to the
@@ -425,9 +410,10 @@ ROW_SMALL = [("xdet_xmc", 1), ("xdet_xsw", 1), ("xdet_xnrc", 1), ("xdet_xgn", 1)
              ("xdet_xnr", 2), ("xdet_xcgd", 1), ("xdet_xlgc", 1), ("xdet_xcd1", 1),
              ("xdet_xcd2", 1), ("xfol_xsc", 2), ("xfol_xrc", 1)]
 
-# Switch row under the array: the trim switches in ladder order and the
-# reference switch. Their thirty nets stay out of the detector's channels.
-ROW_SWITCH = ([(f"xdiv_xs{k}", 4) for k in "u5 u4 u3 u2 u1 u0 uh dh d5 d4 d3 d2 d1 d0".split()]
+# Switch row under the array: the trim switches in ladder order, as the
+# divider netlist lists them, and the reference switch. Their thirty nets
+# stay out of the detector's channels.
+ROW_SWITCH = ([(k, 4) for k in DEV if re.fullmatch(r"xdiv_xs[ud][0-9h]", k)]
               + [("xdiv_xnr", 4)])
 
 # PMOS row, one well on the rail, the detector's load first. Its load
@@ -457,8 +443,8 @@ CHAINS = {
 }
 FLIP = {"X": True, "P": False}      # p6 and q0 leave upward, to the trim row
 
-# Trim row, in ladder order from p6 down to q0.
-TRIM = [f"xdiv_xr{k}" for k in "u5 u4 u3 u2 u1 u0 uh dh d5 d4 d3 d2 d1 d0".split()]
+# Trim row, in ladder order from p6 down to q0, as the netlist lists it.
+TRIM = [k for k in DEV if re.fullmatch(r"xdiv_xr[ud][0-9h]", k)]
 
 # Capacitors, top plate first; the 1 pF at a sits over the detector's
 # column, so a climbs one short spine.

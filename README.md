@@ -69,7 +69,7 @@ OpenROAD flow.
 | falling rail at which the low-rail guard asserts the fault | at least 1, at most 2.75 | 2.56226 | V | ff_hot vlogic=1.98 | 2.522 | 2.5623 | not in the bench | met |
 | wrong fault or rail_ok readings at a 1.0 V rail | at most 0 | 0 |  | tt vlogic=1.62 | 0 | 0 | not in the bench | met |
 
-Run: `bash .ci/run` (`make test`, the signoff runs of signoff/core.toml and signoff/uvov.toml) on a clean clone of commit 10db0a2, 2026-12-25, both ending SIGNOFF PASS, in 25.5 minutes. The drawn core's own row, core_trip32, read 3.1425 to 3.3296 V (at least 2.45, at most 3.35) at tt, ss_cold and ff_hot, and its DRC, LVS and planted layout fault passed. The project's own open items, the records and the trim window, stay in `signoff/pending`, which signoff does not judge. Trip rows take ten fixed-seed mismatch samples at each of tt, ss_cold and ff_hot. The crossings in `doc/crossings.rst` were run on the drawn core (commit ce86ff6).
+Run: `bash .ci/run` (`make test`, the signoff runs of signoff/core.toml and signoff/uvov.toml) on a clean clone of commit 10db0a2, 2026-12-25, both ending SIGNOFF PASS, in 25.5 minutes; a second such run on c49ba66 (25.1 minutes) gave every figure the same. The drawn core's own row, core_trip32, read 3.1425 to 3.3296 V (at least 2.45, at most 3.35) at tt, ss_cold and ff_hot, and its DRC, LVS and planted layout fault passed. The project's own open items, the records and the trim window, stay in `signoff/pending`, which signoff does not judge. Trip rows take ten fixed-seed mismatch samples at each of tt, ss_cold and ff_hot. The crossings in `doc/crossings.rst` were run on the drawn core (commit ce86ff6).
 
 Rows not met yet are listed, each with its reason, in `signoff/pending`.
 The datasheet is `doc/datasheet.rst`, the design notes `doc/design_notes.rst`
