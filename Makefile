@@ -10,7 +10,7 @@ NGSPICE ?= ngspice
 # Command benches call python3, so the environment's comes first on PATH.
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: all deps test trip crossings clean
+.PHONY: all deps test trip crossings records clean
 
 all: logic-lib
 
@@ -102,6 +102,14 @@ CROSSING_JOBS ?= 4
 
 crossings: deps logic-lib layout
 	$(PYTHON) scripts/crossings.py -j $(CROSSING_JOBS)
+
+# Long sweeps outside CI, recorded in doc/records.rst, then their plots. The
+# plots are drawn from what did run even when a run failed.
+RECORD_JOBS ?= 4
+
+records: deps logic-lib layout
+	$(PYTHON) scripts/records.py -j $(RECORD_JOBS) || status=$$?; \
+	$(PYTHON) scripts/plot_records.py && exit $${status:-0}
 
 # ------------------------------------------------------------------------------
 # Flow

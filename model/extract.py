@@ -10,7 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
-from uvov_model import CODES, MID_CODE, Model, open_levels
+from uvov_model import CODES, MID_CODE, Model, OvRelation, open_levels
 
 ROOT = Path(__file__).resolve().parents[1]
 CORE = ROOT / "cells" / "uvov_core.spice"
@@ -19,18 +19,25 @@ CORE = ROOT / "cells" / "uvov_core.spice"
 # Sweeps
 # ------------------------------------------------------------------------------
 
-RAIL_SWEEP   = (1.8, 5.5, 0.05)       # divider rail, V
-INJECTED_A   = 100e-9                 # test current into L
-BLOCK_RAILS  = (2.8, 3.6)             # follower and detector rail, V
-LEVELS       = tuple(round(0.20 + 0.01 * k, 2) for k in range(19))    # L source, V
-U_START      = 0.7                    # U search, V
-U_STEP       = 0.02
-U_STEPS      = 20
-RAIL_START   = 2.6                    # rail search at code 32, V
-RAIL_STEP    = 0.02
-RAIL_STEPS   = 60
-HALVINGS     = 16                     # 0.3 uV on a 20 mV bracket
-TIMEOUT_S    = 900
+RAIL_SWEEP    = (1.8, 5.5, 0.05)      # divider rail, V
+INJECTED_A    = 100e-9                # test current into L
+BLOCK_RAILS   = (2.8, 3.6)            # follower and detector rail, V
+LEVELS        = tuple(round(0.20 + 0.01 * k, 2) for k in range(19))    # L source, V
+U_START       = 0.7                   # U search, V
+U_STEP        = 0.02
+U_STEPS       = 20
+RAIL_START    = 2.6                   # rail search at code 32, V
+RAIL_STEP     = 0.02
+RAIL_STEPS    = 60
+OV_RAILS      = (3.4, 4.2)            # follower and detector rail at the OV edge, V
+OV_UPPER      = tuple(round(1.10 + 0.05 * k, 2) for k in range(17))    # U source, V
+OV_START      = 0.50                  # L search, downwards from a shut window, V
+OV_STEP       = -0.01
+OV_STEPS      = 40
+OV_RAIL_START = 3.3                   # rail search from inside the window, V
+OV_RAIL_STEPS = 75
+HALVINGS      = 16                    # 0.3 uV on a 20 mV bracket
+TIMEOUT_S     = 900
 
 TRIP_CURRENT = [("i_net", "i(vl)")]   # kept at each detector edge
 
@@ -170,20 +177,20 @@ def divider(folder):
 # Edge search on the operating point
 # ------------------------------------------------------------------------------
 
-def edge_search(source, start, step, count, name, extra=()):
+def edge_search(source, start, step, count, name, extra=(), sense=1):
     """Control lines that find where out first falls through half the rail."""
     # Under the sign-off tool's compatibility mode a DC sweep of these blocks
     # gmin-steps at nearly every point and takes minutes, so each point is a
     # fresh operating point. out is high again past the window (a current
     # limit in the detector), so the edge is first bracketed by stepping up
-    # from start, then halved.
+    # from start, then halved. sense -1 finds where out first rises instead.
     lines = []
 
     def point(value, keep=()):
         lines.extend([f"alter {source} dc = {value}",
                       "op",
                       "set last = $curplot",
-                      "let excess = v(out) - 0.5 * v(vdd)"]
+                      f"let excess = {sense} * (v(out) - 0.5 * v(vdd))"]
                      + [f"let {alias} = {vector}" for alias, vector in keep]
                      + ["setplot const",
                         "let excess = {$last}.excess"]
@@ -304,33 +311,94 @@ def detector(folder):
                 i_trip=tuple(tuple(row[:count]) for row in i_trip))
 
 
-# ------------------------------------------------------------------------------
-# Code-32 transistor run
-# ------------------------------------------------------------------------------
-
-def core_deck():
-    # Control ports are wired to the rail or to ground, as the shifters
-    # would drive them: hysteresis state held, divider in normal operation.
-    trim_p = ["vdd" if (MID_CODE >> bit) & 1 else "0" for bit in range(5, -1, -1)]
-    trim_n = ["0" if port == "vdd" else "vdd" for port in trim_p]
-    lines = head("core and bias, falling UV trip at code 32")
-    lines += ["vrail    vdd      0 3.3",
-              "vvref    vref_src 0 1.2",
-              "rvref    vref_src vref 200",
-              f"xcore    vdd 0 vref out vdd 0 0 vdd {' '.join(trim_p)} {' '.join(trim_n)} "
-              "nbias pbias ncas pcas uvov_core",
-              "xbias    vdd 0 nbias pbias ncas pcas bias_ok uvov_bias",
-              f".include {CORE}",
+def overvoltage_deck():
+    # With U held above the clamp's knee, L is lowered from a shut window
+    # until the detector conducts. Searching upwards instead would first
+    # meet the detector's current limit at low L, where out is high too.
+    lines = head("follower and detector OV edge with U and L forced")
+    lines += ["vrail vdd  0 3.8",
+              "vref  vref 0 1.2",
+              "vu    u    0 1.3",
+              f"vl    l    0 {OV_START}",
+              "xfol  vdd 0 u a nbias pbias ncas uvov_follower",
+              "xclp  a vref 0 uvov_clamp",
+              "xdet  vdd 0 a l out vdd nbias pbias ncas pcas uvov_detector",
+              "xbias vdd 0 nbias pbias ncas pcas bias_ok uvov_bias",
               ".control", "set num_threads=1", "set numdgt=12"]
-    lines += defaults("trip32") + edge_search("vrail", RAIL_START, RAIL_STEP, RAIL_STEPS, "trip32")
-    lines += report("trip32")
+    for index, rail in enumerate(OV_RAILS):
+        lines.append(f"alter vrail dc = {rail}")
+        for step, upper in enumerate(OV_UPPER):
+            name = f"o_{index}_{step}"
+            lines += defaults(name, TRIP_CURRENT) + [f"alter vu dc = {upper}"]
+            lines += edge_search("vl", OV_START, OV_STEP, OV_STEPS, name, TRIP_CURRENT)
+            lines += report(name, TRIP_CURRENT)
     lines.append(".endc")
     return lines
 
 
+def overvoltage(folder):
+    names = [figure for index in range(len(OV_RAILS)) for step in range(len(OV_UPPER))
+             for figure in figures_of(f"o_{index}_{step}", TRIP_CURRENT)]
+    values = printed(simulate(folder, "overvoltage", overvoltage_deck()), names)
+
+    level, current = [], []
+    for index, rail in enumerate(OV_RAILS):
+        row = [bracketed(values, f"o_{index}_{step}") for step in range(len(OV_UPPER))]
+        if None in row:
+            upper = OV_UPPER[row.index(None)]
+            raise SimulationError(f"no OV edge for L down from {OV_START} V at {rail} V, U {upper} V")
+        level.append(row)
+        current.append([values[f"o_{index}_{step}_i_net"] for step in range(len(OV_UPPER))])
+    return OvRelation(rails=tuple(OV_RAILS), upper=tuple(OV_UPPER),
+                      level=tuple(tuple(row) for row in level),
+                      current=tuple(tuple(row) for row in current))
+
+
+# ------------------------------------------------------------------------------
+# Transistor runs at one code
+# ------------------------------------------------------------------------------
+
+def core_lines(code, rail=3.3):
+    # Control ports are wired to the rail or to ground, as the shifters
+    # would drive them: hysteresis state held, divider in normal operation.
+    trim_p = ["vdd" if (code >> bit) & 1 else "0" for bit in range(5, -1, -1)]
+    trim_n = ["0" if port == "vdd" else "vdd" for port in trim_p]
+    return [f"vrail    vdd      0 {rail}",
+            "vvref    vref_src 0 1.2",
+            "rvref    vref_src vref 200",
+            f"xcore    vdd 0 vref out vdd 0 0 vdd {' '.join(trim_p)} {' '.join(trim_n)} "
+            "nbias pbias ncas pcas uvov_core",
+            "xbias    vdd 0 nbias pbias ncas pcas bias_ok uvov_bias",
+            f".include {CORE}"]
+
+
+def core_deck(code=MID_CODE, start=RAIL_START, steps=RAIL_STEPS, over=False, title=None):
+    lines = title or head(f"core and bias, trips at code {code}")
+    lines = lines + core_lines(code) + [".control", "set num_threads=1", "set numdgt=12"]
+    lines += defaults("uv") + edge_search("vrail", start, RAIL_STEP, steps, "uv") + report("uv")
+    if over:
+        # from inside the window upwards, the first rise of out is the OV trip
+        lines += defaults("ov")
+        lines += edge_search("vrail", OV_RAIL_START, RAIL_STEP, OV_RAIL_STEPS, "ov", sense=-1)
+        lines += report("ov")
+    lines.append(".endc")
+    return lines
+
+
+def core_trips(folder, code, start=RAIL_START, steps=RAIL_STEPS, over=False, title=None,
+               name=None):
+    """UV and, with over, OV trips at a code; None where no edge was found."""
+    names = figures_of("uv") + (figures_of("ov") if over else [])
+    log = simulate(folder, name or f"core_{code}", core_deck(code, start, steps, over, title))
+    values = printed(log, names)
+    trips = {"uv": bracketed(values, "uv")}
+    if over:
+        trips["ov"] = bracketed(values, "ov")
+    return trips
+
+
 def core_trip(folder):
-    values = printed(simulate(folder, "core", core_deck()), figures_of("trip32"))
-    trip = bracketed(values, "trip32")
+    trip = core_trips(folder, MID_CODE)["uv"]
     if trip is None:
         raise SimulationError(f"code 32: no UV edge for a rail from {RAIL_START} V "
                               f"to {RAIL_START + RAIL_STEP * RAIL_STEPS:.2f} V")
@@ -341,9 +409,10 @@ def core_trip(folder):
 # Model
 # ------------------------------------------------------------------------------
 
-def fit(folder):
+def fit(folder, over=False):
     rails, tables = divider(folder)
-    return Model(rails=rails, **tables, **detector(folder))
+    relation = overvoltage(folder) if over else None
+    return Model(rails=rails, **tables, **detector(folder), ov=relation)
 
 
 def folder():

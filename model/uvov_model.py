@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------
-# uvov_model.py  UV falling trip against trim code
+# uvov_model.py  UV and OV trips against trim code
 # ------------------------------------------------------------------------------
 
 from dataclasses import dataclass
@@ -12,6 +12,8 @@ TARGET_V   = 2.90
 ONSET      = 0.8          # gain drop that marks the clamp taking over
 TOLERANCE  = 1e-7
 ITERATIONS = 200
+OV_LOW     = 3.0          # OV search, V
+OV_HIGH    = 5.4
 
 
 class ModelError(ValueError):
@@ -21,6 +23,33 @@ class ModelError(ValueError):
 # ------------------------------------------------------------------------------
 # Parameters
 # ------------------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class OvRelation:
+    # follower and detector at the OV edge, one row per rail, one column per U
+    rails:   tuple       # V
+    upper:   tuple       # V at U
+    level:   tuple       # L at which the detector shuts
+    current: tuple       # net current into L at the edge, A
+
+    def __post_init__(self):
+        for name in ("rails", "upper"):
+            values = np.asarray(getattr(self, name), dtype=float)
+            if values.ndim != 1 or len(values) < 2 or np.any(np.diff(values) <= 0):
+                raise ModelError(f"OV {name} must rise through 2 or more points")
+        if len(self.rails) != 2:
+            raise ModelError("the OV relation is taken at exactly two rails")
+        for name in ("level", "current"):
+            table = np.asarray(getattr(self, name), dtype=float)
+            if table.shape != (2, len(self.upper)) or not np.all(np.isfinite(table)):
+                raise ModelError(f"OV {name} is not a finite 2 by {len(self.upper)} table")
+
+    def edge(self, name, upper, rail):
+        # straight in U between points, held at the ends, straight in rail
+        low, high = (np.interp(upper, self.upper, row) for row in getattr(self, name))
+        share = (rail - self.rails[0]) / (self.rails[1] - self.rails[0])
+        return float(low + share * (high - low))
+
 
 @dataclass(frozen=True)
 class Model:
@@ -36,6 +65,9 @@ class Model:
     levels:      tuple       # V at L
     u_trip:      tuple       # U at the trip
     i_trip:      tuple       # net current into L at the trip, A
+
+    # OV edge, for the records only
+    ov:          OvRelation = None
 
     def __post_init__(self):
         rails = self._rising("rails", 2)
@@ -140,6 +172,31 @@ class Model:
 
     def trips(self):
         return [self.trip(code) for code in range(CODES)]
+
+    def ov_trip(self, code, low=OV_LOW, high=OV_HIGH):
+        # OV condition                  L = Lov(U, V)
+        # with the taps as for UV       U = kU V + I Ru,  L = kL V + I Rl
+        # The excess L - Lov rises through zero at the trip, so it is halved.
+        if self.ov is None:
+            raise ModelError("the model was fitted without its OV relation")
+
+        def excess(rail):
+            current = 0.0
+            for _ in range(ITERATIONS):
+                level = self.kl(code, rail) * rail + current * self.r_l(code, rail)
+                upper = self.ku(code, rail) * rail + current * self.r_u(code, rail)
+                new = self.ov.edge("current", upper, rail)
+                if abs(new - current) < 1e-12:
+                    break
+                current = new
+            return level - self.ov.edge("level", upper, rail)
+
+        if not excess(low) < 0 < excess(high):
+            raise ModelError(f"code {code}: no OV trip from {low} to {high} V")
+        while high - low > TOLERANCE:
+            middle = 0.5 * (low + high)
+            low, high = (middle, high) if excess(middle) < 0 else (low, middle)
+        return 0.5 * (low + high)
 
     # --------------------------------------------------------------------------
     # Trim figures

@@ -154,7 +154,7 @@ def test_printed_figures_missing_or_garbled():
 
 
 def test_core_run_without_an_edge_fails(monkeypatch, tmp_path):
-    no_edge = "trip32 = 0\ntrip32_low_excess = -1.3\ntrip32_high_excess = 0\n"
+    no_edge = "uv = 0\nuv_low_excess = -1.3\nuv_high_excess = 0\n"
     monkeypatch.setattr(extract, "simulate", lambda *args: no_edge)
     monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
     monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
@@ -163,7 +163,7 @@ def test_core_run_without_an_edge_fails(monkeypatch, tmp_path):
     with pytest.raises(extract.SimulationError):
         extract.core_trip(tmp_path)
 
-    edge = "trip32 = 3.1\ntrip32_low_excess = 1.5\ntrip32_high_excess = -1.6\n"
+    edge = "uv = 3.1\nuv_low_excess = 1.5\nuv_high_excess = -1.6\n"
     monkeypatch.setattr(extract, "simulate", lambda *args: edge)
     assert extract.core_trip(tmp_path) == 3.1
 
