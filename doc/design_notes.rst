@@ -568,6 +568,23 @@ the OV trip at ff_hot up by 59 mV, so it was dropped. What is left lies in
 the unit row, where each sink's drain strip runs beside its nbias gate, and
 the ff_cold crossing stays a recorded miss outside the sign-off corners.
 
+2.30 Drift after trim
+---------------------
+
+The records hold the code calibrated at 27 C (47 at tt) and run the core at
+-40 to 125 C. The UV trip then falls from 2.956 V at -40 C to 2.818 V at
+125 C, about 0.83 mV/K, and leaves the 2.86 to 2.94 V window below about
+-25 C and above about 70 C. The trip lies near S / (g kU - kL). With the
+code held, S falls from 426 to 356 mV (16%) and the slope from 0.145 to
+0.128 (11%), so the follower's PTAT overdrive cancels most of the two native
+thresholds' drift in S but leaves about 0.42 mV/K, and the detector's gain g
+takes back only part of it. The specification's trip rows hold, because the
+search runs at each enable at the temperature of use, and the OV trip stays
+inside its limits (3.643 to 3.877 V). No fix is made. A steeper PTAT
+coefficient in the follower's current, or a smaller share of S carried by
+its overdrive, would flatten the trip after trim, and the datasheet states
+the drift as it stands.
+
 3 Simulation Notes
 ==================
 
@@ -578,3 +595,13 @@ the benches set xtrtol back to 7. Inline comments in netlists use a semicolon,
 since an asterisk starts a comment only at the start of a line. The model
 bench sweeps the divider from 1.8 to 5.5 V, because code 63 trips at 2.289 V
 at ff with high passives and code 0 above 4.5 V at ss with low ones.
+
+The model's OV edge was first searched by raising L from 0.20 V with U held
+high. Every search found out already high at the start, because the
+detector's current limit also lifts out when its gate-source voltage is
+large, and none found the OV edge. The search now lowers L from 0.50 V, where
+the window is shut, until the detector conducts. The .noise analysis keeps
+each device's contribution only when its line carries the summary interval
+(the last field), so the noise bench gives one. A deck's .param value is not
+visible in its control section, so the steps bench carries its trip levels
+as node voltages and measures them.

@@ -18,7 +18,7 @@ UV_STEPS    = 100         # up to 4.4 V
 RECORD      = "record.json"
 NOISE_BAND  = (1.0, 1e9)  # Hz
 GAIN_AT     = 10.0        # Hz
-SETTLED     = (20e-6, 30e-6)    # current average, s
+SETTLED     = (20e-6, 30e-6)   # current average, s
 
 
 # ------------------------------------------------------------------------------
@@ -49,9 +49,9 @@ def linearity(folder):
         "largest_step_mv":  max(steps),
         "smallest_step_mv": min(steps),
         "monotonic":        int(all(step > 0 for step in steps)),
-        "calibrated_code":  calibrated_code([t for t in trips if t is not None], TARGET_V),
+        "calibrated_code":  calibrated_code(trips, TARGET_V) if None not in trips else math.nan,
         "checked_codes":    len(errors),
-        "worst_error_mv":   max(errors) if errors else float("nan"),
+        "worst_error_mv":   max(errors) if errors else math.nan,
     }
     record = {"model_uv": trips, "transistor_uv": measured, "notes": notes}
     return figures, record
@@ -70,6 +70,8 @@ def drift(folder):
         raise extract.SimulationError(f"code {code}: no {' or '.join(missing)} edge on the transistors")
 
     model_uv, model_ov = model.trip(code), model.ov_trip(code)
+    level = model.kl(code, model_uv) * model_uv
+    level += model.i_net(level, model_uv) * model.r_l(code, model_uv)
     figures = {
         "code":        code,
         "model_uv":    model_uv,
@@ -78,6 +80,9 @@ def drift(folder):
         "ov":          measured["ov"],
         "uv_error_mv": 1e3 * (model_uv - measured["uv"]),
         "ov_error_mv": 1e3 * (model_ov - measured["ov"]),
+        "s_v":         model.s(level, model_uv),
+        "gain":        model.g(level, model_uv),
+        "slope":       model.g(level, model_uv) * model.ku(code, model_uv) - model.kl(code, model_uv),
     }
     return figures, dict(figures)
 

@@ -179,6 +179,7 @@ class Model:
         # The excess L - Lov rises through zero at the trip, so it is halved.
         if self.ov is None:
             raise ModelError("the model was fitted without its OV relation")
+        low, high = max(low, self.rails[0]), min(high, self.rails[-1])
 
         def excess(rail):
             current = 0.0

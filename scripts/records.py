@@ -32,7 +32,7 @@ SAMPLES      = 30
 HYSTERESIS   = 60.0       # least hysteresis of the specification, mV
 SPREAD       = 6.0        # noise peak to peak over its rms
 
-PRINTED = re.compile(r"^([a-z_][a-z0-9_]*) = (\S+)$", re.I)
+PRINTED = re.compile(r"^([a-z_][a-z0-9_]*)\s+=\s+(\S+)$", re.I)
 
 
 # ------------------------------------------------------------------------------
@@ -212,18 +212,22 @@ def linearity_section(data):
         "gives a trip for, the largest and smallest step between "
         "neighbouring codes, whether the trip falls at every step, and the "
         "code that the model would calibrate to (the lower code of the two "
-        "around 2.90 V).")
+        "around 2.90 V) with its step.")
     summary = []
     for corner in corners:
         trips = runs[corner]["model_uv"]
-        steps = [1e3 * (a - b) for a, b in zip(trips, trips[1:])
-                 if a is not None and b is not None]
+        pairs = [(code, 1e3 * (trips[code] - trips[code + 1])) for code in range(63)
+                 if trips[code] is not None and trips[code + 1] is not None]
+        steps = [step for _, step in pairs]
+        largest = max(pairs, key=lambda pair: pair[1])[0]
+        code = calibrated(trips)
+        step = "" if code == "none" else millivolts(1e3 * (trips[code] - trips[code + 1]))
         summary.append([corner, sum(t is not None for t in trips),
-                        millivolts(max(steps)), millivolts(min(steps)),
-                        "yes" if all(step > 0 for step in steps) else "no",
-                        calibrated(trips)])
+                        f"{millivolts(max(steps))} ({largest} to {largest + 1})",
+                        millivolts(min(steps)),
+                        "yes" if all(step > 0 for step in steps) else "no", code, step])
     lines += table(["Corner", "Codes", "Largest step (mV)", "Smallest step (mV)",
-                    "Falls at every step", "Model code"], summary)
+                    "Falls at every step", "Model code", "Its step (mV)"], summary)
 
     checks = []
     for corner in corners:
@@ -278,11 +282,12 @@ def drift_section(data):
     for corner, temp in TEMPERATURES:
         record = data["drift"].get(corner)
         if record is None:
-            rows.append([f"{temp}", "run failed", "", "", "", "", ""])
+            rows.append([f"{temp}", "run failed", "", "", "", "", "", "", ""])
             continue
         rows.append([f"{temp}", volts(record["model_uv"]), volts(record["uv"]),
                      millivolts(record["uv_error_mv"], 2), volts(record["model_ov"]),
-                     volts(record["ov"]), millivolts(record["ov_error_mv"], 2)])
+                     volts(record["ov"]), millivolts(record["ov_error_mv"], 2),
+                     millivolts(1e3 * record["s_v"]), f"{record['slope']:.4f}"])
     lines += paragraph(
         f"The supervisor was calibrated at tt and 27 C by its own search "
         f"(calibrate bench, extracted core), which kept code {kept['code']}. "
@@ -291,19 +296,23 @@ def drift_section(data):
         f"held in the window. The model columns come from the model fitted "
         f"at each temperature, whose OV trip uses the detector's OV edge "
         f"measured with U and L forced. The transistor columns are the "
-        f"core extracted and the bias, with the rail bisected as in section 2.")
+        f"core extracted and the bias, with the rail bisected as in section 2. "
+        f"The last two columns are the model's terms at the UV trip, the "
+        f"detector's offset S and the slope g kU - kL that divides it, so "
+        f"that the UV trip is near S over the slope.")
     lines += table(["Temperature (C)", "UV model (V)", "UV transistors (V)", "UV error (mV)",
-                    "OV model (V)", "OV transistors (V)", "OV error (mV)"], rows)
+                    "OV model (V)", "OV transistors (V)", "OV error (mV)", "S (mV)",
+                    "g kU - kL"], rows)
     records = [data["drift"].get(corner) for corner, _ in TEMPERATURES]
     if all(records):
         uv = [record["uv"] for record in records]
         ov = [record["ov"] for record in records]
         middle = [temp for _, temp in TEMPERATURES].index(27)
         lines += paragraph(
-            f"Over -40 to 125 C the transistors' UV trip moves from "
-            f"{1e3 * (min(uv) - uv[middle]):+.1f} to {1e3 * (max(uv) - uv[middle]):+.1f} mV "
-            f"about its 27 C value and the OV trip from "
-            f"{1e3 * (min(ov) - ov[middle]):+.1f} to {1e3 * (max(ov) - ov[middle]):+.1f} mV.")
+            f"From its 27 C value the transistors' UV trip lies "
+            f"{1e3 * (uv[0] - uv[middle]):+.1f} mV away at -40 C and "
+            f"{1e3 * (uv[-1] - uv[middle]):+.1f} mV at 125 C, and the OV trip "
+            f"{1e3 * (ov[0] - ov[middle]):+.1f} mV and {1e3 * (ov[-1] - ov[middle]):+.1f} mV.")
     return lines
 
 
@@ -347,10 +356,11 @@ def noise_section(data):
         f"{record['code']}. The rail was first bisected to the UV trip on the "
         f"same netlist, so the operating point sits on the detector's edge, "
         f"with out near half the rail. The output noise over "
-        f"{record['band_hz'][0]:g} Hz to {record['band_hz'][1]:g} Hz is "
+        f"{record['band_hz'][0]:g} Hz to {record['band_hz'][1] / 1e9:g} GHz is "
         f"referred to the rail by the low-frequency gain from the rail to out "
-        f"(at 10 Hz). No device gave a negative or non-finite noise, so no "
-        f"fully-on thick-oxide switch reads low in this run.")
+        f"(at 10 Hz). No device gave a negative or non-finite contribution, "
+        f"which is how the kit's fully-on thick-oxide switches show their "
+        f"known fault in .noise.")
     rows = []
     for variant, run in record["runs"].items():
         rows.append([variant, volts(run["trip_v"]), f"{run['gain']:.0f}",

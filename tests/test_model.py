@@ -12,7 +12,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "model"))
 import extract                                     # noqa: E402
-from uvov_model import Model, ModelError, calibrated_code, open_levels   # noqa: E402
+from uvov_model import Model, ModelError, OvRelation, calibrated_code, open_levels   # noqa: E402
 
 S_V     = 0.40
 GAIN    = 0.60
@@ -72,6 +72,40 @@ def test_current_into_l_raises_the_trip():
     expected = (S_V + current * (r_l - GAIN * r_u)) / slope
     assert model.trip(32) == pytest.approx(expected, abs=1e-6)
     assert model.trip(32) - base == pytest.approx(0.0366, abs=2e-4)
+
+
+# ------------------------------------------------------------------------------
+# OV edge
+# ------------------------------------------------------------------------------
+
+def with_ov(model, level=0.34, slope=0.0, current=0.0):
+    # L at the edge rises by slope per volt of U, the same at both rails
+    upper = (1.1, 1.5, 1.9)
+    row = tuple(level + slope * (u - 1.5) for u in upper)
+    relation = OvRelation(rails=(3.4, 4.2), upper=upper, level=(row, row),
+                          current=((current,) * 3,) * 2)
+    return Model(**{name: getattr(model, name) for name in model.__dataclass_fields__
+                    if name != "ov"}, ov=relation)
+
+
+def test_ov_trip_where_l_meets_the_edge():
+    model = with_ov(ladder())
+    assert model.ov_trip(32) == pytest.approx(0.34 / K_L, abs=1e-5)
+
+
+def test_ov_trip_follows_a_sloped_edge_and_current():
+    current, r_l = 150e-9, 40e3
+    model = with_ov(ladder(r_l=r_l), slope=0.05, current=current)
+    trip = model.ov_trip(32)
+    upper = model.ku(32, trip) * trip
+    assert K_L * trip + current * r_l == pytest.approx(0.34 + 0.05 * (upper - 1.5), abs=1e-6)
+
+
+def test_ov_trip_needs_its_relation_and_a_crossing():
+    with pytest.raises(ModelError):
+        ladder().ov_trip(32)
+    with pytest.raises(ModelError):
+        with_ov(ladder(), level=0.6).ov_trip(32)
 
 
 def test_tangent_follows_its_segment():

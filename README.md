@@ -88,6 +88,7 @@ with d_cosim and vlnggen, Verilator, Icarus Verilog and the sky130A kit under
 | `make test` | installs the packages, runs the tests and `signoff run` on every configuration in `signoff/` |
 | `make layout` | draws the core into `build/gds/uvov_core.gds`; `python layout/uvov_core.py --png doc/layout.png` also plots it |
 | `make crossings` | runs each bench once at the six crossings of process, temperature, rail, vccd and passives, outside CI, and writes `doc/crossings.rst` |
+| `make records` | runs the long sweeps outside CI (linearity, drift after trim, calibration spread, noise, rail current by branch, the loop and step waveforms), writes `doc/records.rst` and draws the datasheet's plots |
 
 `bash .ci/run` is what CI runs: it installs the packages, prints
 `signoff/pending` and then runs `make test`. The Python packages go into a
@@ -100,10 +101,11 @@ virtual environment under `build/venv`, which the Makefile puts first on
 |---|---|
 | `cells/` | one SPICE subcircuit a block; `gen_divider.py` types out the trimmed divider |
 | `rtl/`, `tb/` | calibration logic, its d_cosim wrapper, the Verilator bench and the Icarus reset test |
-| `benches/` | ngspice decks of the sign-off benches and their shared drive |
+| `benches/` | ngspice decks of the sign-off benches and their shared drive; `crossings.toml` and `records.toml` with `records/` for the runs outside CI |
 | `tables/` | gm/ID, delay and resistor tables and their generator |
-| `model/` | behavioural model of the UV trip against trim code |
+| `model/` | behavioural model of the UV and OV trips against trim code, its block simulations and the records' command bench |
 | `layout/` | the gdstk script that draws the core |
 | `signoff/` | sign-off configurations (the supervisor in `uvov.toml`, the drawn core in `core.toml`), locked limits and the pending list |
-| `doc/` | datasheet, design notes, review table and the crossings record |
+| `doc/` | datasheet, design notes, review table, the crossings and long-sweep records and the plots |
+| `scripts/` | package installer, the crossings and records runners and the plots |
 | `tests/` | tests of the project's own code, planted faults and test cases |
