@@ -22,8 +22,8 @@ the flag's state, give each trip its hysteresis.
 The UV trip is trimmed once after enable. The logic opens the top resistor
 and drives node x from the 1.2 V reference, which puts every tap where a
 2.90 V rail would put it, holds the hysteresis state of a falling rail and
-runs a six-bit successive-approximation search on the upper tap. The OV
-trip is set by the clamp, referenced to a tap of vref, and is not trimmed.
+runs a six-bit successive-approximation search on the upper tap. The OV trip
+is set by the clamp, referenced to a tap of vref, and is not trimmed.
 
 2 Ports
 =======
@@ -65,21 +65,21 @@ through a two-stage synchroniser of det
 divider restored and hold released, then ready          1
 =====================================================  ======
 
-The sequence takes 36 cycles from en to ready when the permit is already high
-at en, and one more when the bias good output rises in the cycle after en, as
-on a 1 us rail ramp with en raised at 3.0 V. A bit is cleared when det shows
-the detector conducting, because the code is then too high. A falling en
-returns every output to its reset value.
+The sequence takes 36 cycles from en to ready when the permit is already
+high at en, and one more when the bias good output rises in the cycle after
+en, as on a 1 us rail ramp with en raised at 3.0 V. A bit is cleared when
+det shows the detector conducting, because the code is then too high. A
+falling en returns every output to its reset value.
 
 3.2 Fault flag
 --------------
 
 fault is low only while the rail lies inside the window, ready is high and
 the bias is running. A low-rail guard in the flag holds fault high below
-about 2.6 V, where the rail-level nodes cannot be trusted. It is referenced to
-the difference of a thick-oxide and a native threshold over a resistor ratio,
-so it follows neither vccd nor one threshold, and it releases at 2.57 to
-2.63 V over the corners, the crossings and vccd from 1.62 to 1.98 V.
+about 2.6 V, where the rail-level nodes cannot be trusted. It is referenced
+to the difference of a thick-oxide and a native threshold over a resistor
+ratio, so it follows neither vccd nor one threshold, and it releases at 2.57
+to 2.63 V over the corners, the crossings and vccd from 1.62 to 1.98 V.
 
 3.3 Lost rail during calibration
 --------------------------------
@@ -198,18 +198,19 @@ guard_hold          wrong fault or rail_ok          at most 0       0           
                     readings at a 1.0 V rail
 ==================  ==============================  ==============  =========  ======  =================  ==============  ========
 
-The figures above come from ``bash .ci/run`` (``make test``, the signoff runs
-of signoff/core.toml and signoff/uvov.toml) on a clean clone of commit
+The figures above come from ``bash .ci/run`` (``make test``, the signoff
+runs of signoff/core.toml and signoff/uvov.toml) on a clean clone of commit
 10db0a2, 2026-12-25, which both ended SIGNOFF PASS. Trip rows take ten
 fixed-seed mismatch samples at each of tt, ss_cold and ff_hot, and the guard
-rows run at vccd 1.62 and 1.98 V. The same run gave the drawn core's own row,
-the UV trip at code 32, as 3.1425 to 3.3296 V over tt, ss_cold and ff_hot.
+rows run at vccd 1.62 and 1.98 V. The same run gave the drawn core's own
+row, the UV trip at code 32, as 3.1425 to 3.3296 V over tt, ss_cold and
+ff_hot.
 
 The figure below shows the rail stepped by 200 mV across each trip at tt,
 from 100 mV inside to 100 mV beyond it with a 10 ns edge, and the fault flag
 with its delay marked from the rail's crossing of the trip. It is drawn by
-scripts/plot_records.py from the steps bench of the records (doc/records.rst,
-section 7), which read 170 ns and 204 ns.
+scripts/plot_records.py from the steps bench of the records
+(doc/records.rst, section 7), which read 170 ns and 204 ns.
 
 .. image:: steps.png
 
@@ -228,11 +229,11 @@ reads 84.7 mV of UV hysteresis and 88.5 mV at the OV trip.
 
 The UV trip falls with the trim code. The figure below gives the model's
 trip at every code at the three corners and the extracted core's trip at
-codes 0, 16, 31, 32, 33, 48 and 63, which the model matches within
-2.6 mV. At code 0 (and 16 at ss_cold) the clamp has shut the window,
-so the transistors have no trip and only the model is drawn. The trip falls
-at every step, by 12.5 to 35.9 mV, and the step at the code
-calibrated by the model is 14.2 to 16.0 mV.
+codes 0, 16, 31, 32, 33, 48 and 63, which the model matches within 2.6 mV.
+At code 0 (and 16 at ss_cold) the clamp has shut the window, so the
+transistors have no trip and only the model is drawn. The trip falls at
+every step, by 12.5 to 35.9 mV, and the step at the code calibrated by the
+model is 14.2 to 16.0 mV.
 
 .. image:: trip_vs_code.png
 
@@ -254,20 +255,22 @@ ff_hot   40 to 53    2.8945         7.44        2.8773     2.9071
 5.3 Drift after trim
 --------------------
 
-The search runs at each enable, so the trip is trimmed at the temperature
-of use. A supervisor enabled at 27 C that then warms or cools keeps its
-code, and its trips move as shown below (tt, 3.3 V, code 47 kept from
-27 C). The model is fitted at each temperature, and the extracted core is
-run at every point.
+The search runs at each enable, so the trip is trimmed at the temperature of
+use. A supervisor enabled at 27 C that then warms or cools keeps its code,
+and its trips move as shown below (tt, 3.3 V, code 47 kept from 27 C). The
+model is fitted at each temperature, and the extracted core is run at every
+point.
 
 .. image:: drift.png
 
 The table below gives the transistors' trips at the four temperatures of
-interest. The UV trip falls by about 0.8 mV/K, because the detector's offset
-S still falls by 0.31 mV/K and the divider multiplies it by about eight
-onto the rail (UV/OV Supervisor Design Notes, section 2.30). It leaves the
-2.86 to 2.94 V window below 0 C and above about 60 C, so an application that
-needs the UV trip held over a temperature change re-enables the supervisor.
+interest. The UV trip falls by about 0.83 mV/K. It lies near the detector's
+offset S over the slope g kU - kL, and from -40 to 125 C S falls by 16%
+while the slope falls by only 11% (UV/OV Supervisor Design Notes, section
+2.30). It leaves the 2.86 to 2.94 V window below about -25 C and above about
+69 C, so an application that needs the UV trip held through a large
+temperature change enables the supervisor again. The OV trip rises by about
+1.4 mV/K and stays inside its 3.45 to 4.15 V limits.
 
 ===============  ========  ============  ========  ============
 Temperature (C)  UV (V)    UV model (V)  OV (V)    OV model (V)
@@ -305,11 +308,11 @@ total, core extracted     49.29
 
 ngspice's devices are silent in transient, so the detector's noise is an
 estimate from .noise, made at tt with the operating point on the UV trip.
-Referred to the rail over 1 Hz to 1 GHz it is 751 uV rms on the
-extracted core, 4.5 mV for six sigma, mostly from the bias block's
-PTAT current. Against the 60 mV least hysteresis of the specification this
-leaves a factor of 13, so the flag is not expected to chatter at the
-trip (records, section 5).
+Referred to the rail over 1 Hz to 1 GHz it is 751 uV rms on the extracted
+core, 4.5 mV for six sigma, mostly from the bias block's PTAT current.
+Against the 60 mV least hysteresis of the specification this leaves a factor
+of 13, so the flag is not expected to chatter at the trip (records, section
+5).
 
 8 Blocks
 ========
@@ -372,10 +375,10 @@ capacitors     the 1 pF at a over the detector's column, then the four divider
 
 Each row has a channel below it with one met2 track a net. Pins reach their
 track on met1 from below and on met3 from above, and nets that span channels
-climb met4 spines, beside the detector for its own nets and for a. DRC is clean in the
-kit's KLayout deck and in Magic, and LVS matches 142 devices and 24 ports
-(signoff/core.toml). The benches of the supervisor simulate the core as
-extracted, capacitance only.
+climb met4 spines, beside the detector for its own nets and for a. DRC is
+clean in the kit's KLayout deck and in Magic, and LVS matches 142 devices
+and 24 ports (signoff/core.toml). The benches of the supervisor simulate the
+core as extracted, capacitance only.
 
 .. image:: layout.png
 
@@ -408,17 +411,31 @@ logic     Verilator bench of the logic around a behavioural comparator
 reset     Icarus test that no output is unknown after reset
 ========  ======================================================================
 
-The records (doc/records.rst), made by ``make records`` outside CI,
-add the linearity of the trim, the drift after trim, the calibration spread,
-the noise estimate, the rail current by branch and the loop and step
-waveforms. They were run on commit 98a4f3f, 2026-12-25, in 17 minutes, and no run failed.
+The records (doc/records.rst) are made by ``make records`` outside CI, with
+the benches below. They were run on commit 85ceb05, 2026-12-25, in 16
+minutes, and no run failed.
+
+==========  ====================================================================
+Bench       What it does
+==========  ====================================================================
+calibrate   the start of the trip bench alone, search and then the UV band,
+            with 30 mismatch samples a corner
+loop        after calibration, the rail swept at 2 mV/us through both trips
+            and back, waveform written
+steps       200 mV, 10 ns steps across the loop's trips, waveform written
+linearity   model trip at all 64 codes, transistor trips at seven codes
+drift       model and transistor UV and OV trips at the code kept from 27 C
+noise       .noise with the operating point on the UV trip, referred to the
+            rail
+branches    rail current through a 0 V source for each block
+==========  ====================================================================
 
 The benches were also run once at six crossings of process, temperature,
 rail, vccd and passives by ``make crossings`` on the drawn core, and
 doc/crossings.rst records every figure and miss. Every bench works at every
-crossing, except that at ss, 27 C with low passives the trim runs out at code
-63 and the UV trip lies at 3.088 V. The flag delays stay within 141 to 215 ns
-at the crossings where the trim works.
+crossing, except that at ss, 27 C with low passives the trim runs out at
+code 63 and the UV trip lies at 3.088 V. The flag delays stay within 141 to
+215 ns at the crossings where the trim works.
 
 11 Open Items
 =============
@@ -426,17 +443,15 @@ at the crossings where the trim works.
 The rows below are not met yet, each with its reason as signoff/pending
 gives it. They do not gate CI.
 
-* records: the records too long for CI are not made yet: the model's UV trip
-  at all 64 codes with the transistor check, the drift of both trips after
-  trim over temperature, the calibration spread over 30 samples a corner and
-  the .noise estimate of the detector against the hysteresis
 * trim_window: the UV trim does not calibrate at least 4 codes inside the
   ladder everywhere: at ss, 27 C, low passives the search runs out at code
   63 with a UV trip of 3.088 V (the tap U at the edge lies above x), at ff,
   27 C, high passives it lands at code 21 with a 17.7 mV step, and at
-  ss_cold the ten samples reach code 60; these are the figures of the design
-  as built, after four recorded attempts that were dropped (UV/OV Supervisor
-  Design Notes, section 2.20; crossings record)
+  ss_cold the ten samples of the sign-off run reach code 60 and the 30
+  samples of the records codes 53 to 63, one of them the last code; these
+  are the figures of the design as built, after four recorded attempts that
+  were dropped (UV/OV Supervisor Design Notes, section 2.20; crossings
+  record; records, section 4)
 * bias_step_crossing: the bias step is met at the sign-off corners (0.66 to
   0.75%) but reads 1.015% at the ff_cold crossing (-40 C, 3.4 V, low
   passives) against its 1% row; the drawn core adds about 0.2% over its

@@ -574,7 +574,7 @@ the ff_cold crossing stays a recorded miss outside the sign-off corners.
 The records hold the code calibrated at 27 C (47 at tt) and run the core at
 -40 to 125 C. The UV trip then falls from 2.956 V at -40 C to 2.818 V at
 125 C, about 0.83 mV/K, and leaves the 2.86 to 2.94 V window below about
--25 C and above about 70 C. The trip lies near S / (g kU - kL). With the
+-25 C and above about 69 C. The trip lies near S / (g kU - kL). With the
 code held, S falls from 426 to 356 mV (16%) and the slope from 0.145 to
 0.128 (11%), so the follower's PTAT overdrive cancels most of the two native
 thresholds' drift in S but leaves about 0.42 mV/K, and the detector's gain g

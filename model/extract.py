@@ -288,10 +288,15 @@ def detector_deck():
     return lines
 
 
+def searched(folder, name, deck, prefix, rails, points):
+    """Run a deck of edge searches, one per rail and point, and read them."""
+    names = [figure for index in range(rails) for step in range(points)
+             for figure in figures_of(f"{prefix}_{index}_{step}", TRIP_CURRENT)]
+    return printed(simulate(folder, name, deck), names)
+
+
 def detector(folder):
-    names = [figure for index in range(len(BLOCK_RAILS)) for step in range(len(LEVELS))
-             for figure in figures_of(f"u_{index}_{step}", TRIP_CURRENT)]
-    values = printed(simulate(folder, "detector", detector_deck()), names)
+    values = searched(folder, "detector", detector_deck(), "u", len(BLOCK_RAILS), len(LEVELS))
 
     # The lowest level must trip, or the search range is wrong; the highest
     # ones may not, once the clamp shuts the window.
@@ -337,9 +342,7 @@ def overvoltage_deck():
 
 
 def overvoltage(folder):
-    names = [figure for index in range(len(OV_RAILS)) for step in range(len(OV_UPPER))
-             for figure in figures_of(f"o_{index}_{step}", TRIP_CURRENT)]
-    values = printed(simulate(folder, "overvoltage", overvoltage_deck()), names)
+    values = searched(folder, "overvoltage", overvoltage_deck(), "o", len(OV_RAILS), len(OV_UPPER))
 
     level, current = [], []
     for index, rail in enumerate(OV_RAILS):

@@ -29,10 +29,14 @@ def save(figure, name):
     print(f"wrote doc/{name}")
 
 
-def wave(path):
-    lines = (ROOT / path).read_text().splitlines()
+def waveform(data, bench):
+    """A waveform bench's figures, time, rail and flag, or None if it did not run."""
+    record = data.get(bench)
+    if not record:
+        return None
+    lines = (ROOT / record["wave"]).read_text().splitlines()
     table = np.array([[float(word) for word in line.split()] for line in lines[1:] if line.strip()])
-    return table[:, 0], table[:, 1], table[:, 2]
+    return record["figures"], table[:, 0], table[:, 1], table[:, 2]
 
 
 # ------------------------------------------------------------------------------
@@ -90,11 +94,10 @@ def drift(data):
 # ------------------------------------------------------------------------------
 
 def steps(data):
-    record = data.get("steps")
-    if not record:
+    found = waveform(data, "steps")
+    if found is None:
         return
-    time, rail, flag = wave(record["wave"])
-    figures = record["figures"]
+    figures, time, rail, flag = found
     figure, panels = plt.subplots(1, 2, figsize=(WIDTH + 1.0, HEIGHT), sharey=False)
     for axes, name, start in ((panels[0], "uv", 100e-6), (panels[1], "ov", 200e-6)):
         keep = (time > start - 0.3e-6) & (time < start + 0.7e-6)
@@ -121,14 +124,13 @@ def steps(data):
 # ------------------------------------------------------------------------------
 
 def loop(data):
-    record = data.get("loop")
-    if not record:
+    found = waveform(data, "loop")
+    if found is None:
         return
-    time, rail, flag = wave(record["wave"])
+    figures, time, rail, flag = found
     keep = time > 60e-6
     figure, axes = plt.subplots(figsize=(WIDTH, HEIGHT))
     axes.plot(rail[keep], flag[keep], linewidth=1)
-    figures = record["figures"]
     for name, shift in (("uv_fall", -0.06), ("uv_rise", 0.01), ("ov_rise", 0.01), ("ov_fall", -0.07)):
         if name in figures:
             axes.annotate(f"{name.replace('_', ' ')}\n{figures[name]:.3f} V",
