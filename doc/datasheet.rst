@@ -107,25 +107,25 @@ sign-off run named at the end of this section.
 ==================  ==============================  ==============  =========  ======  =================  ==============  ========
 Row                 Description                     Limit           Worst      Unit    Corner             Source          Status
 ==================  ==============================  ==============  =========  ======  =================  ==============  ========
-uv_trip             UV falling trip after           at least 2.86,  2.8774     V       ff_hot sample 1    extracted core  met
+uv_trip             UV falling trip after           at least 2.86,  2.8773     V       ff_hot sample 1    extracted core  met
                     calibration                     at most 2.94
 ov_trip             OV rising trip, untrimmed       at least 3.45,  3.5401     V       ss_cold sample 10  extracted core  met
                                                     at most 4.15
-uv_hysteresis       hysteresis at the UV trip       at least 60,    65.906     mV      ss_cold sample 3   extracted core  met
+uv_hysteresis       hysteresis at the UV trip       at least 60,    65.834     mV      ss_cold sample 3   extracted core  met
                                                     at most 150
-ov_hysteresis       hysteresis at the OV trip       at least 60,    66.33      mV      ss_cold sample 2   extracted core  met
+ov_hysteresis       hysteresis at the OV trip       at least 60,    66.318     mV      ss_cold sample 2   extracted core  met
                                                     at most 150
 cal_cycles          clock cycles from enable to     at most 40      37         cycles  tt sample 1        extracted core  met
                     calibration done
 flag_delay_uv       fault flag after a step from    at most 250     195.9      ns      ss_cold            extracted core  met
                     100 mV above to 100 mV below
                     the UV trip
-flag_delay_ov       fault flag after a step from    at most 250     207.6      ns      ss_cold            extracted core  met
+flag_delay_ov       fault flag after a step from    at most 250     206.4      ns      ss_cold            extracted core  met
                     100 mV below to 100 mV above
                     the OV trip
 flag_delay_uv_fast  stretch goal for the UV flag    at most 100     195.9      ns      ss_cold            extracted core  stretch,
                     delay                                                                                                 missed
-flag_delay_ov_fast  stretch goal for the OV flag    at most 100     207.6      ns      ss_cold            extracted core  stretch,
+flag_delay_ov_fast  stretch goal for the OV flag    at most 100     206.4      ns      ss_cold            extracted core  stretch,
                     delay                                                                                                 missed
 rail_current        rail current at 3.3 V after     at most 60      49.29      uA      tt                 extracted core  met
                     calibration
@@ -177,7 +177,7 @@ Row                 Description                     Limit           Worst      U
 logic_checks        checks made by the logic        at least 64     5467               tt                 RTL, Verilator  met
                     bench, at least one for every
                     trim code
-bias_step           worst PTAT current change       at most 1       0.75171    %       ff_hot             extracted core  met
+bias_step           worst PTAT current change       at most 1       0.75172    %       ff_hot             extracted core  met
                     through 200 mV, 10 ns rail
                     steps at 2.9 and 3.8 V
 repower_code        calibrated code after a         at most 1       0          codes   tt t_off=5u        extracted core  met
@@ -200,7 +200,7 @@ guard_hold          wrong fault or rail_ok          at most 0       0           
 
 The figures above come from ``bash .ci/run`` (``make test``, the signoff
 runs of signoff/core.toml and signoff/uvov.toml) on a clean clone of commit
-10db0a2, 2026-12-25, which both ended SIGNOFF PASS. Trip rows take ten
+d9677ec, 2026-12-25, which both ended SIGNOFF PASS. Trip rows take ten
 fixed-seed mismatch samples at each of tt, ss_cold and ff_hot, and the guard
 rows run at vccd 1.62 and 1.98 V. The same run gave the drawn core's own
 row, the UV trip at code 32, as 3.1425 to 3.3296 V over tt, ss_cold and

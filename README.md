@@ -37,15 +37,15 @@ and the routed netlist. The two stretch rows print the flag delays against
 
 | Row | Limit | Worst | Unit | Corner | Source | Status |
 |---|---|---|---|---|---|---|
-| UV falling trip after calibration | at least 2.86, at most 2.94 | 2.8774 | V | ff_hot sample 1 | extracted core | met |
+| UV falling trip after calibration | at least 2.86, at most 2.94 | 2.8773 | V | ff_hot sample 1 | extracted core | met |
 | OV rising trip, untrimmed | at least 3.45, at most 4.15 | 3.5401 | V | ss_cold sample 10 | extracted core | met |
-| hysteresis at the UV trip | at least 60, at most 150 | 65.906 | mV | ss_cold sample 3 | extracted core | met |
-| hysteresis at the OV trip | at least 60, at most 150 | 66.33 | mV | ss_cold sample 2 | extracted core | met |
+| hysteresis at the UV trip | at least 60, at most 150 | 65.834 | mV | ss_cold sample 3 | extracted core | met |
+| hysteresis at the OV trip | at least 60, at most 150 | 66.318 | mV | ss_cold sample 2 | extracted core | met |
 | clock cycles from enable to calibration done | at most 40 | 37 | cycles | tt sample 1 | extracted core | met |
 | fault flag after a step from 100 mV above to 100 mV below the UV trip | at most 250 | 195.9 | ns | ss_cold | extracted core | met |
-| fault flag after a step from 100 mV below to 100 mV above the OV trip | at most 250 | 207.6 | ns | ss_cold | extracted core | met |
+| fault flag after a step from 100 mV below to 100 mV above the OV trip | at most 250 | 206.4 | ns | ss_cold | extracted core | met |
 | stretch goal for the UV flag delay | at most 100 | 195.9 | ns | ss_cold | extracted core | stretch, missed |
-| stretch goal for the OV flag delay | at most 100 | 207.6 | ns | ss_cold | extracted core | stretch, missed |
+| stretch goal for the OV flag delay | at most 100 | 206.4 | ns | ss_cold | extracted core | stretch, missed |
 | rail current at 3.3 V after calibration | at most 60 | 49.29 | uA | tt | extracted core | met |
 | wrong flag readings over a 0 to 5.5 V rail sweep, typical corner | at most 0 | 0 |  | tt | extracted core | met |
 | wrong flag readings over a 0 to 5.5 V rail sweep | at most 0 | 0 |  | tt | extracted core | met |
@@ -64,7 +64,7 @@ and the routed netlist. The two stretch rows print the flag delays against
 | worst setup slack at the fast corner | at least 0 | 599.23 | ns | tt | routed logic | met |
 | worst hold slack at the fast corner | at least 0 | 0.2128 | ns | tt | routed logic | met |
 | checks made by the logic bench, at least one for every trim code | at least 64 | 5467 |  | tt | RTL, Verilator | met |
-| worst PTAT current change through 200 mV, 10 ns rail steps at 2.9 and 3.8 V | at most 1 | 0.75171 | % | ff_hot | extracted core | met |
+| worst PTAT current change through 200 mV, 10 ns rail steps at 2.9 and 3.8 V | at most 1 | 0.75172 | % | ff_hot | extracted core | met |
 | calibrated code after a rail-off, against a cold start | at most 1 | 0 | codes | tt t_off=5u | extracted core | met |
 | calibrated code after the rail falls to 0 V or 2.75 V during the search, against a cold start | at most 1 | 0 | codes | tt | extracted core | met |
 | tap U error 2 us after the 31/32 trim step, in codes | at most 0.1 | 0.0043803 |  | ss_cold | extracted core | met |
@@ -72,12 +72,12 @@ and the routed netlist. The two stretch rows print the flag delays against
 | falling rail at which the low-rail guard asserts the fault | at least 1, at most 2.75 | 2.5623 | V | ff_hot vlogic=1.98 | schematic | met |
 | wrong fault or rail_ok readings at a 1.0 V rail | at most 0 | 0 |  | tt vlogic=1.62 | schematic | met |
 
-Run: `bash .ci/run` (`make test`, the signoff runs of signoff/core.toml and signoff/uvov.toml) on a clean clone of commit 10db0a2, 2026-12-25, both ending SIGNOFF PASS, in 25.5 minutes; a second such run on c49ba66 (25.1 minutes) gave every figure the same. The drawn core's own row, core_trip32, read 3.1425 to 3.3296 V (at least 2.45, at most 3.35) at tt, ss_cold and ff_hot, and its DRC, LVS and planted layout fault passed. The project's own open items, the records and the trim window, stay in `signoff/pending`, which signoff does not judge. Trip rows take ten fixed-seed mismatch samples at each of tt, ss_cold and ff_hot. The crossings in `doc/crossings.rst` were run on the drawn core (commit ce86ff6).
+Run: `bash .ci/run` (`make test`, the signoff runs of signoff/core.toml and signoff/uvov.toml) on a clean clone of commit d9677ec, 2026-12-25, both ending SIGNOFF PASS, with 111 tests passed, spec 32 of 32 and faults 6 of 6. The drawn core's own row, core_trip32, read 3.1425 to 3.3296 V (at least 2.45, at most 3.35) at tt, ss_cold and ff_hot, and its DRC, LVS (142 devices, 24 ports) and planted layout fault passed. The project's own open items, the trim window and the bias step at the ff_cold crossing, stay in `signoff/pending`, which signoff does not judge. Trip rows take ten fixed-seed mismatch samples at each of tt, ss_cold and ff_hot. The crossings in `doc/crossings.rst` were run on the drawn core (commit ce86ff6) and the records in `doc/records.rst` on commit 85ceb05.
 
 The records of `make records` (`doc/records.rst`) add what CI is too short
 to make. The model's UV trip falls at every one of the 64 codes at tt,
-ss_cold and ff_hot and matches the extracted core within 2.6 mV at seven
-codes. Over 30 mismatch samples a corner the calibrated UV trip has a sigma
+ss_cold and ff_hot and matches the extracted core within 2.6 mV at every
+checked code whose window is open. Over 30 mismatch samples a corner the calibrated UV trip has a sigma
 of 7.4 to 9.7 mV and stays within 2.877 to 2.915 V. With the code kept from
 27 C, the UV trip moves from 2.956 V at -40 C to 2.818 V at 125 C and the OV
 trip from 3.643 to 3.877 V. The detector's noise at the UV trip, estimated
