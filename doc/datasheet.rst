@@ -451,10 +451,16 @@ gives it. They do not gate CI.
   samples of the records codes 53 to 63, one of them the last code; these
   are the figures of the design as built, after four recorded attempts that
   were dropped (UV/OV Supervisor Design Notes, section 2.20; crossings
-  record; records, section 4)
+  record, run on ce86ff6; records, section 4)
 * bias_step_crossing: the bias step is met at the sign-off corners (0.66 to
   0.75%) but reads 1.015% at the ff_cold crossing (-40 C, 3.4 V, low
   passives) against its 1% row; the drawn core adds about 0.2% over its
   schematic, mostly in the unit row where each sink's drain strip runs
   beside its nbias gate (UV/OV Supervisor Design Notes, section 2.29;
-  crossings record)
+  crossings record, run on ce86ff6)
+* flag_delay_stretch: the 100 ns stretch rows flag_delay_uv_fast and
+  flag_delay_ov_fast, which gate nothing, read 195.9 and 206.4 ns at ss_cold
+  in the sign-off run on d9677ec; the schematic core read 130 to 166 ns
+  before it was drawn, and the eight recorded steps on the extracted core
+  brought its 311 and 599 ns at tt down to these figures (UV/OV Supervisor
+  Design Notes, section 2.28)

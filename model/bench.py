@@ -14,8 +14,7 @@ def figures(folder):
     model = extract.fit(folder)
     measured = extract.core_trip(folder)
     predicted = model.trip(MID_CODE)
-    level = model.kl(MID_CODE, predicted) * predicted
-    level += model.i_net(level, predicted) * model.r_l(MID_CODE, predicted)
+    level = model.trip_level(MID_CODE, predicted)
 
     return {
         "error_mv":            1e3 * abs(predicted - measured),

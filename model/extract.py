@@ -361,7 +361,7 @@ def overvoltage(folder):
 # Transistor runs at one code
 # ------------------------------------------------------------------------------
 
-def core_lines(code, rail=3.3):
+def core_lines(code, rail="3.3"):
     # Control ports are wired to the rail or to ground, as the shifters
     # would drive them: hysteresis state held, divider in normal operation.
     trim_p = ["vdd" if (code >> bit) & 1 else "0" for bit in range(5, -1, -1)]

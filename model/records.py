@@ -61,8 +61,13 @@ def linearity(folder):
 # Drift at a kept code
 # ------------------------------------------------------------------------------
 
+def kept_code():
+    # signoff passes --at code=47 as SIGNOFF_CODE=47.0
+    return int(round(float(extract.setting("SIGNOFF_CODE"))))
+
+
 def drift(folder):
-    code = int(round(float(extract.setting("SIGNOFF_CODE"))))
+    code = kept_code()
     model = extract.fit(folder, over=True)
     measured = extract.core_trips(folder, code, UV_START, UV_STEPS, over=True)
     missing = [name for name, value in measured.items() if value is None]
@@ -70,8 +75,7 @@ def drift(folder):
         raise extract.SimulationError(f"code {code}: no {' or '.join(missing)} edge on the transistors")
 
     model_uv, model_ov = model.trip(code), model.ov_trip(code)
-    level = model.kl(code, model_uv) * model_uv
-    level += model.i_net(level, model_uv) * model.r_l(code, model_uv)
+    level = model.trip_level(code, model_uv)
     figures = {
         "code":        code,
         "model_uv":    model_uv,
@@ -96,14 +100,12 @@ def schematic_head(title):
     # contribution by block; the extracted netlist numbers its devices.
     lines = [title, f".include {extract.setting('SIGNOFF_HEADER')}"]
     return lines + [f".include {extract.ROOT / 'cells' / (name + '.spice')}"
-                    for name in ("uvov_bias", "uvov_flag", "uvov_lsup", "uvov_core")
-                    + extract.BLOCKS]
+                    for name in ("uvov_bias", "uvov_flag", "uvov_lsup") + extract.BLOCKS]
 
 
 def noise_deck(lines, code, rail, name):
     low, high = NOISE_BAND
-    rail_line, *rest = extract.core_lines(code)
-    return lines + [f"vrail    vdd      0 dc {rail:.12g} ac 1", *rest,
+    return lines + extract.core_lines(code, f"dc {rail:.12g} ac 1") + [
                     ".control", "set num_threads=1", "set numdgt=12",
                     "op", "let out_v = v(out)", "let rail_v = v(vdd)", "print out_v rail_v",
                     f"ac dec 20 {low} {high}",
@@ -128,7 +130,10 @@ def noise_totals(folder, name):
     devices.update({key[len("onoise_total_"):]: value for key, value in table.items()
                     if key.startswith("onoise_total_r")
                     and not key.endswith(("_thermal", "_1overf"))})
-    bad = [key for key, value in devices.items() if not math.isfinite(value) or value < 0]
+    # each generator is checked, since a negative thermal term of a
+    # fully-on switch can hide inside a positive device total
+    bad = [key for key, value in table.items()
+           if key.startswith("onoise_total") and (not math.isfinite(value) or value < 0)]
     return table["onoise_total"], devices, bad
 
 
@@ -144,7 +149,7 @@ def block_of(device, named):
 
 
 def noise(folder):
-    code = int(round(float(extract.setting("SIGNOFF_CODE"))))
+    code = kept_code()
     runs = {}
     for variant, title in (("extracted", extract.head), ("schematic", schematic_head)):
         lines = title(f"core and bias, noise at the UV trip, code {code}")
@@ -227,7 +232,7 @@ def branch_deck(lines, code, split):
 
 
 def branches(folder):
-    code = int(round(float(extract.setting("SIGNOFF_CODE"))))
+    code = kept_code()
     figures, record = {"code": code}, {"code": code}
     for variant, split in (("extracted", False), ("schematic", True)):
         title = extract.head if variant == "extracted" else schematic_head

@@ -173,6 +173,11 @@ class Model:
     def trips(self):
         return [self.trip(code) for code in range(CODES)]
 
+    def trip_level(self, code, rail):
+        """L at a rail on the trip, with the detector's current into L."""
+        level = self.kl(code, rail) * rail
+        return level + self.i_net(level, rail) * self.r_l(code, rail)
+
     def ov_trip(self, code, low=OV_LOW, high=OV_HIGH):
         # OV condition                  L = Lov(U, V)
         # with the taps as for UV       U = kU V + I Ru,  L = kL V + I Rl

@@ -17,7 +17,9 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "model"))
 from crossings import bullet, log_end, paragraph, revision, table  # noqa: E402
+from uvov_model import ModelError, calibrated_code                   # noqa: E402
 
 ROOT    = Path(__file__).resolve().parents[1]
 CONFIG  = "benches/records.toml"
@@ -265,11 +267,10 @@ def linearity_section(data):
 
 
 def calibrated(trips):
-    for code in range(len(trips) - 1):
-        here, there = trips[code], trips[code + 1]
-        if here is not None and there is not None and here >= 2.90 > there:
-            return code
-    return "none"
+    try:
+        return calibrated_code(trips)
+    except (ModelError, TypeError):
+        return "none"
 
 
 def drift_section(data):

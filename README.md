@@ -72,17 +72,18 @@ and the routed netlist. The two stretch rows print the flag delays against
 | falling rail at which the low-rail guard asserts the fault | at least 1, at most 2.75 | 2.5623 | V | ff_hot vlogic=1.98 | schematic | met |
 | wrong fault or rail_ok readings at a 1.0 V rail | at most 0 | 0 |  | tt vlogic=1.62 | schematic | met |
 
-Run: `bash .ci/run` (`make test`, the signoff runs of signoff/core.toml and signoff/uvov.toml) on a clean clone of commit d9677ec, 2026-12-25, both ending SIGNOFF PASS, with 111 tests passed, spec 32 of 32 and faults 6 of 6. The drawn core's own row, core_trip32, read 3.1425 to 3.3296 V (at least 2.45, at most 3.35) at tt, ss_cold and ff_hot, and its DRC, LVS (142 devices, 24 ports) and planted layout fault passed. The project's own open items, the trim window and the bias step at the ff_cold crossing, stay in `signoff/pending`, which signoff does not judge. Trip rows take ten fixed-seed mismatch samples at each of tt, ss_cold and ff_hot. The crossings in `doc/crossings.rst` were run on the drawn core (commit ce86ff6) and the records in `doc/records.rst` on commit 85ceb05.
+Run: `bash .ci/run` (`make test`, the signoff runs of signoff/core.toml and signoff/uvov.toml) on a clean clone of commit d9677ec, 2026-12-25, both ending SIGNOFF PASS, with 111 tests passed, spec 32 of 32 and faults 6 of 6. The drawn core's own row, core_trip32, read 3.1425 to 3.3296 V (at least 2.45, at most 3.35) at tt, ss_cold and ff_hot, and its DRC, LVS (142 devices, 24 ports) and planted layout fault passed. The project's own open items, the trim window, the bias step at the ff_cold crossing and the two missed stretch rows, stay in `signoff/pending`, which signoff does not judge. Trip rows take ten fixed-seed mismatch samples at each of tt, ss_cold and ff_hot. The crossings in `doc/crossings.rst` were run on the drawn core (commit ce86ff6) and the records in `doc/records.rst` on commit 85ceb05.
 
-The records of `make records` (`doc/records.rst`) add what CI is too short
-to make. The model's UV trip falls at every one of the 64 codes at tt,
-ss_cold and ff_hot and matches the extracted core within 2.6 mV at every
-checked code whose window is open. Over 30 mismatch samples a corner the calibrated UV trip has a sigma
-of 7.4 to 9.7 mV and stays within 2.877 to 2.915 V. With the code kept from
-27 C, the UV trip moves from 2.956 V at -40 C to 2.818 V at 125 C and the OV
-trip from 3.643 to 3.877 V. The detector's noise at the UV trip, estimated
-from .noise and referred to the rail, is 751 uV rms, a factor of 13 below
-the least hysteresis for six sigma.
+The records of `make records` (`doc/records.rst`, run on commit 85ceb05) add
+what CI is too short to make. The model's UV trip falls at every one of the
+64 codes at tt, ss_cold and ff_hot and matches the extracted core within 2.6
+mV at every checked code whose window is open. Over 30 mismatch samples a
+corner the calibrated UV trip has a sigma of 7.4 to 9.7 mV and stays within
+2.877 to 2.915 V. With the code kept from 27 C, the UV trip moves from 2.956
+V at -40 C to 2.818 V at 125 C and the OV trip from 3.643 to 3.877 V. The
+detector's noise at the UV trip, estimated from .noise and referred to the
+rail, is 751 uV rms, a factor of 13 below the least hysteresis for six
+sigma.
 
 Rows not met yet are listed, each with its reason, in `signoff/pending`.
 The datasheet is `doc/datasheet.rst`, the design notes `doc/design_notes.rst`
@@ -93,7 +94,7 @@ and the review findings `doc/design_review.rst`.
 The project needs `signoff`, the sign-off command installed on this machine,
 and only a run that ends in SIGNOFF PASS is signed off. It also needs ngspice
 with d_cosim and vlnggen, Verilator, Icarus Verilog and the sky130A kit under
-`$PDK_ROOT`. Two commands set up a fresh clone and run it:
+`$PDK_ROOT`. The commands below set up a fresh clone and run it:
 
 | Command | What it does |
 |---|---|
