@@ -6,7 +6,7 @@
 * current whichever state the detector is in. A full copy against 4 Iu
 * sets the trip at 4 Iu, the clamp's density.
 
-.subckt uvov_detector vdd vss a l out hyst nbias pbias ncas pcas
+.subckt uvov_detector vdd vss a l out hyst nbias pbias ncas pcas dcas
 
 * ------------------------------------------------------------------------------
 * Detector and hysteresis device
@@ -33,7 +33,10 @@ xlim pl lg    vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=160 l=4 ad=46.4 as=46.4 pd=
 xlgp lg lg    vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.6 ps=8.6
 xlgc lg ncas  lgs vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.6 ps=4.6
 xlgn lgs nbias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=4 ad=5.8 as=5.8 pd=40.6 ps=40.6
-xpd  dp dp pl vdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.6 ps=16.6
+xpd  dm dp pl vdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.6 ps=16.6
+* wide cascode on pcas holds dm, and so the diode's drain, a fixed drop
+* below the rail, as xpkc does for the L-sink copy
+xpdc dp pcas dm vdd sky130_fd_pr__pfet_g5v0d10v5 w=40 l=4 ad=11.6 as=11.6 pd=80.6 ps=80.6
 * Full copy against 4 Iu: c rises once the detector passes 4 Iu. It keeps
 * the diode's length, so the ratio holds. Twice the half copy's current
 * slews c twice as fast, which the drawn core's wiring on c needs.
@@ -47,14 +50,24 @@ xcgd cg  cg    vss vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=2 ad=2.9 as=2.9 pd=20
 xcgc cg  pcas  cgp vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.6 ps=8.6
 xcgp cgp pbias vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=16 l=16 ad=4.64 as=4.64 pd=32.6 ps=32.6
 
+* Native followers on pcas catch c and dp about 1 V below their working
+* levels, so c climbs about 1 V rather than the rail to the gain stage's
+* threshold, and dp does not collapse behind a trial far above the edge.
+* Both are off at the working levels.
+xck  vdd pcas c  vss sky130_fd_pr__nfet_05v0_nvt w=2.4 l=4 ad=0.70 as=0.70 pd=5.4 ps=5.4
+xdk  vdd pcas dp vss sky130_fd_pr__nfet_05v0_nvt w=2.4 l=4 ad=0.70 as=0.70 pd=5.4 ps=5.4
+
 * ------------------------------------------------------------------------------
 * L sink
 * ------------------------------------------------------------------------------
-* Full copy into an NMOS mirror returns 0.96 of the detector's current.
+* Full copy into an NMOS mirror returns about 0.94 of the detector's current.
 * A ratio above one latches the detector on through the 39 kOhm at l, and
 * each 1% of ratio moves the OV trip 17 mV, so the mirror is sized for
 * about 2% sigma and its shortfall kept larger than the mismatch.
-xpk  kd dp pl vdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.6 ps=16.6
+* The copy's drain followed the rail before it had a cascode, and the
+* ratio rose from 0.950 to 0.994 between 3.4 and 5.5 V.
+xpk  km dp pl vdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.6 ps=16.6
+xpkc kd pcas km vdd sky130_fd_pr__pfet_g5v0d10v5 w=40 l=4 ad=11.6 as=11.6 pd=80.6 ps=80.6
 xnd  kd kd vss vss sky130_fd_pr__nfet_g5v0d10v5 w=40 l=4 ad=11.6 as=11.6 pd=80.6 ps=80.6
 xns  l  kd vss vss sky130_fd_pr__nfet_g5v0d10v5 w=38.4 l=4 ad=11.1 as=11.1 pd=77.4 ps=77.4
 

@@ -8,13 +8,17 @@
 * Both groups sit under cascodes at the same drain voltage, which keeps
 * that ratio exact.
 
-.subckt uvov_follower vdd vss u a nbias pbias ncas
+.subckt uvov_follower vdd vss u a nbias pbias ncas dcas
 
 * ------------------------------------------------------------------------------
 * Follower
 * ------------------------------------------------------------------------------
 * W/L 0.6 at 8 Iu, above its ZTC point, keeps S within 6% over corners
-xf   fd u a vss sky130_fd_pr__nfet_05v0_nvt w=2.4 l=4 ad=0.70 as=0.70 pd=5.4 ps=5.4
+xf   fs u a vss sky130_fd_pr__nfet_05v0_nvt w=2.4 l=4 ad=0.70 as=0.70 pd=5.4 ps=5.4
+* A drain on the rail moved the trip 1.1 codes between a 3.4 and a 5.5 V
+* rail through the follower's DIBL. The native cascode on dcas holds the
+* drain near 1.4 V at any rail.
+xfc  fd dcas fs vss sky130_fd_pr__nfet_05v0_nvt w=10 l=2 ad=2.90 as=2.90 pd=20.6 ps=20.6
 
 * ------------------------------------------------------------------------------
 * PTAT sink, 8 units

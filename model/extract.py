@@ -269,9 +269,9 @@ def detector_deck():
               "vref  vref 0 1.2",
               "vu    u    0 1.0",
               "vl    l    0 0.28",
-              "xfol  vdd 0 u a nbias pbias ncas uvov_follower",
+              "xfol  vdd 0 u a nbias pbias ncas dcas uvov_follower",
               "xclp  a vref 0 uvov_clamp",
-              "xdet  vdd 0 a l out vdd nbias pbias ncas pcas uvov_detector",
+              "xdet  vdd 0 a l out vdd nbias pbias ncas pcas dcas uvov_detector",
               "xbias vdd 0 nbias pbias ncas pcas bias_ok uvov_bias",
               ".control", "set num_threads=1", "set numdgt=12"]
     # Each level starts its search at the trip of the level below, since U
@@ -325,9 +325,9 @@ def overvoltage_deck():
               "vref  vref 0 1.2",
               "vu    u    0 1.3",
               f"vl    l    0 {OV_START}",
-              "xfol  vdd 0 u a nbias pbias ncas uvov_follower",
+              "xfol  vdd 0 u a nbias pbias ncas dcas uvov_follower",
               "xclp  a vref 0 uvov_clamp",
-              "xdet  vdd 0 a l out vdd nbias pbias ncas pcas uvov_detector",
+              "xdet  vdd 0 a l out vdd nbias pbias ncas pcas dcas uvov_detector",
               "xbias vdd 0 nbias pbias ncas pcas bias_ok uvov_bias",
               ".control", "set num_threads=1", "set numdgt=12"]
     for index, rail in enumerate(OV_RAILS):
