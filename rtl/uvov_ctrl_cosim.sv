@@ -8,7 +8,7 @@
 // way. d_cosim lists vector bits MSB first on the instance line.
 module uvov_ctrl_cosim (
   input  logic [3:0] din,
-  output logic [8:0] dout
+  output logic [9:0] dout
 );
 
   uvov_ctrl ctrl (
@@ -16,10 +16,10 @@ module uvov_ctrl_cosim (
     .en        (din[1]),
     .det       (din[2]),
     .search_ok (din[3]),
-    .trim      (dout[5:0]),
-    .cal       (dout[6]),
-    .hold      (dout[7]),
-    .ready     (dout[8])
+    .trim      (dout[6:0]),
+    .cal       (dout[7]),
+    .hold      (dout[8]),
+    .ready     (dout[9])
   );
 
 endmodule

@@ -13,7 +13,7 @@ module uvov_ctrl_reset_tb;
   logic       en  = 1'b0;
   logic       det;
   logic       search_ok = 1'b1;
-  logic [5:0] trim;
+  logic [6:0] trim;
   logic       cal;
   logic       hold;
   logic       ready;
@@ -34,18 +34,18 @@ module uvov_ctrl_reset_tb;
 
   always #(PERIOD / 2) clk = ~clk;
 
-  assign det = cal && (trim >= 6'd40);
+  assign det = cal && (trim >= 7'd80);
 
   // ---------------------------------------------------------------------------
   // Output sampling
   // ---------------------------------------------------------------------------
 
   task automatic sample(input int count);
-    logic [8:0] outputs;
+    logic [9:0] outputs;
     repeat (count) begin
       outputs = {ready, hold, cal, trim};
       checks++;
-      for (int bit_index = 0; bit_index < 9; bit_index++)
+      for (int bit_index = 0; bit_index < 10; bit_index++)
         if (outputs[bit_index] !== 1'b0 && outputs[bit_index] !== 1'b1) unknown++;
       #(SAMPLE);
     end
@@ -55,7 +55,7 @@ module uvov_ctrl_reset_tb;
   // Sequence
   // ---------------------------------------------------------------------------
   // en starts low with no falling edge, so no flop sees a reset before the
-  // first clock.
+  // first clock. It then falls once during the search and once after ready.
 
   initial begin
     #1 sample(40);
@@ -63,6 +63,13 @@ module uvov_ctrl_reset_tb;
     #(PERIOD / 3) en = 1'b1;
     repeat (12) @(posedge clk);
     if (cal !== 1'b1) $fatal(1, "calibration is not running when en falls");
+
+    #(PERIOD / 3) en = 1'b0;
+    #1 sample(40);
+
+    #(PERIOD / 3) en = 1'b1;
+    repeat (24) @(posedge clk);
+    #1 if (ready !== 1'b1 || cal !== 1'b0) $fatal(1, "calibration is not done on edge 24");
 
     #(PERIOD / 3) en = 1'b0;
     #1 sample(40);

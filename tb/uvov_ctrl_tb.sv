@@ -7,25 +7,29 @@
 module uvov_ctrl_tb;
 
   localparam int         PERIOD     = 1000;
-  localparam int         RESPONSE   = 1200;
-  localparam int         LIMIT      = 40;
-  localparam int         TIMEOUT    = 60;
-  localparam int         SEARCH     = 24;
-  localparam logic [5:0] RESET_CODE = 6'd32;
+  localparam int         RESPONSE   = 1900;
+  localparam int         BITS       = 7;
+  localparam int         CODES      = 128;
+  localparam int         CAL_EDGE   = 3;
+  localparam int         BIT_CYCLES = 3;
+  localparam int         READY_EDGE = 24;
+  localparam int         HELD       = 5;
+  localparam logic [6:0] RESET_CODE = 7'd64;
 
   logic       clk;
   logic       en;
   int         edge_code;
   logic       det;
   logic       search_ok;
-  logic [5:0] trim;
+  logic [6:0] trim;
   logic       cal;
   logic       hold;
   logic       ready;
 
-  int checks   = 0;
-  int errors   = 0;
-  bit complete = 1'b0;
+  int checks          = 0;
+  int errors          = 0;
+  bit complete        = 1'b0;
+  bit found [CODES];
 
   uvov_ctrl dut (
     .clk       (clk),
@@ -43,6 +47,7 @@ module uvov_ctrl_tb;
     en        = 1'b0;
     search_ok = 1'b1;
     edge_code = 0;
+    foreach (found[code]) found[code] = 1'b0;
   end
 
   always #(PERIOD / 2) clk = ~clk;
@@ -50,11 +55,35 @@ module uvov_ctrl_tb;
   // ---------------------------------------------------------------------------
   // Comparator model
   // ---------------------------------------------------------------------------
-  // The detector conducts once the code reaches the edge code. Its response
-  // lags the code by more than a cycle, so a search that judges det before
-  // the 2 us settle reads the previous code.
+  // The detector conducts once the code reaches the edge code. It answers
+  // 1.9 us after the code changes, just inside the 2 us that a bit leaves it,
+  // so a search that samples det before the second edge of a bit reads the
+  // previous trial.
 
   assign #RESPONSE det = cal && (int'(trim) >= edge_code);
+
+  // ---------------------------------------------------------------------------
+  // Expected codes
+  // ---------------------------------------------------------------------------
+  // The code on the divider after the given number of decisions, with the
+  // next bit set on trial until all seven are decided.
+
+  function automatic logic [6:0] search_code(input int edge_value, input int decided);
+    logic [6:0] code;
+    logic [6:0] trial;
+
+    code = 7'd0;
+    for (int bit_index = BITS - 1; bit_index >= BITS - decided; bit_index--) begin
+      trial = code | (7'd1 << bit_index);
+      if (int'(trial) < edge_value) code = trial;
+    end
+    if (decided < BITS) code = code | (7'd1 << (BITS - 1 - decided));
+    return code;
+  endfunction
+
+  function automatic logic [6:0] final_code(input int edge_value);
+    return (edge_value == 0) ? 7'd0 : 7'(edge_value - 1);
+  endfunction
 
   // ---------------------------------------------------------------------------
   // Checks
@@ -91,60 +120,51 @@ module uvov_ctrl_tb;
   endtask
 
   // ---------------------------------------------------------------------------
-  // Full calibration
+  // Search, edge by edge
   // ---------------------------------------------------------------------------
-  // en rises at an offset into the cycle. Every cycle is sampled 1 ns after
-  // the rising clock edge until ready rises.
+  // Called just after en or search_ok rises, with the other already high.
+  // Every edge is sampled 1 ns after it, up to five edges past ready. The
+  // code before cal rises is the reset code only for a start from en, since
+  // a lost permit leaves the code where the search stopped until it starts
+  // again.
 
-  task automatic calibrate(input int edge_value, input int offset);
-    int         cycles;
-    int         cal_rises;
-    int         cal_falls;
-    int         cal_cycles;
-    int         fall_cycle;
-    logic       cal_last;
-    logic [5:0] trim_last;
-    logic [5:0] expected;
+  task automatic follow(input int edge_value, input bit from_reset);
+    logic [6:0] expected;
 
-    edge_code  = edge_value;
-    expected   = (edge_value == 0) ? 6'd0 : 6'(edge_value - 1);
-    cycles     = 0;
-    cal_rises  = 0;
-    cal_falls  = 0;
-    cal_cycles = 0;
-    fall_cycle = -1;
-    cal_last   = cal;
-    trim_last  = trim;
+    edge_code = edge_value;
+    expected  = final_code(edge_value);
 
-    #(offset) en = 1'b1;
-
-    while (!ready && cycles < TIMEOUT) begin
+    for (int edge_count = 1; edge_count < READY_EDGE + HELD; edge_count++) begin
       @(posedge clk);
-      cycles++;
       #1;
       check(hold == cal, "hold follows cal");
-      if (trim != trim_last)
-        check(cal || cal_last, "trim moves only during the search");
-      if (cal && !cal_last) cal_rises++;
-      if (!cal && cal_last) begin
-        cal_falls++;
-        fall_cycle = cycles;
+
+      if (edge_count < CAL_EDGE) begin
+        check(!cal && !ready, "cal and ready low through the synchroniser");
+        if (from_reset)
+          check(trim == RESET_CODE, "reset code until cal rises");
+      end else if (edge_count < READY_EDGE) begin
+        check(cal && !ready, "cal high and ready low through the search");
+        check(trim == search_code(edge_value, (edge_count - CAL_EDGE) / BIT_CYCLES),
+              "trial code of the bit, three cycles each");
+      end else begin
+        check(ready && !cal, "ready and the divider restored on the last decision");
+        check(trim == search_code(edge_value, BITS), "code kept after the last decision");
       end
-      if (cal) cal_cycles++;
-      cal_last  = cal;
-      trim_last = trim;
     end
 
-    check(ready && cycles <= LIMIT, "ready within 40 cycles of en");
-    check(cal_rises == 1 && cal_falls == 1, "cal and hold asserted once");
-    check(cal_cycles >= SEARCH, "cal and hold high through six bits");
-    check(fall_cycle == cycles - 1, "divider restored the cycle before ready");
     check(trim == expected, "final code");
+    if (trim == expected && search_code(edge_value, BITS) == expected)
+      found[expected] = 1'b1;
+  endtask
 
-    repeat (5) begin
-      @(posedge clk);
-      #1 check(ready && !cal && !hold && trim == expected, "code and ready held after calibration");
-    end
+  // ---------------------------------------------------------------------------
+  // Full calibration
+  // ---------------------------------------------------------------------------
+
+  task automatic calibrate(input int edge_value, input int offset);
+    #(offset) en = 1'b1;
+    follow(edge_value, 1'b1);
   endtask
 
   // ---------------------------------------------------------------------------
@@ -163,17 +183,14 @@ module uvov_ctrl_tb;
   // ---------------------------------------------------------------------------
   // search_ok falls after lost_cycles of a calibration and comes back
   // off_cycles later, or is low at enable when lost_cycles is negative. The
-  // divider must be restored within three cycles of the loss, and a whole
-  // search must then give the right code within the limit after search_ok
-  // returns.
+  // divider must be restored on the third edge after the loss, and the whole
+  // search must then run again from the reset code.
 
   task automatic lose_permit(input int edge_value, input int lost_cycles,
                              input int off_cycles, input int offset);
-    int         cycles;
-    logic [5:0] expected;
+    int cycles;
 
     edge_code = edge_value;
-    expected  = (edge_value == 0) ? 6'd0 : 6'(edge_value - 1);
 
     if (lost_cycles < 0) search_ok = 1'b0;
     #(offset) en = 1'b1;
@@ -187,50 +204,79 @@ module uvov_ctrl_tb;
       @(posedge clk);
       cycles++;
       #1;
-      if (cycles > 3)
+      if (cycles >= 3)
         check(!cal && !hold && !ready, "divider restored while search_ok is low");
     end
 
     #(offset) search_ok = 1'b1;
-    cycles = 0;
-    while (!ready && cycles < TIMEOUT) begin
+    follow(edge_value, lost_cycles < 0);
+  endtask
+
+  // ---------------------------------------------------------------------------
+  // Permit lost after ready
+  // ---------------------------------------------------------------------------
+
+  task automatic keep_code(input int edge_value, input int offset);
+    logic [6:0] expected;
+
+    expected = final_code(edge_value);
+    calibrate(edge_value, offset);
+
+    #(offset) search_ok = 1'b0;
+    repeat (HELD) begin
       @(posedge clk);
-      cycles++;
-      #1 check(hold == cal, "hold follows cal after search_ok returns");
+      #1 check(ready && !cal && !hold && trim == expected,
+               "code and ready kept while search_ok is low after ready");
     end
 
-    check(ready && cycles <= LIMIT, "ready within 40 cycles of search_ok");
-    check(trim == expected, "final code after a lost permit");
+    #(offset) search_ok = 1'b1;
+    repeat (HELD) begin
+      @(posedge clk);
+      #1 check(ready && !cal && !hold && trim == expected,
+               "no new search when search_ok returns after ready");
+    end
   endtask
 
   // ---------------------------------------------------------------------------
   // Sequence
   // ---------------------------------------------------------------------------
+  // Edge codes 1 to 128 make every code the result of one search, and edge
+  // code 0 keeps det high throughout.
 
   localparam int BREAKS = 12;
-  localparam int BREAK_CYCLES [BREAKS] = '{1, 2, 3, 4, 6, 9, 13, 19, 25, 28, 29, 31};
+  localparam int BREAK_CYCLES  [BREAKS] = '{1, 2, 3, 4, 5, 6, 9, 13, 17, 21, 23, 24};
+  localparam int PERMIT_CYCLES [BREAKS] = '{1, 2, 3, 4, 5, 7, 9, 12, 15, 18, 20, 21};
 
   initial begin
     #1 check_reset("reset values before the first clock");
     idle(3);
 
-    for (int edge_value = 0; edge_value <= 64; edge_value++) begin
+    for (int edge_value = 0; edge_value <= CODES; edge_value++) begin
       calibrate(edge_value, 100 + (edge_value * 37) % 800);
       drop_enable(200 + (edge_value * 53) % 600);
     end
 
     for (int index = 0; index < BREAKS; index++) begin
-      interrupt((17 + 11 * index) % 65, BREAK_CYCLES[index], 150 + 61 * index);
-      calibrate((40 + 7 * index) % 65, 450 + 29 * index);
+      interrupt((17 + 23 * index) % (CODES + 1), BREAK_CYCLES[index], 150 + 61 * index);
+      calibrate((40 + 11 * index) % (CODES + 1), 450 + 29 * index);
       drop_enable(250);
     end
 
     for (int index = 0; index < BREAKS; index++) begin
-      lose_permit((23 + 13 * index) % 65, BREAK_CYCLES[index], 4 + index, 120 + 53 * index);
+      lose_permit((23 + 29 * index) % (CODES + 1), PERMIT_CYCLES[index], 4 + index,
+                  120 + 53 * index);
       drop_enable(300);
-      lose_permit((5 + 19 * index) % 65, -1, 2 + index, 200 + 41 * index);
+      lose_permit((5 + 37 * index) % (CODES + 1), -1, 2 + index, 200 + 41 * index);
       drop_enable(300);
     end
+
+    for (int index = 0; index < 4; index++) begin
+      keep_code(1 + 42 * index, 300 + 150 * index);
+      drop_enable(400);
+    end
+
+    foreach (found[code])
+      check(found[code], $sformatf("code %0d found by a search", code));
 
     complete = 1'b1;
     $finish;

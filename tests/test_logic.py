@@ -11,7 +11,7 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 SMOKE = ROOT / "tests/logic/cosim_smoke.sp"
-FAULT = ROOT / "tests/faults/logic_inverted_decision.patch"
+FAULTS = ("logic_inverted_decision.patch", "logic_no_restart.patch")
 LIBRARY = "build/logic/uvov_ctrl_cosim.so"
 
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
@@ -59,8 +59,8 @@ SMOKE_FIGURES = ("reset_code", "ready_cycles", "final_code", "final_cal", "final
 # d_cosim smoke test
 # ------------------------------------------------------------------------------
 
-# Edge code 64 is above every code, so det stays 0.
-@pytest.mark.parametrize("edge, expected", [(44, 43), (64, 63), (0, 0)])
+# Edge code 128 is above every code, so det stays 0.
+@pytest.mark.parametrize("edge, expected", [(44, 43), (128, 127), (0, 0)])
 def test_cosim_smoke(edge, expected, tmp_path):
     build_library()
     text = SMOKE.read_text()
@@ -69,8 +69,8 @@ def test_cosim_smoke(edge, expected, tmp_path):
     assert result.returncode == 0, result.stdout + result.stderr
     assert "failed to load" not in result.stdout + result.stderr
     found = figures(result.stdout, SMOKE_FIGURES)
-    assert found["reset_code"] == 32
-    assert found["ready_cycles"] <= 40
+    assert found["reset_code"] == 64
+    assert found["ready_cycles"] == 24
     assert found["final_code"] == expected
     assert found["final_cal"] == 0
     assert found["final_hold"] == 0
@@ -93,7 +93,7 @@ def test_logic_bench():
     result = run(["make", "logic"])
     assert result.returncode == 0, result.stdout + result.stderr
     found = figures(result.stdout, ("checks", "errors"))
-    assert found["checks"] >= 64
+    assert found["checks"] >= 128
     assert found["errors"] == 0
 
 
@@ -117,22 +117,23 @@ def test_garbled_output_rejected():
         figures("checks = 3864\nerrors: none\n", ("checks", "errors"))
 
 # ------------------------------------------------------------------------------
-# Planted fault
+# Planted faults
 # ------------------------------------------------------------------------------
 
 
-def test_inverted_decision_found(tmp_path):
+@pytest.mark.parametrize("fault", FAULTS)
+def test_planted_fault_found(fault, tmp_path):
     tree = tmp_path / "tree"
     tree.mkdir()
     shutil.copy(ROOT / "Makefile", tree)
     shutil.copytree(ROOT / "rtl", tree / "rtl")
     shutil.copytree(ROOT / "tb", tree / "tb")
-    with FAULT.open() as patch:
+    with (ROOT / "tests/faults" / fault).open() as patch:
         applied = subprocess.run(["patch", "-p1"], cwd=tree, stdin=patch,
                                  capture_output=True, text=True, timeout=60)
     assert applied.returncode == 0, applied.stdout + applied.stderr
     result = run(["make", "logic"], cwd=tree)
     assert result.returncode == 0, result.stdout + result.stderr
     found = figures(result.stdout, ("checks", "errors"))
-    assert found["checks"] >= 64
+    assert found["checks"] >= 128
     assert found["errors"] > 0

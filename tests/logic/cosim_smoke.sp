@@ -22,11 +22,11 @@ ain [clk_a en_a det_a ok_a] [clk en det ok] input_bridge
 * Logic
 * ------------------------------------------------------------------------------
 
-actrl [ok det en clk] [ready hold cal trim5 trim4 trim3 trim2 trim1 trim0] uvov_ctrl
+actrl [ok det en clk] [ready hold cal trim6 trim5 trim4 trim3 trim2 trim1 trim0] uvov_ctrl
 .model uvov_ctrl d_cosim simulation="build/logic/uvov_ctrl_cosim.so" delay=1n
 
-aout [ready hold cal trim5 trim4 trim3 trim2 trim1 trim0]
-+    [ready_a hold_a cal_a t5 t4 t3 t2 t1 t0] output_bridge
+aout [ready hold cal trim6 trim5 trim4 trim3 trim2 trim1 trim0]
++    [ready_a hold_a cal_a t6 t5 t4 t3 t2 t1 t0] output_bridge
 .model output_bridge dac_bridge out_low=0 out_high=1 out_undef=0.5
 +      t_rise=10n t_fall=10n
 
@@ -35,7 +35,7 @@ aout [ready hold cal trim5 trim4 trim3 trim2 trim1 trim0]
 * ------------------------------------------------------------------------------
 * The detector conducts while the code is at or above the edge code.
 
-bcode code  0 v = 32*v(t5) + 16*v(t4) + 8*v(t3) + 4*v(t2) + 2*v(t1) + v(t0)
+bcode code  0 v = 64*v(t6) + 32*v(t5) + 16*v(t4) + 8*v(t3) + 4*v(t2) + 2*v(t1) + v(t0)
 bdet  det_a 0 v = (v(cal_a) > 0.5) && (v(code) > edge - 0.5) ? 1 : 0
 
 * ------------------------------------------------------------------------------
@@ -47,7 +47,7 @@ bdet  det_a 0 v = (v(cal_a) > 0.5) && (v(code) > edge - 0.5) ? 1 : 0
 .control
 set num_threads=1
 save code ready_a cal_a hold_a
-tran 10n 45u
+tran 10n 35u
 
 let reset_code = -1
 let ready_time = -1
@@ -56,9 +56,9 @@ let final_cal  = -1
 let final_hold = -1
 meas tran reset_code find v(code)    at=2u
 meas tran ready_time when v(ready_a)=0.5 rise=1
-meas tran final_code find v(code)    at=44u
-meas tran final_cal  find v(cal_a)   at=44u
-meas tran final_hold find v(hold_a)  at=44u
+meas tran final_code find v(code)    at=34u
+meas tran final_cal  find v(cal_a)   at=34u
+meas tran final_hold find v(hold_a)  at=34u
 
 if reset_code < 0 | ready_time < 0 | final_code < 0 | final_cal < 0 | final_hold < 0
   echo measure failed
