@@ -8,8 +8,8 @@ from spice import CORNERS, run
 
 DELAY_LIMIT_NS = 40
 HYST_RANGE     = (0.10, 0.20)
-# the flag's share of 2 uA, with 0.1 uA for each of eight shifters
-IDLE_LIMIT_UA  = 1.2
+# the flag's share of 2 uA, with 0.1 uA for each of nine shifters
+IDLE_LIMIT_UA  = 1.1
 FAULT_FLOOR    = 0.9
 LOW_RAIL       = (1.0, 2.4)
 RELEASE_RAIL   = 2.8

@@ -13,7 +13,7 @@ LOGIC          = (1.62, 1.98)
 LOAD_FF        = 100
 DELAY_LIMIT_NS = 10
 LEVEL_MARGIN   = 0.01
-# eight shifters take 0.8 uA of the 2 uA shared with the flag
+# nine shifters take 0.9 uA of the 2 uA shared with the flag
 IDLE_LIMIT_UA  = 0.1
 
 # ------------------------------------------------------------------------------
