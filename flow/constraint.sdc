@@ -24,8 +24,9 @@ set_load         0.005                            [all_outputs]
 set_input_delay  $port_delay -clock clk [all_inputs -no_clocks]
 set_output_delay $port_delay -clock clk [all_outputs]
 
-# en is an asynchronous reset and det an asynchronous detector output. Both
-# are synchronised inside, so only their setup and recovery bound is kept.
+# en is an asynchronous reset, synchronised inside, and det an asynchronous
+# detector output, sampled by one flop that is read a cycle later. Only their
+# setup and recovery bound is kept.
 set_false_path -hold -from [get_ports {en det}]
 
 # ------------------------------------------------------------------------------
