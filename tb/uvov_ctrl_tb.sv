@@ -26,10 +26,10 @@ module uvov_ctrl_tb;
   logic       hold;
   logic       ready;
 
-  int checks          = 0;
-  int errors          = 0;
-  bit complete        = 1'b0;
-  bit found [CODES];
+  int checks   = 0;
+  int errors   = 0;
+  bit complete = 1'b0;
+  bit found    [CODES];
 
   uvov_ctrl dut (
     .clk       (clk),
