@@ -85,8 +85,8 @@ def fall_time(corner, d_edge, folder):
     process, temperature, supply = CORNERS[corner]
     path = folder / f"{corner}.sp"
     path.write_text(deck(process, temperature, supply, d_edge))
-    done = subprocess.run(["ngspice", "-b", str(path)], capture_output=True, text=True,
-                          timeout=300)
+    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True,
+                          text=True, timeout=300)
     log = done.stdout + done.stderr
     if done.returncode != 0 or re.search(r"Timestep too small|unknown subckt", log):
         raise SimulationError(f"ngspice failed on {path}")
