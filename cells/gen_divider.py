@@ -9,18 +9,25 @@ from pathlib import Path
 # Ratios
 # ------------------------------------------------------------------------------
 
-R_TOTAL  = 480e3          # rail to vss, every code
-K_X      = 1.2 / 2.898    # centres the search, with the 2 mV rise from
-                          # calibration to normal operation at tt
-K_L      = 0.090          # OV trip VM / kL near 3.8 V
+K_X      = 0.4150         # sets the calibrated point
+K_L      = 0.068          # OV trip VM / kL
 S_TRIP   = 0.3937         # fitted at tt, V_UV = S / (g kU - kL)
 GAIN     = 0.6121         # trip gain g, follower with the detector's body effect
-STEP     = 0.00193        # 1/V per code, 16.2 mV at 2.90 V
-K_U_32   = (S_TRIP / 3.11 + K_L) / GAIN   # code 32 near 3.11 V, hysteresis on
-R_LSB    = STEP * S_TRIP / GAIN * R_TOTAL # one code
-HYST     = 2              # codes of UV hysteresis from the segment pair
+V_MID    = 3.11           # UV trip at the mid code, hysteresis on
+R_LSB    = 555.0          # one code
+R_HYST   = 1190.0         # UV hysteresis, one segment each side of u
+R_TOTAL  = 480e3          # rail to vss, every code
 R_ON     = 105.0          # trim switch, W 40, between 88 Ohm (3.3 V gate)
                           # and 120 Ohm (2.9 V gate) at tt
+CAL_CODE = 77             # where calibration lands at tt
+
+# How far the drawn divider may miss the ratios above. kX has no freedom to
+# speak of, so one code takes up what the whole units leave over.
+KX_FREEDOM    = 2e-4      # relative
+KL_FREEDOM    = 0.02      # relative, the OV trip moves alike
+CODE_FREEDOM  = 4         # codes, mid code's trip
+LSB_FREEDOM   = 0.03      # relative
+TOTAL_FREEDOM = 0.03      # relative
 
 # ------------------------------------------------------------------------------
 # Kit resistor and capacitor
@@ -29,120 +36,217 @@ R_ON     = 105.0          # trim switch, W 40, between 88 Ohm (3.3 V gate)
 RES_W       = 1.41        # res_high_po width
 RES_PER_UM  = 230.3       # body, ohm per um of length at W 1.41, tt
 RES_HEAD    = 278.0       # heads and end correction, ohm
+UNIT_MIN    = 20.0        # shortest unit tried, um
+STRIP_MAX   = 45.76       # longest strip, the clamp's tap unit in the same array
+PIECE_MIN   = 0.5         # shortest piece of a split segment, um
 MIM_PER_UM2 = 2.0e-15     # cap_mim_m3_1, about 2 fF/um2
-UNITS_TOP   = 26          # Rtop in units; the unit is shared with the string
-UNITS_UL    = 9           # whole units of R_UL, the rest is one short piece
 TAU         = 96e-9       # R C of every compensated section
 SWITCH_W    = 40
 
-BITS = range(5, -1, -1)
+BITS = range(6, -1, -1)
 
 NFET = "sky130_fd_pr__nfet_g5v0d10v5"
 PFET = "sky130_fd_pr__pfet_g5v0d10v5"
 RES  = "sky130_fd_pr__res_high_po"
 MIM  = "sky130_fd_pr__cap_mim_m3_1"
 
+MID    = 2 ** max(BITS)
+WEIGHT = sum(2 ** bit for bit in BITS)
+PAIRS  = len(BITS) + 1    # the bits and the hysteresis pair
+
 
 def length(ohms):
-    return max((ohms - RES_HEAD) / RES_PER_UM, 0.5)
+    return (ohms - RES_HEAD) / RES_PER_UM
 
 
-def resistor(name, a, b, ohms, label):
-    return f"{name:<6} {a:<6} {b:<6} vss {RES} w={RES_W} l={length(ohms):.2f}  ; {label}, {ohms/1e3:.3f} kOhm"
+def ohms(l):
+    return RES_HEAD + RES_PER_UM * l
+
+
+# ------------------------------------------------------------------------------
+# Unit arithmetic
+# ------------------------------------------------------------------------------
+
+def ladder(lsb):
+    """Trim part of the string below x at any code: one segment and one
+    closed switch of every pair."""
+    return WEIGHT * lsb + R_HYST + 2 * PAIRS * R_ON
+
+
+def unit_plan():
+    """Rtop, R_XU, R_UL and R_L in whole units of one strip.
+
+    Rtop's count fixes the total, the counts below x then leave the ladder a
+    remainder, and the code is sized so that the ladder takes it exactly,
+    which holds kX. The mid code's trip and kL move by the rounding of R_UL
+    and R_L. Of the unit lengths that meet every freedom, those with the
+    fewest units are taken, so the array stays short, and of these the one
+    furthest inside its freedoms.
+    """
+    best = None
+    for step in range(round(UNIT_MIN * 100), round(STRIP_MAX * 100) + 1):
+        unit_l = step / 100
+        r_unit = ohms(unit_l)
+        n_top = round((1 - K_X) * R_TOTAL / r_unit)
+        r_total = n_top * r_unit / (1 - K_X)
+        n_l = round(K_L * r_total / r_unit)
+        k_l = n_l * r_unit / r_total
+        below_u = (S_TRIP / V_MID + k_l) / GAIN * r_total
+        n_ul = round((below_u - n_l * r_unit - MID * R_LSB - R_HYST - PAIRS * R_ON) / r_unit)
+        n_xu = round((K_X * r_total - (n_ul + n_l) * r_unit - ladder(R_LSB)) / r_unit)
+        lsb = (K_X * r_total - (n_xu + n_ul + n_l) * r_unit - ladder(0)) / WEIGHT
+        code = ((n_l + n_ul) * r_unit + MID * lsb + R_HYST + PAIRS * R_ON - below_u) / lsb
+        counts = (n_top, n_xu, n_ul, n_l)
+        used = max(abs(r_total / R_TOTAL - 1) / TOTAL_FREEDOM, abs(lsb / R_LSB - 1) / LSB_FREEDOM,
+                   abs(code) / CODE_FREEDOM, abs(k_l / K_L - 1) / KL_FREEDOM)
+
+        # One odd count at most, since only one group can hold the centre.
+        fits = min(counts) >= 1 and sum(n % 2 for n in counts) <= 1 and used <= 1
+        rank = (sum(counts), used)
+        if fits and (best is None or rank < best[0]):
+            best = (rank, dict(unit_l=unit_l, r_unit=r_unit, n_top=n_top, n_xu=n_xu,
+                               n_ul=n_ul, n_l=n_l, lsb=lsb, r_total=r_total, k_l=k_l,
+                               code=code, k_u=below_u / r_total))
+    if best is None:
+        raise SystemExit("gen_divider: no unit length meets every freedom")
+    return best[1]
+
+
+def pieces(r, single=False):
+    """Strips of one segment: an even count, so both of its ends reach the
+    array's lower edge beside the switches, or one strip when halves would
+    be too short."""
+    if single or length(r / 2) < PIECE_MIN:
+        return 1
+    count = 2
+    while length(r / count) > STRIP_MAX:
+        count += 2
+    return count
+
+
+# ------------------------------------------------------------------------------
+# Netlist lines
+# ------------------------------------------------------------------------------
+
+def strip(name, a, b, l, label):
+    return f"{name:<7} {a:<6} {b:<6} vss {RES} w={RES_W} l={l:.2f}  ; {label}"
 
 
 def units(out, name, a, b, count, unit_l, label):
     """count equal units in series, a to b."""
     nodes = [a] + [f"{name[1:]}{i}" for i in range(1, count)] + [b]
     for i in range(count):
-        out.append(f"{name + str(i + 1):<6} {nodes[i]:<6} {nodes[i+1]:<6} vss {RES} "
-                   f"w={RES_W} l={unit_l:.2f}  ; {label} unit {i + 1} of {count}")
+        out.append(strip(name + str(i + 1), nodes[i], nodes[i + 1], unit_l,
+                         f"{label} unit {i + 1} of {count}"))
+
+
+def segment(out, name, a, b, r, label, single=False):
+    """One trim segment, split into equal strips; returns their count."""
+    count = pieces(r, single)
+    piece_l = round(length(r / count), 2)
+    if count == 1:
+        out.append(strip(name, a, b, piece_l, f"{label}, {ohms(piece_l)/1e3:.3f} kOhm"))
+        return 1
+    nodes = [a] + [f"{name[1:]}{chr(97 + i)}" for i in range(count - 1)] + [b]
+    for i in range(count):
+        out.append(strip(name + chr(97 + i), nodes[i], nodes[i + 1], piece_l,
+                         f"{label}, piece {i + 1} of {count}, {count * ohms(piece_l)/1e3:.3f} kOhm"))
+    return count
 
 
 def capacitor(name, a, b, farads, label):
     side = (farads / MIM_PER_UM2) ** 0.5
-    return f"{name:<6} {a:<6} {b:<6} {MIM} w={side:.2f} l={side:.2f}  ; {label}, {farads*1e12:.2f} pF"
+    return f"{name:<7} {a:<6} {b:<6} {MIM} w={side:.2f} l={side:.2f}  ; {label}, {farads*1e12:.2f} pF"
 
 
 def switch(name, d, g, s, label):
     w = SWITCH_W
-    return (f"{name:<6} {d:<6} {g:<9} {s:<6} vss {NFET} w={w} l=0.5 "
+    return (f"{name:<7} {d:<6} {g:<9} {s:<6} vss {NFET} w={w} l=0.5 "
             f"ad={0.29*w:.2f} as={0.29*w:.2f} pd={2*w+0.58:.2f} ps={2*w+0.58:.2f}  ; {label}")
 
 
-def segments(out, node, letter, tap, gate, word, note):
-    for bit in BITS:
-        below = f"{tap}{bit}"
-        out.append(resistor(f"xr{letter}{bit}", node, below, (2 ** bit) * R_LSB + R_ON, f"{word} {2**bit}"))
-        out.append(switch(f"xs{letter}{bit}", node, f"{gate}{bit}", below, note))
-        node = below
-    return node
+def drawn_ohms(lines):
+    """Series resistance of the strips typed so far, from their lengths."""
+    return sum(ohms(float(line.split(" l=")[1].split()[0])) for line in lines if RES in line)
 
+
+# ------------------------------------------------------------------------------
+# Divider
+# ------------------------------------------------------------------------------
 
 def netlist():
-    r_l   = K_L * R_TOTAL
-    r_ul  = K_U_32 * R_TOTAL - r_l - (32 + HYST) * R_LSB
-    r_x   = K_X * R_TOTAL
-    r_xu  = r_x - r_l - r_ul - (63 + HYST) * R_LSB
-    r_top = R_TOTAL - r_x
-
-    # Every pair leaves one switch closed on each side of u, so the
-    # fixed parts give up that on-resistance.
-    r_ul_drawn = r_ul - 7 * R_ON
-    r_xu_drawn = r_xu - 7 * R_ON
-
-    # Rtop, R_L and most of R_UL are one unit, so their ratio is set by
-    # count. R_L rounds to whole units and R_XU takes up the difference,
-    # which keeps kX; kL moves by the rounding, a few tenths of a percent.
-    unit_l  = round(length(r_top / UNITS_TOP), 2)
-    r_unit  = unit_l * RES_PER_UM + RES_HEAD
-    n_l     = round(r_l / r_unit)
-    r_xu_drawn -= n_l * r_unit - r_l
-    r_ul_rest = r_ul_drawn - UNITS_UL * r_unit
+    plan = unit_plan()
+    unit_l, lsb = plan["unit_l"], plan["lsb"]
+    top = max(BITS) + 1
 
     ports = ["vdd", "vss", "vref", "x", "u", "l", "cal", "cal_n", "hyst", "hyst_n"]
-    ports += [f"trim_p{bit}" for bit in range(5, -1, -1)]  # all six bits
-    ports += [f"trim_n{bit}" for bit in range(5, -1, -1)]
+    ports += [f"trim_p{bit}" for bit in BITS]
+    ports += [f"trim_n{bit}" for bit in BITS]
 
-    out = []
+    rtop, upper, lower, fixed = [], [], [], []
+    units(rtop, "xrt", "t", "x", plan["n_top"], unit_l, "Rtop")
+    units(fixed, "xrxu", "x", f"p{top}", plan["n_xu"], unit_l, "R_XU")
+
+    # Up side, shorted when set. A single strip turns the ladder to the upper
+    # edge, so the hysteresis segment is then one strip too and brings u back.
+    singles = 0
+    node = f"p{top}"
+    for bit in BITS:
+        below = f"p{bit}"
+        singles += segment(upper, f"xru{bit}", node, below, 2 ** bit * lsb + R_ON, f"up {2**bit}") == 1
+        upper.append(switch(f"xsu{bit}", node, f"trim_p{bit}", below, "shorted when set"))
+        node = below
+    segment(upper, "xruh", node, "u", R_HYST + R_ON, "up hysteresis", single=singles % 2 == 1)
+    upper.append(switch("xsuh", node, "hyst", "u", "shorted in window"))
+
+    # Down side, shorted when clear
+    segment(lower, "xrdh", "u", f"q{top}", R_HYST + R_ON, "down hysteresis")
+    lower.append(switch("xsdh", "u", "hyst_n", f"q{top}", "shorted out of window"))
+    node = f"q{top}"
+    for bit in BITS:
+        below = f"q{bit}"
+        segment(lower, f"xrd{bit}", node, below, 2 ** bit * lsb + R_ON, f"down {2**bit}")
+        lower.append(switch(f"xsd{bit}", node, f"trim_n{bit}", below, "shorted when clear"))
+        node = below
+    bottom = []
+    units(bottom, "xrul", node, "l", plan["n_ul"], unit_l, "R_UL")
+    units(bottom, "xrl", "l", "vss", plan["n_l"], unit_l, "R_L")
+
+    # kX as drawn: the up and down segments of a pair are alike, so the
+    # string holds half the ladder's strips and one closed switch a pair.
+    r_top = drawn_ohms(rtop)
+    r_string = drawn_ohms(fixed + bottom) + drawn_ohms(upper + lower) / 2 + PAIRS * R_ON
+    k_x = r_string / (r_string + r_top)
+    assert abs(k_x / K_X - 1) <= KX_FREEDOM, f"kX drawn {k_x:.6f} against {K_X}"
+
     rule = "* " + "-" * 78
-    out += [rule, "* uvov_divider.spice  trimmed rail divider with reference switch", rule,
-            "* Generated by cells/gen_divider.py; edit the script, not this file.",
-            f"* Ratios: kX {K_X:.5f}, kL {K_L:.4f}, kU(32) {K_U_32:.4f} with hysteresis on,",
-            f"* one code {R_LSB:.0f} Ohm of {R_TOTAL/1e3:.0f} kOhm. Each segment carries its switch's",
-            "* nominal on-resistance, so a closed switch leaves the weight exact.",
-            f"* Rtop, R_UL and R_L are drawn as units of l {unit_l:.2f} (UNITS_TOP, UNITS_UL).", "",
-            f".subckt uvov_divider {' '.join(ports)}", ""]
+    out = [rule, "* uvov_divider.spice  trimmed rail divider with reference switch", rule,
+           "* Generated by cells/gen_divider.py; edit the script, not this file.",
+           f"* Ratios: kX {k_x:.5f}, kL {plan['k_l']:.4f}, kU({MID}) {plan['k_u']:.4f} with hysteresis on,",
+           f"* the mid code {plan['code']:+.2f} codes from {V_MID:.2f} V. One code {lsb:.2f} Ohm of "
+           f"{(r_top + r_string)/1e3:.1f} kOhm.",
+           "* Each segment carries its switch's nominal on-resistance, so a closed",
+           "* switch leaves the weight exact.",
+           f"* Rtop, R_XU, R_UL and R_L are {plan['n_top']}, {plan['n_xu']}, {plan['n_ul']} and "
+           f"{plan['n_l']} units of l {unit_l:.2f}.", "",
+           f".subckt uvov_divider {' '.join(ports)}", ""]
 
     out += [rule, "* Top resistor and reference switch", rule]
-    out.append(f"xpt    t      cal       vdd    vdd {PFET} w=20 l=0.5 ad=5.80 as=5.80 pd=40.58 ps=40.58  ; opens for calibration")
-    units(out, "xrt", "t", "x", UNITS_TOP, unit_l, "Rtop")
+    out.append(f"xpt     t      cal       vdd    vdd {PFET} w=20 l=0.5 ad=5.80 as=5.80 pd=40.58 ps=40.58  ; opens for calibration")
+    out += rtop
     # A PMOS beside it would put its body diode between vref and a dead
     # rail, so the reference switch is an NMOS alone.
-    out.append(f"xnr    x      cal       vref   vss {NFET} w=40 l=0.5 ad=11.60 as=11.60 pd=80.58 ps=80.58  ; 100 Ohm at a 2.1 V gate")
+    out.append(f"xnr     x      cal       vref   vss {NFET} w=40 l=0.5 ad=11.60 as=11.60 pd=80.58 ps=80.58  ; 100 Ohm at a 2.1 V gate")
     out.append("")
 
-    out += [rule, "* Upper string, x to u", rule]
-    out.append(resistor("xrxu", "x", "p6", r_xu_drawn, "R_XU"))
-    node = segments(out, "p6", "u", "p", "trim_p", "up", "shorted when set")
-    out.append(resistor("xruh", node, "u", HYST * R_LSB + R_ON, f"up hysteresis {HYST}"))
-    out.append(switch("xsuh", node, "hyst", "u", "shorted in window"))
-    out.append("")
+    out += [rule, "* Upper string, x to u", rule] + fixed + upper + [""]
+    out += [rule, "* Lower string, u to l", rule] + lower + bottom + [""]
 
-    out += [rule, "* Lower string, u to l", rule]
-    node = "u"
-    out.append(resistor("xrdh", node, "q6", HYST * R_LSB + R_ON, f"down hysteresis {HYST}"))
-    out.append(switch("xsdh", node, "hyst_n", "q6", "shorted out of window"))
-    node = segments(out, "q6", "d", "q", "trim_n", "down", "shorted when clear")
-    out.append(resistor("xrulp", node, "ul0", r_ul_rest, "R_UL piece"))
-    units(out, "xrul", "ul0", "l", UNITS_UL, unit_l, "R_UL")
-    units(out, "xrl", "l", "vss", n_l, unit_l, "R_L")
-    out.append("")
-
-    # Compensation holds every section at TAU, so a rail step reaches
-    # the taps at once; the code-44 split stands for the trim.
-    r_up = r_xu + (63 - 44) * R_LSB
-    r_dn = r_ul + (44 + HYST) * R_LSB
+    # Compensation holds every section at TAU, so a rail step reaches the
+    # taps at once; the split at CAL_CODE stands for the trim.
+    r_l = plan["n_l"] * plan["r_unit"]
+    r_up = plan["n_xu"] * plan["r_unit"] + (WEIGHT - CAL_CODE) * lsb + PAIRS * R_ON
+    r_dn = plan["n_ul"] * plan["r_unit"] + CAL_CODE * lsb + R_HYST + PAIRS * R_ON
     out += [rule, "* Compensation and L capacitor", rule]
     out.append(capacitor("xctop", "vdd", "x", TAU / r_top, "across Rtop"))
     out.append(capacitor("xcxu", "x", "u", TAU / r_up, "across x to u"))
