@@ -5,8 +5,9 @@
 # and the schematic name the same parts. Placement is typed below as rows.
 # Each row has a wiring channel below it with one met2 track per net, pins
 # reach their track on straight stubs, and a net that spans channels climbs
-# a met4 spine at a typed column.
+# a met4 spine, beside its own pins or at the right margin.
 
+import math
 import re
 import sys
 from pathlib import Path
@@ -121,6 +122,7 @@ DEV = core_devices()
 # A pin is (net, x, y, side): a stub leaves (x, y) upward (side +1, met1) or
 # downward (side -1, met3) and lands on its net's track.
 PINS = []
+STRIPS = []      # drawn resistor strips: (device, x, y, length) at their centres
 
 
 def pin(net, x, y, side):
@@ -152,11 +154,13 @@ class Channel:
 CHANNELS = []
 
 
-def wire(spines):
+def wire(spines, local):
     """Stubs to tracks, tracks across their pins, spines between channels.
 
     Pins from the row below climb on met1; pins from the row above come down
     on met3, so the two sets never meet however their tracks interleave.
+    Nets in local climb at the nearest column beside their own pins that
+    meets nothing, in the order given; spines holds the other columns.
     """
     span, stubs = {}, []
     for net, x, y, side in PINS:
@@ -182,21 +186,68 @@ def wire(spines):
                 or hi <= olo or ohi <= lo, f"stub of {net} at ({x}, {y}) meets {other}"
         stubs.append((net, side, x, lo, hi))
         span.setdefault((id(ch), net), [ch, []])[1].append(x)
-    runs = {}
-    for (ch_id, net), (ch, xs) in span.items():
-        if net in spines:
-            xs.append(spines[net])
-        ty = ch.y(net)
-        a, b = min(xs) - 0.2, max(xs) + 0.2
-        for other, c, e in runs.setdefault((ch_id, ty), []):
+
+    def run(key, sx=None):
+        ch, xs = span[key]
+        xs = xs + ([sx] if sx is not None else [])
+        return ch.y(key[1]), min(xs) - 0.2, max(xs) + 0.2
+
+    def tracks(net):
+        return [key for key in span if key[1] == net]
+
+    def clear(net, sx, drawn):
+        """A spine of net at sx, its track runs and pads, meet nothing."""
+        keys = tracks(net)
+        ys = [span[k][0].y(net) for k in keys]
+        lo, hi = min(ys) - 0.2, max(ys) + 0.2
+        for other, ox, olo, ohi in drawn:
+            if other != net and abs(ox - sx) < SPINE + 0.3 and hi > olo and ohi > lo:
+                return False
+        for ty in ys:
+            for other, oside, ox, olo, ohi in stubs:
+                if oside < 0 and not (other == net and ox == sx) and abs(ox - sx) < SPINE + 0.35 \
+                        and ty + 0.6 > olo and ohi > ty - 0.6:
+                    return False
+        for key in keys:
+            ty, a, b = run(key, sx)
+            for other, (oty, c, e) in runs.items():
+                if other[0] == key[0] and oty == ty and other[1] != net and b + 0.3 > c and e + 0.3 > a:
+                    return False
+        return True
+
+    # Track runs, first over the pins alone, then out to each spine.
+    runs = {key: run(key) for key in span}
+    for net, sx in spines.items():
+        for key in tracks(net):
+            runs[key] = run(key, sx)
+    drawn = [(net, sx, -1e9, 1e9) for net, sx in spines.items()]
+    for net in local:
+        keys = tracks(net)
+        if len(keys) < 2:
+            continue
+        pins = [p[1] for p in PINS if p[0] == net]
+        candidates = sorted({snap(x + k * 0.05) for x in pins for k in range(-120, 121)},
+                            key=lambda c: min(abs(c - x) for x in pins))
+        sx = next((c for c in candidates if c > X0 + 0.5 and clear(net, c, drawn)), None)
+        assert sx is not None, f"no column for the spine of {net}"
+        spines[net] = sx
+        for key in keys:
+            runs[key] = run(key, sx)
+        ys = [span[k][0].y(net) for k in keys]
+        drawn.append((net, sx, min(ys) - 0.2, max(ys) + 0.2))
+
+    by_track = {}
+    for (ch_id, net), (ty, a, b) in runs.items():
+        for other, c, e in by_track.setdefault((ch_id, ty), []):
             assert b + 0.3 <= c or e + 0.3 <= a, f"{net} meets {other} on a track"
-        runs[(ch_id, ty)].append((net, a, b))
+        by_track[(ch_id, ty)].append((net, a, b))
         rect("met2", a, ty - TRACK / 2, b, ty + TRACK / 2)
+
     # Spines run in met4, which only the capacitors' top plates use above
     # the channels; a met3 pad at each track must miss the met3 stubs.
     drawn = []
     for net, sx in spines.items():
-        ys = [ch.y(net) for (_, n), (ch, _) in span.items() if n == net]
+        ys = [span[k][0].y(net) for k in tracks(net)]
         if len(ys) < 2:
             continue
         lo, hi = min(ys) - 0.2, max(ys) + 0.2
@@ -212,6 +263,7 @@ def wire(spines):
             via2(sx, ty)
             rect("met3", sx - 0.25, ty - 0.3, sx + 0.25, ty + 0.3)
             rect("via3", sx - 0.1, ty - 0.1, sx + 0.1, ty + 0.1)
+    return spines
 
 
 # ------------------------------------------------------------------------------
@@ -357,107 +409,194 @@ def fet_row(y0, items, kind):
 
 
 def res_row(y0, strips):
-    """Resistor strips at the kit's array pitch; strips (length, top, bottom)."""
+    """Resistor strips at the kit's array pitch, each centred on the row's
+    middle, so every strip's centroid lies on one line; strips (length, top,
+    bottom, device) and the device is None for a dummy."""
     x = X0 + 0.3
-    y1 = y0
-    for length, top, bottom in strips:
-        resistor(x, y0, length, top, bottom)
-        y1 = max(y1, y0 + length + 2 * RES_HEAD)
+    tall = max(s[0] for s in strips) + 2 * RES_HEAD
+    for length, top, bottom, device in strips:
+        lift = snap((tall - length - 2 * RES_HEAD) / 2)
+        resistor(x, y0 + lift, length, top, bottom)
+        STRIPS.append((device, x + RES_W / 2, y0 + tall / 2, length))
         x += RES_W + RES_GAP
-    rect("rpm", X0 + 0.1, y0 - 0.2, x - RES_GAP + 0.2, y1 + 0.2)
-    rect("psdm", X0 + 0.19, y0 - 0.11, x - RES_GAP + 0.11, y1 + 0.11)
-    return y1 + 0.2
+    rect("rpm", X0 + 0.1, y0 - 0.2, x - RES_GAP + 0.2, y0 + tall + 0.2)
+    rect("psdm", X0 + 0.19, y0 - 0.11, x - RES_GAP + 0.11, y0 + tall + 0.11)
+    return y0 + tall + 0.2
 
 
-def chain(units, first_down=True):
-    """Series units, alternately joined at top and bottom: (length, top, bottom)."""
-    out = []
-    for k, name in enumerate(units):
-        model, (a, b, body), w, length = DEV[name]
-        down = (k % 2 == 0) == first_down
-        out.append((length, b, a) if down else (length, a, b))
-    return out
+def oriented(name, up):
+    """One strip of a series chain; up when its first net is at the bottom."""
+    model, (a, b, body), w, length = DEV[name]
+    return (length, b, a, name) if up else (length, a, b, name)
+
+
+def chain(units, first_up=True):
+    """Series units, alternately joined at top and bottom."""
+    return [oriented(name, (k % 2 == 0) == first_up) for k, name in enumerate(units)]
 
 
 # ------------------------------------------------------------------------------
 # Placement
 # ------------------------------------------------------------------------------
 X0 = 0.0
+FINGER = 20.0      # widest finger of a device found from the netlist
 
-# Native row. The clamp unit and M2 sit among the four detector units with one
-# orientation and a dummy at each end, since the clamp's match to the
-# detector's density sets the OV trip. The follower stands apart.
+# Native row. The clamp unit sits on the four detector units' centroid, M2
+# beside them, with one orientation and a dummy at each end, since the
+# clamp's match to the detector's density sets the OV trip. The follower
+# stands apart.
 NAT_DUMMY = part("xdet_xm1a", 16, ["vss", "vss", "vss", "vss"])
-ROW_NATIVE = [(NAT_DUMMY, 1), ("xdet_xm1a", 1), ("xdet_xm1b", 1), ("xdet_xm2", 1),
-              ("xclp_xc", 1), ("xdet_xm1c", 1), ("xdet_xm1d", 1), (NAT_DUMMY, 1),
+ROW_NATIVE = [(NAT_DUMMY, 1), ("xdet_xm1a", 1), ("xdet_xm1b", 1), ("xclp_xc", 1),
+              ("xdet_xm1c", 1), ("xdet_xm1d", 1), ("xdet_xm2", 1), (NAT_DUMMY, 1),
               ("xfol_xf", 1)]
 
 # Unit row. The L sink is split into halves placed ABBA about its own
-# centre, beside the detector. The nine drain-limit units alternate with the
-# eight sinks about one centre, since their 9 to 8 ratio sets the clamp
-# current.
+# centre, beside the detector, with a dummy at each end. The nine
+# drain-limit units alternate with the eight sinks about one centre, since
+# their 9 to 8 ratio sets the clamp current.
 UNIT_DUMMY = part("xfol_xs1", 20, ["vss", "vss", "vss", "vss"])
-ROW_UNITS = ([(part("xdet_xnd", 20), 1), (part("xdet_xns", 19.2), 1),
-              (part("xdet_xns", 19.2), 1), (part("xdet_xnd", 20), 1), ("xdet_xlgn", 1),
-              (UNIT_DUMMY, 1)]
+SINK = ["xdet_xnd", "xdet_xns"]
+ROW_UNITS = ([(UNIT_DUMMY, 1), (part("xdet_xnd", 20), 1), (part("xdet_xns", 19.2), 1),
+              (part("xdet_xns", 19.2), 1), (part("xdet_xnd", 20), 1), (UNIT_DUMMY, 1),
+              ("xdet_xlgn", 1), (UNIT_DUMMY, 1)]
              + [(f"xfol_x{k}", 1) for k in
                 "r1 s1 r2 s2 r3 s3 r4 s4 r5 s5 r6 s6 r7 s7 r8 s8 r9".split()]
              + [(UNIT_DUMMY, 1)])
 
+
+def detector(kind, known, down=()):
+    """The detector's devices of one kind, the known ones in the order that
+    their wiring was tuned for, then any others in netlist order. A device
+    whose gate is in down faces down."""
+    placed = {k for row in (ROW_NATIVE, ROW_UNITS) for k, *_ in row if isinstance(k, str)}
+    found = [k for k in DEV if k.startswith("xdet_") and DEV[k][0] == kind
+             and k not in placed and k not in SINK]
+    found.sort(key=lambda k: known.index(k) if k in known else len(known))
+    return [(k, math.ceil(DEV[k][2] / FINGER)) + (("flip",) if DEV[k][1][1] in down else ())
+            for k in found]
+
+
 # Small NMOS row: the detector's devices over the native row, then the
 # follower's cascodes.
-ROW_SMALL = [("xdet_xmc", 1), ("xdet_xsw", 1), ("xdet_xnrc", 1), ("xdet_xgn", 1),
-             ("xdet_xnr", 2), ("xdet_xcgd", 1), ("xdet_xlgc", 1), ("xdet_xcd1", 1),
-             ("xdet_xcd2", 1), ("xfol_xsc", 2), ("xfol_xrc", 1)]
+ROW_SMALL = (detector("nfet_g5v0d10v5", ["xdet_xmc", "xdet_xsw", "xdet_xnrc", "xdet_xgn",
+                                         "xdet_xnr", "xdet_xcgd", "xdet_xlgc", "xdet_xcd1",
+                                         "xdet_xcd2"])
+             + [("xfol_xsc", 2), ("xfol_xrc", 1)])
 
 # Switch row under the array: the trim switches in ladder order, as the
-# divider netlist lists them, and the reference switch. Their thirty nets
-# stay out of the detector's channels.
+# divider netlist lists them, and the reference switch. Their nets stay out
+# of the detector's channels.
 ROW_SWITCH = ([(k, 4) for k in DEV if re.fullmatch(r"xdiv_xs[ud][0-9h]", k)]
               + [("xdiv_xnr", 4)])
 
 # PMOS row, one well on the rail, the detector's load first. Its load
 # diode, comparator copy, L-sink copy and gain PMOS face down, so dp, c and
-# out stay in the one channel below, next to their NMOS.
-ROW_PMOS = [("xdet_xpd", 1, "flip"), ("xdet_xpc", 1, "flip"), ("xdet_xpk", 1, "flip"),
-            ("xdet_xgp", 1, "flip"),
-            ("xdet_xcgc", 1), ("xdet_xcgp", 1), ("xdet_xcb", 1), ("xdet_xcbc", 1),
-            ("xdet_xlgp", 1), ("xdet_xlim", 8), ("xfol_xpr", 1), ("xfol_xpl", 1),
-            ("xdiv_xpt", 2)]
+# out stay in the one channel below, next to their NMOS; so does any PMOS
+# driven from those nets.
+FACING_DOWN = ("xdet_dp", "xdet_c", "out")
+ROW_PMOS = (sorted(detector("pfet_g5v0d10v5",
+                            ["xdet_xpd", "xdet_xpc", "xdet_xpk", "xdet_xgp", "xdet_xcgc",
+                             "xdet_xcgp", "xdet_xcb", "xdet_xcbc", "xdet_xlgp", "xdet_xlim"],
+                            FACING_DOWN), key=lambda item: len(item) < 3)
+            + [("xfol_xpr", 1), ("xfol_xpl", 1), ("xdiv_xpt", 2)])
 
-# Unit array. Rtop (T), R_UL (U) and R_L (L) units are interleaved about the
-# centre with a dummy at each end, since Rtop's ratio to the string is not
-# trimmed out and goes straight into the UV trip. The two pieces (X: R_XU,
-# P: R_UL's remainder) flank the centre. The clamp's tap (A over B) follows
-# with its own centre and dummies.
-HALF = "TUTTLTTUTTTUTTLTTUTX"
-ARRAY = "D" + HALF + "U" + HALF[::-1].replace("X", "P") + "D" + "AABAAABAABAAABAA" + "D"
-CHAINS = {
-    "T": [f"xdiv_xrt{i}" for i in range(1, 27)],
-    "U": [f"xdiv_xrul{i}" for i in range(1, 10)],
-    "L": [f"xdiv_xrl{i}" for i in range(1, 5)],
-    "X": ["xdiv_xrxu"],
-    "P": ["xdiv_xrulp"],
-    "A": [f"xclp_xrt{i}" for i in range(1, 13)],
-    "B": [f"xclp_xrb{i}" for i in range(1, 5)],
-}
-FLIP = {"X": True, "P": False}      # p6 and q0 leave upward, to the trim row
+# Divider, in series order from t to vss. Strips alternate at top and
+# bottom along the whole chain, and every trim segment has an even count of
+# strips but the shortest, so the ladder's nodes reach the switches below.
+TOP = [k for k in DEV if re.fullmatch(r"xdiv_xrt\d+", k)]
+XU = [k for k in DEV if re.fullmatch(r"xdiv_xrxu\d+", k)]
+LADDER = [k for k in DEV if re.fullmatch(r"xdiv_xr[ud][0-9h][a-z]?", k)]
+UL = [k for k in DEV if re.fullmatch(r"xdiv_xrul\d+", k)]
+LOW = [k for k in DEV if re.fullmatch(r"xdiv_xrl\d+", k)]
+SERIES = TOP + XU + LADDER + UL + LOW
+FIRST = len(TOP + XU)
+UPWARD = {name: (k - FIRST) % 2 == 0 for k, name in enumerate(SERIES)}
 
-# Trim row, in ladder order from p6 down to q0, as the netlist lists it.
-TRIM = [k for k in DEV if re.fullmatch(r"xdiv_xr[ud][0-9h]", k)]
+
+def segments():
+    """Trim segments in ladder order: name -> its strips."""
+    found = {}
+    for name in LADDER:
+        found.setdefault(re.match(r"xdiv_xr[ud][0-9h]", name).group(0), []).append(name)
+    return found
+
+
+def spread(groups):
+    """Slots of several groups interleaved evenly: {group: count}."""
+    keyed = sorted(((j + 0.5) / n, k, group) for k, (group, n) in enumerate(groups.items())
+                   if n for j in range(n))
+    return [group for *_, group in keyed]
+
+
+def divider_row():
+    """Unit array. Rtop, R_XU, R_UL and R_L units and the trim segments are
+    placed in mirrored pairs of columns about one centre, since Rtop's ratio
+    to the string is not trimmed out and goes straight into the UV trip, and
+    so each group and each segment has its centroid there. The group with an
+    odd count holds the centre. A segment of one strip pairs with the other
+    of its length, or with a dummy, next to the centre."""
+    units = {"T": TOP, "X": XU, "U": UL, "L": LOW}
+    odd = [g for g, names in units.items() if len(names) % 2]
+    assert len(odd) <= 1, f"more than one odd unit group: {odd}"
+    split = [names for names in segments().values() if len(names) > 1]
+    singles = sorted((names[0] for names in segments().values() if len(names) == 1),
+                     key=lambda k: DEV[k][3])
+    lone = [singles[k:k + 2] for k in range(0, len(singles), 2)]
+
+    # Half of the row, from the centre outward
+    half = ["S"] * len(lone) + spread({**{g: len(n) // 2 for g, n in units.items()},
+                                       "R": sum(len(n) for n in split) // 2})
+    width = 2 * len(half) + len(odd)
+    columns = {}
+    for k, group in enumerate(half):
+        columns.setdefault(group, []).append(k)
+
+    # Column of every strip; centre at len(half)
+    where = {}
+    centre = len(half)
+    for group, names in units.items():
+        cols = sorted([centre - 1 - k for k in columns.get(group, [])]
+                      + [centre + len(odd) + k for k in columns.get(group, [])])
+        if group in odd:
+            cols = sorted(cols + [centre])
+        assert len(cols) == len(names), group
+        where.update(zip(names, cols))
+    slots = iter(columns.get("R", []))
+    for names in split:
+        mine = [next(slots) for _ in range(len(names) // 2)]
+        cols = sorted([centre - 1 - k for k in mine] + [centre + len(odd) + k for k in mine])
+        where.update(zip(names, cols))
+    row = [None] * width
+    for name, col in where.items():
+        row[col] = oriented(name, UPWARD[name])
+    for k, pair in enumerate(lone):
+        left, right = centre - 1 - columns["S"][k], centre + len(odd) + columns["S"][k]
+        row[left] = oriented(pair[0], UPWARD[pair[0]])
+        row[right] = (oriented(pair[1], UPWARD[pair[1]]) if len(pair) > 1
+                      else (DEV[pair[0]][3], "vss", "vss", None))
+    assert None not in row, "a column of the divider is empty"
+    return row
+
+
+# The clamp's tap (A over B) follows the divider with its own centre and
+# dummies.
+CLAMP = "AABAAABAABAAABAA"
+CLAMP_UNITS = {"A": [f"xclp_xrt{i}" for i in range(1, 13)],
+               "B": [f"xclp_xrb{i}" for i in range(1, 5)]}
+
+
+def array_strips():
+    unit = DEV[TOP[0]][3]
+    clamp_unit = DEV[CLAMP_UNITS["A"][0]][3]
+    dummy, clamp_dummy = (unit, "vss", "vss", None), (clamp_unit, "vss", "vss", None)
+    tap = {k: chain(v) for k, v in CLAMP_UNITS.items()}
+    return ([dummy] + divider_row() + [dummy, clamp_dummy]
+            + [tap[letter].pop(0) for letter in CLAMP] + [clamp_dummy])
+
 
 # Capacitors, top plate first; the 1 pF at a sits over the detector's
 # column, so a climbs one short spine.
 CAPS = ["xfol_xca", "xdiv_xctop", "xdiv_xcxu", "xdiv_xcul", "xdiv_xcl"]
-
-
-def array_strips():
-    unit = DEV["xdiv_xrt1"][3]
-    oriented = {k: chain(v, not FLIP.get(k, False)) for k, v in CHAINS.items()}
-    strips = []
-    for letter in ARRAY:
-        strips.append((unit, "vss", "vss") if letter == "D" else oriented[letter].pop(0))
-    return strips
 
 
 def cap_row(y0):
@@ -470,13 +609,15 @@ def cap_row(y0):
     return y0 + 2.6 + top + 0.2
 
 
-def jumpers(letters, side):
-    """Tracks for the internal joints of each chain on one side."""
+def jumpers(groups, side):
+    """Shared tracks for the joints inside the unit chains on one side. Each
+    group's units run left to right in series order, so its joints on one
+    side never overlap; the clamp's groups lie beside the divider's."""
     strips = array_strips()
     tracks = []
-    for group in letters:
-        nets = [s[1] if side > 0 else s[2] for s, c in zip(strips, ARRAY) if c in group]
-        inner = [n for n in nets if n.startswith(("xdiv_r", "xclp_t", "xclp_b"))]
+    for group in groups:
+        nets = [s[1] if side > 0 else s[2] for s in strips if s[3] in group]
+        inner = [n for n in nets if nets.count(n) == 2]
         tracks.append(" ".join(dict.fromkeys(inner)))
     return [t for t in tracks if t]
 
@@ -488,7 +629,6 @@ ROWS = [
     ("fet", ROW_PMOS, "p"),
     ("fet", ROW_SWITCH, "n"),
     ("res", array_strips),
-    ("res", lambda: chain(TRIM)),
     ("cap",),
 ]
 
@@ -497,25 +637,23 @@ ROWS = [
 # rail, since charge coupled from moving nets shifts every mirror. The gain
 # node c sits next to a bias line and away from hyst and out, since every
 # femtofarad from c to a moving net is multiplied by the gain stage.
+UNIT_GROUPS = [TOP + CLAMP_UNITS["A"], UL + CLAMP_UNITS["B"], LOW + XU]
 ORDER = {
     1: ["xdet_dn", "xdet_m2", "vss", "a", "xfol_fd", "u"],
     2: ["nbias", "vss", "xdet_lgs", "xdet_kd", "l", "xfol_rd", "xfol_sd"],
     3: ["ncas", "xdet_cg", "xdet_cr", "vdd", "hyst", "a", "xdet_dn", "xfol_pref",
         "xdet_lg", "xdet_dcas", "xdet_nc1", "xdet_c", "xdet_dp", "out"],
     4: ["vdd", "pbias", "pcas", "xdet_cgp", "xdet_cb", "xdet_lg", "xdet_dp"],
-    5: jumpers(["TA", "UB", "L"], -1),
-    6: jumpers(["TA", "UB", "L"], +1),
+    5: jumpers(UNIT_GROUPS, -1),
+    6: jumpers(UNIT_GROUPS, +1),
 }
 
-
-# Spine columns. The detector's nets climb beside their devices, since each
-# femtofarad on them slows the flag; dp, c and out need none, as their PMOS
-# face down. Node a climbs beside the native row to its capacitor. Other
-# nets climb at the right margin.
-SPINES = {"xdet_dn": 7.7, "xdet_m2": 14.05, "xdet_cr": 11.2, "xdet_kd": 16.4,
-          "xdet_cg": 19.2, "xdet_nc1": 24.8, "xdet_dcas": 30.0, "xdet_cgp": 32.0,
-          "xdet_lg": 35.0, "xdet_cb": 45.0, "xfol_pref": 70.0, "xfol_fd": 90.0,
-          "a": 12.0}
+# Spines. The detector's nets climb at the nearest free column beside their
+# own pins, since each femtofarad on them slows the flag; dp, c and out need
+# none, as their PMOS face down. Node a climbs beside the native row to its
+# capacitor. Other nets climb at the right margin.
+LOCAL = ["xdet_dn", "xdet_m2", "xdet_cr", "xdet_kd", "xdet_cg", "xdet_nc1", "xdet_dcas",
+         "xdet_cgp", "xdet_lg", "xdet_cb", "xfol_pref", "xfol_fd", "a"]
 MARGIN = ["vss", "vdd"]
 
 
@@ -538,6 +676,7 @@ def draw():
         sends.append(([p[0] for p in PINS if p[3] < 0], [p[0] for p in PINS if p[3] > 0]))
     cell = real
     PINS.clear()
+    STRIPS.clear()
 
     y = 0.0
     for i, row in enumerate(ROWS):
@@ -559,17 +698,17 @@ def draw():
         for n in c.nets:
             multi[n] = multi.get(n, 0) + 1
     right = max(p[1] for p in PINS) + 2.0
-    spines = {n: x for n, x in SPINES.items() if multi.get(n, 0) > 1}
-    margin = [n for n in dict.fromkeys(MARGIN + list(multi)) if multi.get(n, 0) > 1]
-    for k, n in enumerate(n for n in margin if n not in spines):
-        spines[n] = snap(right + 0.8 * k)
-    wire(spines)
-    return spines
+    local = [n for n in dict.fromkeys(LOCAL + sorted(n for n in multi if n.startswith("xdet_")))
+             if multi.get(n, 0) > 1]
+    margin = [n for n in dict.fromkeys(MARGIN + list(multi))
+              if multi.get(n, 0) > 1 and n not in local]
+    spines = {n: snap(right + 0.8 * k) for k, n in enumerate(margin)}
+    return wire(spines, local)
 
 
-PORTS = ("vdd vss vref out hyst hyst_n cal cal_n trim_p5 trim_p4 trim_p3 trim_p2 "
-         "trim_p1 trim_p0 trim_n5 trim_n4 trim_n3 trim_n2 trim_n1 trim_n0 "
-         "nbias pbias ncas pcas u").split()
+PORTS = re.search(r"\.subckt uvov_core ([^\n]*)",
+                  re.sub(r"\n\+", " ", (ROOT / "cells" / "uvov_core.spice").read_text())
+                  ).group(1).split() + ["u"]
 
 
 def labels(spines):
