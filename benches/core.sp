@@ -1,8 +1,8 @@
-core: UV trip of the drawn core at trim code 32
+core: UV trip of the drawn core at trim code 64
 * ------------------------------------------------------------------------------
-* core.sp  UV falling trip of the core alone at code 32
+* core.sp  UV falling trip of the core alone at code 64
 * ------------------------------------------------------------------------------
-* The core runs in normal operation at code 32 with the hysteresis state
+* The core runs in normal operation at code 64 with the hysteresis state
 * held in window, fed by the bias block. The rail falls at 2 mV/us, as in
 * the trip bench, and the trip is the rail where the detector's output
 * crosses half the rail.
@@ -17,13 +17,13 @@ rvref   vref_src vref  200
 * ------------------------------------------------------------------------------
 * Rail-level controls
 * ------------------------------------------------------------------------------
-* code 32: the most significant bit set, the rest clear
+* code 64: the most significant bit set, the rest clear
 vcal    cal      0     0
 vcaln   cal_n    vdd   0
 vhys    hyst     vdd   0
 vhysn   hyst_n   0     0
-vb5p    tp5      vdd   0
-vb5n    tn5      0     0
+vb6p    tp6      vdd   0
+vb6n    tn6      0     0
 vrp     tp       0     0
 vrn     tn       vdd   0
 
@@ -31,8 +31,8 @@ vrn     tn       vdd   0
 * Core and bias
 * ------------------------------------------------------------------------------
 xbias vdd 0 nbias pbias ncas pcas bias_ok uvov_bias
-xcore vdd 0 vref out hyst hyst_n cal cal_n tp5 tp tp tp tp tp
-+     tn5 tn tn tn tn tn nbias pbias ncas pcas uvov_core
+xcore vdd 0 vref out hyst hyst_n cal cal_n tp6 tp tp tp tp tp tp
++     tn6 tn tn tn tn tn tn nbias pbias ncas pcas uvov_core
 cout  out 0 5f
 
 .include $ROOT/cells/uvov_core.spice
@@ -46,8 +46,8 @@ set num_threads=1
 save v(vdd) v(out)
 tran 20n 355u
 meas tran t_trip when v(out)=1.55 cross=1 from=40u
-meas tran trip32_v find v(vdd) at=t_trip
-print trip32_v
+meas tran trip64_v find v(vdd) at=t_trip
+print trip64_v
 .endc
 
 .end
