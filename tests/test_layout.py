@@ -32,6 +32,8 @@ def drawn():
 
     def record_mos(x0, y0, spec, nf=1, flip=False):
         model, nets, w, l = spec
+        if real():
+            placed.setdefault("at", []).append((spec, x0, y0))
         if real() and set(nets) != {"vss"}:
             placed["fet"][(model, tuple(nets), l)] += w
         return mos(x0, y0, spec, nf, flip)
@@ -86,13 +88,31 @@ def test_every_capacitor_is_drawn_top_plate_first(drawn):
 # Matching groups
 # ------------------------------------------------------------------------------
 
-def test_resistor_array_is_symmetric_about_its_centre():
+def test_divider_groups_and_segments_sit_on_the_array_centre(drawn):
+    module, placed = drawn
+    at = {device: (x, y) for device, x, y, l in module.STRIPS if device}
+    divider = [k for k in module.SERIES]
+    centre = (min(at[k][0] for k in divider) + max(at[k][0] for k in divider)) / 2
+    groups = [module.TOP, module.XU, module.UL, module.LOW]
+    groups += [names for names in module.segments().values() if len(names) > 1]
+    for names in groups:
+        assert sum(at[k][0] for k in names) / len(names) == pytest.approx(centre, abs=0.01), names
+    assert len({round(at[k][1], 3) for k in divider}) == 1
+
+
+def test_divider_units_share_one_length():
     module = load_drawing()
-    divider = module.ARRAY[1:module.ARRAY.index("D", 1)]
-    assert divider == divider[::-1].replace("X", "#").replace("P", "X").replace("#", "P")
-    counts = Counter(module.ARRAY)
-    for letter, units in module.CHAINS.items():
-        assert counts[letter] == len(units), letter
+    lengths = {module.DEV[k][3] for k in module.TOP + module.XU + module.UL + module.LOW}
+    assert len(lengths) == 1
+
+
+def test_trim_share_of_rtop_mismatch_is_within_4_mv():
+    spec = importlib.util.spec_from_file_location("divider_match", ROOT / "scripts" / "divider_match.py")
+    match = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(match)
+    kit, worst = match.figures()
+    assert worst["trim_mv"][0] <= 4.0
+    assert worst["dx_um"][0] < 0.05 and worst["dy_um"][0] < 0.05
 
 
 def test_unit_row_alternates_limit_and_sink_units():
@@ -101,3 +121,23 @@ def test_unit_row_alternates_limit_and_sink_units():
     units = [n for n in names if n.startswith("xfol_x")]
     kinds = "".join(n[6] for n in units)
     assert kinds == "rs" * 8 + "r"
+
+
+def test_l_sink_has_a_dummy_at_each_end():
+    module = load_drawing()
+    sink = {tuple(module.DEV[k][1]) for k in module.SINK}
+    row = [tuple(item[0][1]) if not isinstance(item[0], str) else None for item in module.ROW_UNITS]
+    inside = [k for k, nets in enumerate(row) if nets in sink]
+    assert inside == list(range(inside[0], inside[-1] + 1))
+    for k in (inside[0] - 1, inside[-1] + 1):
+        assert row[k] is not None and set(row[k]) == {"vss"}
+
+
+def test_clamp_sits_on_the_detector_centroid(drawn):
+    module, placed = drawn
+    def columns(name):
+        return [x for spec, x, y in placed["at"] if spec[1] == module.DEV[name][1]]
+
+    detector, clamp = columns("xdet_xm1a"), columns("xclp_xc")
+    assert len(detector) == 4 and len(clamp) == 1
+    assert sum(detector) / 4 == pytest.approx(clamp[0], abs=0.01)
