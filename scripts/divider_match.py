@@ -80,8 +80,10 @@ def figures():
         for key, value in found.items():
             if value > worst[key][0]:
                 worst[key] = (value, code)
+    # UV trip moved by a sheet gradient of 1%/mm along the worst offset
     k_x = r_string / (r_string + r_top)
-    worst["uv_per_gradient_uv"] = (V_UV * (1 - k_x) * 1e-5 * max(worst["dx_um"][0], worst["dy_um"][0]) * 1e6, None)
+    offset = max(worst["dx_um"][0], worst["dy_um"][0])
+    worst["gradient_uv"] = (V_UV * (1 - k_x) * 1e-5 * offset * 1e6, None)
     return kit, worst
 
 
