@@ -7,8 +7,8 @@
 * ------------------------------------------------------------------------------
 * VM tap
 * ------------------------------------------------------------------------------
-* vm = vref / 4 from 12 and 4 divider units, 32 kOhm, so 1 Iu of clamp
-* current adds 32 mV. Units of the divider's length keep the ratio a count.
+* vm = 3/16 of vref from 13 and 3 units, 26 kOhm, so 1 Iu of clamp
+* current adds 26 mV. The tap's ratio is a count of equal units.
 xrt1  vref t1   vss sky130_fd_pr__res_high_po w=1.41 l=45.76
 xrt2  t1   t2   vss sky130_fd_pr__res_high_po w=1.41 l=45.76
 xrt3  t2   t3   vss sky130_fd_pr__res_high_po w=1.41 l=45.76
@@ -20,11 +20,11 @@ xrt8  t7   t8   vss sky130_fd_pr__res_high_po w=1.41 l=45.76
 xrt9  t8   t9   vss sky130_fd_pr__res_high_po w=1.41 l=45.76
 xrt10 t9   t10  vss sky130_fd_pr__res_high_po w=1.41 l=45.76
 xrt11 t10  t11  vss sky130_fd_pr__res_high_po w=1.41 l=45.76
-xrt12 t11  vm   vss sky130_fd_pr__res_high_po w=1.41 l=45.76
+xrt12 t11  t12  vss sky130_fd_pr__res_high_po w=1.41 l=45.76
+xrt13 t12  vm   vss sky130_fd_pr__res_high_po w=1.41 l=45.76
 xrb1  vm   b1   vss sky130_fd_pr__res_high_po w=1.41 l=45.76
 xrb2  b1   b2   vss sky130_fd_pr__res_high_po w=1.41 l=45.76
-xrb3  b2   b3   vss sky130_fd_pr__res_high_po w=1.41 l=45.76
-xrb4  b3   vss  vss sky130_fd_pr__res_high_po w=1.41 l=45.76
+xrb3  b2   vss  vss sky130_fd_pr__res_high_po w=1.41 l=45.76
 
 * ------------------------------------------------------------------------------
 * Clamp diode
