@@ -5,8 +5,9 @@
 * it holds a. Both come from one row of NMOS units on nbias; the limit
 * reaches the drain through a PMOS mirror, so the clamp current is set by
 * the 8 to 9 ratio of neighbouring units rather than by two mirror types.
-* Both groups sit under cascodes at the same drain voltage, which keeps
-* that ratio exact.
+* Both groups sit under cascodes, but the cascodes run at unequal
+* densities, so the unit drains differ (0.149 against 0.125 V at ss_cold)
+* and the clamp current comes out about 15% short there.
 
 .subckt uvov_follower vdd vss u a nbias pbias ncas dcas
 

@@ -289,7 +289,7 @@ nearly all of it in the string, and the current bench at tt reads 45.17 uA
 against 44.77 uA with the rail sense. The comparator draws 2.1 to 3.6 uA from
 vccd at a 3.3 V rail and up to 7.5 uA at 5.5 V (DC sweeps of the flag alone at
 tt, ss_cold, ff_hot and ff, -40 C).
-=======
+
 2.20 Trim window at the passive crossings
 -----------------------------------------
 
@@ -431,6 +431,9 @@ when c had to fall. The comparator is now a half copy against 2 Iu, which
 keeps the trip at 4 Iu and doubles the current that slews c. The flag then
 took 137, 155 and 130 ns after the UV step and 147, 166 and 126 ns after the
 OV step.
+The drawn core's wiring on c later called for twice that current again, and
+the comparator returned to a full copy against 4 Iu (section 2.28), which is
+what the netlist holds.
 
 2.23 Clamp current and the OV trip
 ----------------------------------
