@@ -18,9 +18,18 @@ ven   en_b     0 pwl(0 {vlogic} {3.0/vdd*1u} {vlogic} {3.0/vdd*1u+10n} 0)
 
 .include $ROOT/benches/uvov_harness.spice
 
+* The logic is static once ready is high (37 us), so the clock stops at
+* 44 us and the ramps run without it.
+.param clock_pulses = 44
+
 .control
+* trim bits, most significant first
+set bits = ( 5 4 3 2 1 0 )
+
 save v(fault) v(vdd) v(vccd) v(en) v(ready)
-+    v(xtop.trim_p5) v(xtop.trim_p4) v(xtop.trim_p3) v(xtop.trim_p2) v(xtop.trim_p1) v(xtop.trim_p0)
+foreach bit $bits
+  save v(xtop.trim_p$bit)
+end
 tran 0.2u 1186u
 
 * ------------------------------------------------------------------------------
@@ -43,15 +52,15 @@ meas tran t_cal     trig v(en) val=half rise=1 targ v(ready) val=half rise=1
 * ------------------------------------------------------------------------------
 * Calibrated code
 * ------------------------------------------------------------------------------
-meas tran rail_cal find v(vdd) at=58u
-meas tran b5 find v(xtop.trim_p5) at=58u
-meas tran b4 find v(xtop.trim_p4) at=58u
-meas tran b3 find v(xtop.trim_p3) at=58u
-meas tran b2 find v(xtop.trim_p2) at=58u
-meas tran b1 find v(xtop.trim_p1) at=58u
-meas tran b0 find v(xtop.trim_p0) at=58u
-let h = rail_cal/2
-let code = 32*(b5 gt h) + 16*(b4 gt h) + 8*(b3 gt h) + 4*(b2 gt h) + 2*(b1 gt h) + (b0 gt h)
+* Each bit is high above half the rail, which moves with the ramps. The code
+* is read as ready rises and again at the end, after 1.1 ms without a clock.
+let code_wave = 0*v(vdd)
+foreach bit $bits
+  let code_wave = 2*code_wave + (v(xtop.trim_p$bit) gt v(vdd)/2)
+end
+meas tran t_ready when v(ready)=half rise=1
+meas tran code find code_wave at=$&t_ready
+let code_end = code_wave[length(code_wave) - 1]
 
 * ------------------------------------------------------------------------------
 * Figures
@@ -59,7 +68,7 @@ let code = 32*(b5 gt h) + 16*(b4 gt h) + 8*(b3 gt h) + 4*(b2 gt h) + 2*(b1 gt h)
 let uv_hyst_mv = 1000*(uv_rise - uv_fall)
 let ov_hyst_mv = 1000*(ov_rise - ov_fall)
 let cal_cycles = ceil(t_cal/1u)
-print uv_fall uv_hyst_mv ov_rise ov_hyst_mv cal_cycles code
+print uv_fall uv_hyst_mv ov_rise ov_hyst_mv cal_cycles code code_end
 
 * ------------------------------------------------------------------------------
 * Band check
@@ -81,6 +90,14 @@ if t_ov_fall lt 756e-6 or t_ov_fall gt 1181e-6
 end
 if $#left gt 0
   echo trips outside their slow bands: $left
+  quit 1
+end
+
+* ------------------------------------------------------------------------------
+* Code check
+* ------------------------------------------------------------------------------
+if code_end ne code
+  echo code moved after ready with the clock stopped
   quit 1
 end
 .endc

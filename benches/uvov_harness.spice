@@ -17,7 +17,11 @@ rvref   vref_src vref  200
 * ------------------------------------------------------------------------------
 * Clock and enable through kit inverters
 * ------------------------------------------------------------------------------
-vclk    clk_b    0     pulse(0 {vlogic} 0.5u 2n 2n 498n 1u)
+* clock_pulses = 0 runs the clock throughout. A bench stops it after that
+* many pulses by setting the parameter after its include of this file, since
+* the last definition of a parameter is the one that holds.
+.param clock_pulses = 0
+vclk    clk_b    0     pulse(0 {vlogic} 0.5u 2n 2n 498n 1u {clock_pulses})
 xiclk   clk_b    0 0 vccd vccd clk sky130_fd_sc_hd__inv_1
 xien    en_b     0 0 vccd vccd en  sky130_fd_sc_hd__inv_1
 
