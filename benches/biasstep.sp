@@ -2,10 +2,16 @@ biasstep: PTAT currents through 200 mV rail steps at 2.9 V and 3.8 V
 * ------------------------------------------------------------------------------
 * biasstep.sp  bias currents through fast rail steps
 * ------------------------------------------------------------------------------
-* Bias and core run at code 44 in normal operation. The rail steps 200 mV
-* with 10 ns edges, down and up about 2.9 V and then about 3.8 V, so the
-* detector turns at every step. Two probe devices copy the nbias and pbias
-* distribution with their drains held still, and nsrc gives the core current.
+* Bias, core and flag run at code 44 in normal operation. out drives the
+* flag's Schmitt inverter, and the flag drives the core's hysteresis state,
+* so the hysteresis switches move wherever a step turns the detector. The
+* rail steps 200 mV with 10 ns edges, down and up about 2.9 V and then about
+* 3.8 V. Two probe devices copy the nbias and pbias distribution with their
+* drains held still, and nsrc gives the core current.
+*
+* With the hysteresis in place only the step down to 2.8 V and the step up
+* to 3.9 V turn the detector at tt. At ss_cold code 44 trips near 3.11 V,
+* so the window stays shut and no step turns it.
 
 * ------------------------------------------------------------------------------
 * Rail
@@ -15,14 +21,24 @@ vrail vdd 0 pwl(0 0  1u {vdd}  10u {vdd}  15u 3.0  20u 3.0  20.01u 2.8  30u 2.8
 +               30.01u 3.0  40u 3.0  45u 3.7  55u 3.7  55.01u 3.9  65u 3.9  65.01u 3.7  75u 3.7)
 vvref vref_src 0 {vref}
 rvref vref_src vref 200
+vvccd vccd     0 {vlogic}
 
 * ------------------------------------------------------------------------------
-* Core in normal operation at code 44
+* Core and flag in normal operation at code 44
 * ------------------------------------------------------------------------------
-* Controls tie to the rail or ground, as the shifters would drive them.
+* Trim and calibration controls tie to the rail or ground, as the shifters
+* would drive them. hold is low and ready high, as after calibration.
 xbias vdd 0 nbias pbias ncas pcas bias_ok uvov_bias
-xcore vdd 0 vref out vdd 0 0 vdd vdd 0 vdd vdd 0 0
+xcore vdd 0 vref out hyst hyst_n 0 vdd vdd 0 vdd vdd 0 0
 +     0 vdd 0 0 vdd vdd nbias pbias ncas pcas uvov_core
+xflag vdd 0 vccd out 0 vccd in_window hyst hyst_n det fault bias_ok rail_ok search_ok uvov_flag
+
+* wire loads of the top
+cw_out    out    0 5f
+cw_hyst   hyst   0 20f
+cw_hyst_n hyst_n 0 20f
+cw_det    det    0 5f
+cfault    fault  0 50f
 
 * ------------------------------------------------------------------------------
 * Probe devices
