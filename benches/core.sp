@@ -4,13 +4,14 @@ core: UV trip of the drawn core at trim code 32
 * ------------------------------------------------------------------------------
 * The core runs in normal operation at code 32 with the hysteresis state
 * held in window, fed by the bias block. The rail falls at 2 mV/us, as in
-* the trip bench, and the trip is the rail where the detector's output
-* crosses half the rail.
+* the trip bench, through the harness's 1 Ohm source, and the trip is the
+* rail where the detector's output crosses half the rail.
 
 * ------------------------------------------------------------------------------
 * Supplies
 * ------------------------------------------------------------------------------
-vrail   vdd      0     pwl(0 {vdd} 20u {vdd} 20.1u 3.45 30u 3.45 355u 2.80)
+vrail   rail_src 0     pwl(0 {vdd} 20u {vdd} 20.1u 3.45 30u 3.45 355u 2.80)
+rrail   rail_src vdd   1
 vvref   vref_src 0     {vref}
 rvref   vref_src vref  200
 
@@ -33,7 +34,9 @@ vrn     tn       vdd   0
 xbias vdd 0 nbias pbias ncas pcas bias_ok uvov_bias
 xcore vdd 0 vref out hyst hyst_n cal cal_n tp5 tp tp tp tp tp
 +     tn5 tn tn tn tn tn nbias pbias ncas pcas uvov_core
-cout  out 0 5f
+* Schmitt gate of the flag, 24 um2 of thick oxide at 2.98 fF/um2, and the
+* top's 5 fF of wire
+cout  out 0 76f
 
 .include $ROOT/cells/uvov_core.spice
 .include $ROOT/cells/uvov_bias.spice
