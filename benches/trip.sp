@@ -97,7 +97,7 @@ end
 * Code check
 * ------------------------------------------------------------------------------
 if code_end ne code
-  echo code moved after ready with the clock stopped
+  echo code at the end differs from the code at ready
   quit 1
 end
 .endc
