@@ -11,8 +11,8 @@ enable_rail: calibrated code with enable raised at another rail
 * ------------------------------------------------------------------------------
 * Rail and enable
 * ------------------------------------------------------------------------------
-* The rail moves in 2 us, from 2 us after enable falls, and holds 10 us at
-* vcal before enable rises again.
+* Enable first rises at 3.0 V on the 1 us ramp. The rail moves in 2 us, from
+* 2 us after enable falls, and holds 10 us at vcal before enable rises again.
 vrail rail_src 0 pwl(0 0  1u 3.3  44u 3.3  46u {vcal}  98u {vcal})
 ven   en_b     0 pwl(0 {vlogic}  0.91u {vlogic}  0.92u 0
 +                    42u 0  42.01u {vlogic}  56u {vlogic}  56.01u 0)
