@@ -24,13 +24,13 @@ rvref vref_src vref 200
 vvccd vccd     0 {vlogic}
 
 * ------------------------------------------------------------------------------
-* Core and flag in normal operation at code 44
+* Core and flag in normal operation at code 68
 * ------------------------------------------------------------------------------
 * Trim and calibration controls tie to the rail or ground, as the shifters
 * would drive them. hold is low and ready high, as after calibration.
 xbias vdd 0 nbias pbias ncas pcas bias_ok uvov_bias
-xcore vdd 0 vref out hyst hyst_n 0 vdd vdd 0 vdd vdd 0 0
-+     0 vdd 0 0 vdd vdd nbias pbias ncas pcas uvov_core
+xcore vdd 0 vref out hyst hyst_n 0 vdd vdd 0 0 0 vdd 0 0
++     0 vdd vdd vdd 0 vdd vdd nbias pbias ncas pcas uvov_core
 xflag vdd 0 vccd out 0 vccd in_window hyst hyst_n det fault bias_ok rail_ok search_ok uvov_flag
 
 * wire loads of the top

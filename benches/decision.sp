@@ -9,6 +9,7 @@ decision: detector decision time after a trim step near its edge
 * difference between the edge offsets at two neighbouring codes.
 
 .param overdrive = 0.35
+.param span      = 0
 .param rail      = 5.5
 
 * ------------------------------------------------------------------------------
@@ -22,6 +23,7 @@ rvref   vref_off vref     200
 
 * The control section cannot read a .param, so it reads the overdrive here.
 voverdrive overdrive 0 {overdrive}
+vspan      span      0 {span}
 
 * ------------------------------------------------------------------------------
 * Calibration state
@@ -35,12 +37,14 @@ vhysn   hyst_n   0       0
 * Trim bits at 1.8 V, set by the control section, through the level
 * shifters of the top, each with 2 ns edges as the logic's bridge gives
 vvccd   vccd     0       {vlogic}
+vb6     b6       0       pwl(0 0)
 vb5     b5       0       pwl(0 0)
 vb4     b4       0       pwl(0 0)
 vb3     b3       0       pwl(0 0)
 vb2     b2       0       pwl(0 0)
 vb1     b1       0       pwl(0 0)
 vb0     b0       0       pwl(0 0)
+xls6    vdd 0 vccd b6 tp6 tn6 uvov_lsup
 xls5    vdd 0 vccd b5 tp5 tn5 uvov_lsup
 xls4    vdd 0 vccd b4 tp4 tn4 uvov_lsup
 xls3    vdd 0 vccd b3 tp3 tn3 uvov_lsup
@@ -52,8 +56,8 @@ xls0    vdd 0 vccd b0 tp0 tn0 uvov_lsup
 * Core and bias
 * ------------------------------------------------------------------------------
 xbias vdd 0 nbias pbias ncas pcas bias_ok uvov_bias
-xcore vdd 0 vref out hyst hyst_n cal cal_n tp5 tp4 tp3 tp2 tp1 tp0
-+     tn5 tn4 tn3 tn2 tn1 tn0 nbias pbias ncas pcas uvov_core
+xcore vdd 0 vref out hyst hyst_n cal cal_n tp6 tp5 tp4 tp3 tp2 tp1 tp0
++     tn6 tn5 tn4 tn3 tn2 tn1 tn0 nbias pbias ncas pcas uvov_core
 
 * Schmitt gate of the flag, 24 um2 of thick oxide at 2.98 fF/um2, and the
 * top's 5 fF of wire
@@ -66,12 +70,12 @@ cout  out 0 76f
 set num_threads=1
 
 * trim bits, most significant first
-set bits = ( 5 4 3 2 1 0 )
+set bits = ( 6 5 4 3 2 1 0 )
 
 * Every analysis opens a plot of its own, so the search keeps its vectors in
 * the const plot, which every plot sees, and reads each result from the
 * analysis's plot by name.
-save v(out) v(xcore.u) v(vdd) v(vccd) v(overdrive)
+save v(out) v(xcore.u) v(vdd) v(vccd) v(overdrive) v(span)
 op
 set last = $curplot
 setplot const
@@ -79,6 +83,7 @@ let rail = {$last}.v(vdd)
 let half = rail/2
 let logic = {$last}.v(vccd)
 let f    = {$last}.v(overdrive)
+let far  = {$last}.v(span)
 let top  = 0
 foreach bit $bits
   let top = 2*top + 1
@@ -179,13 +184,17 @@ let lsb_mv = 1000*(u_codes[1] - u_codes[0])
 * Steps
 * ------------------------------------------------------------------------------
 * Every step ends overdrive codes beyond the kept code's edge and starts from
-* span = floor(overdrive) + 1 codes back, the nearest code on the other side.
+* span = floor(overdrive) + 1 codes back, the nearest code on the other side,
+* or from the span given, as far as a trial of the search lies before it.
 * The first two steps move the code, up from the kept code less span and
 * down from the kept code plus span, with the offset held. The last two
 * hold the kept code and step the offset by span codes, which shows the
 * detector without the code edge. Each step is parked 10 us on its far side
 * and watched for 20 us.
 let span     = floor(f) + 1
+if far gt span
+  let span = far
+end
 let from_low = code_kept - span
 let from_top = code_kept + span
 if from_low lt 0 or from_top gt top

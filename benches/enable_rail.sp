@@ -12,22 +12,22 @@ enable_rail: calibrated code with enable raised at another rail
 * Rail and enable
 * ------------------------------------------------------------------------------
 * Enable first rises at 3.0 V on the 1 us ramp. The rail moves in 2 us, from
-* 2 us after enable falls, and holds 10 us at vcal before enable rises again.
-vrail rail_src 0 pwl(0 0  1u 3.3  44u 3.3  46u {vcal}  98u {vcal})
+* 2 us after enable falls, and holds 12 us at vcal before enable rises again.
+vrail rail_src 0 pwl(0 0  1u 3.3  30u 3.3  32u {vcal}  72.5u {vcal})
 ven   en_b     0 pwl(0 {vlogic}  0.91u {vlogic}  0.92u 0
-+                    42u 0  42.01u {vlogic}  56u {vlogic}  56.01u 0)
++                    28u 0  28.01u {vlogic}  44u {vlogic}  44.01u 0)
 
 .include $ROOT/benches/uvov_harness.spice
 
 .control
 * trim bits, most significant first
-set bits = ( 5 4 3 2 1 0 )
+set bits = ( 6 5 4 3 2 1 0 )
 
 save v(vdd) v(vccd) v(ready)
 foreach bit $bits
   save v(xtop.trim_p$bit)
 end
-tran 0.2u 98u
+tran 0.2u 72.5u
 
 * ------------------------------------------------------------------------------
 * Codes
@@ -40,10 +40,10 @@ let code_wave = 0*v(vdd)
 foreach bit $bits
   let code_wave = 2*code_wave + (v(xtop.trim_p$bit) gt v(vdd)/2)
 end
-meas tran ready_3v3  find v(ready)   at=41.5u
-meas tran ready_vcal find v(ready)   at=97.5u
-meas tran code_3v3   find code_wave  at=41.5u
-meas tran code_vcal  find code_wave  at=97.5u
+meas tran ready_3v3  find v(ready)   at=27.5u
+meas tran ready_vcal find v(ready)   at=72u
+meas tran code_3v3   find code_wave  at=27.5u
+meas tran code_vcal  find code_wave  at=72u
 
 * A calibration that has not raised ready gives no code to compare.
 if ready_3v3 lt half or ready_vcal lt half

@@ -42,7 +42,7 @@ ven   en_b     0 pwl(0 {vlogic}  {t_en} {vlogic}  {t_en+10n} 0  50u 0  50.01u {v
 .tran 0.2u {t_end}
 
 .control
-save v(vdd) v(en) v(xtop.trim_p5) v(xtop.trim_p4) v(xtop.trim_p3) v(xtop.trim_p2)
+save v(vdd) v(en) v(xtop.trim_p6) v(xtop.trim_p5) v(xtop.trim_p4) v(xtop.trim_p3) v(xtop.trim_p2)
 +    v(xtop.trim_p1) v(xtop.trim_p0) v(ready) v(vccd)
 run
 
@@ -50,7 +50,7 @@ run
 * Codes
 * ------------------------------------------------------------------------------
 * Each calibration is read 0.5 us before enable falls, and the last one at
-* the end. A calibration that has not raised ready reads as 64 codes off.
+* the end. A calibration that has not raised ready reads as 128 codes off.
 meas tran vl    find v(vccd) at=5u
 let half = vl/2
 meas tran t_ref when v(en)=half fall=1
@@ -69,8 +69,8 @@ while k < 4
   meas tran rail_k find v(vdd) at=$&t_read
   meas tran ready_k find v(ready) at=$&t_read
   let code_k = 0
-  let weight = 32
-  foreach bit 5 4 3 2 1 0
+  let weight = 64
+  foreach bit 6 5 4 3 2 1 0
     meas tran level find v(xtop.trim_p$bit) at=$&t_read
     if level gt rail_k/2
       let code_k = code_k + weight
@@ -78,7 +78,7 @@ while k < 4
     let weight = weight/2
   end
   if ready_k lt half
-    let code_k = 128
+    let code_k = 256
   end
   let codes[k] = code_k
   let k = k + 1

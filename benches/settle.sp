@@ -1,6 +1,6 @@
 settle: tap U after a major-carry trim step during calibration
 * ------------------------------------------------------------------------------
-* settle.sp  tap settling after the 31/32 trim step, reference forced
+* settle.sp  tap settling after the 63/64 trim step, reference forced
 * ------------------------------------------------------------------------------
 * The core is held in calibration with x on vref and the trim stepped across
 * its major carry both ways. The error left 2 us after each step is taken
@@ -22,9 +22,9 @@ vcal    cal      0     {vdd}
 vcaln   cal_n    0     0
 vhys    hyst     0     {vdd}
 vhysn   hyst_n   0     0
-* codes 31, 32, 33, 32, 31 at 0, 10, 20, 30 and 40 us
-vb5p    tp5      0     pwl(0 0     10u 0     10.005u {vdd} 40u {vdd} 40.005u 0)
-vb5n    tn5      0     pwl(0 {vdd} 10u {vdd} 10.005u 0     40u 0     40.005u {vdd})
+* codes 63, 64, 65, 64, 63 at 0, 10, 20, 30 and 40 us
+vb6p    tp6      0     pwl(0 0     10u 0     10.005u {vdd} 40u {vdd} 40.005u 0)
+vb6n    tn6      0     pwl(0 {vdd} 10u {vdd} 10.005u 0     40u 0     40.005u {vdd})
 vmidp   tmid     0     pwl(0 {vdd} 10u {vdd} 10.005u 0     40u 0     40.005u {vdd})
 vmidn   tmidn    0     pwl(0 0     10u 0     10.005u {vdd} 40u {vdd} 40.005u 0)
 vb0p    tp0      0     pwl(0 {vdd} 10u {vdd} 10.005u 0     20u 0     20.005u {vdd} 30u {vdd} 30.005u 0 40u 0 40.005u {vdd})
@@ -34,8 +34,8 @@ vb0n    tn0      0     pwl(0 0     10u 0     10.005u {vdd} 20u {vdd} 20.005u 0  
 * Core and bias
 * ------------------------------------------------------------------------------
 xbias vdd 0 nbias pbias ncas pcas bias_ok uvov_bias
-xcore vdd 0 vref out hyst hyst_n cal cal_n tp5 tmid tmid tmid tmid tp0
-+     tn5 tmidn tmidn tmidn tmidn tn0 nbias pbias ncas pcas uvov_core
+xcore vdd 0 vref out hyst hyst_n cal cal_n tp6 tmid tmid tmid tmid tmid tp0
++     tn6 tmidn tmidn tmidn tmidn tmidn tn0 nbias pbias ncas pcas uvov_core
 
 .include $ROOT/cells/uvov_core.spice
 
@@ -47,7 +47,7 @@ tran 20n 50u
 * Settling
 * ------------------------------------------------------------------------------
 * Each step is read 2 us after it and again 8 us after it. One code is the
-* bit-0 step from 32 to 33, which has no carry.
+* bit-0 step from 64 to 65, which has no carry.
 meas tran e10 find v(xcore.u) at=12u
 meas tran f10 find v(xcore.u) at=18u
 meas tran e20 find v(xcore.u) at=22u

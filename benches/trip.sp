@@ -18,13 +18,13 @@ ven   en_b     0 pwl(0 {vlogic} {3.0/vdd*1u} {vlogic} {3.0/vdd*1u+10n} 0)
 
 .include $ROOT/benches/uvov_harness.spice
 
-* The logic is static once ready is high (37 us), so the clock stops at
-* 44 us and the ramps run without it.
-.param clock_pulses = 44
+* The logic is static once ready is high (25 us), so the clock stops at
+* 32 us and the ramps run without it.
+.param clock_pulses = 32
 
 .control
 * trim bits, most significant first
-set bits = ( 5 4 3 2 1 0 )
+set bits = ( 6 5 4 3 2 1 0 )
 
 save v(fault) v(vdd) v(vccd) v(en) v(ready)
 foreach bit $bits
@@ -53,13 +53,16 @@ meas tran t_cal     trig v(en) val=half rise=1 targ v(ready) val=half rise=1
 * Calibrated code
 * ------------------------------------------------------------------------------
 * Each bit is high above half the rail, which moves with the ramps. The code
-* is read as ready rises and again at the end, after 1.1 ms without a clock.
+* is read 0.5 us after ready rises and again at the end, after 1.1 ms
+* without a clock. The last decision and ready leave on one edge, and ready
+* can cross half its rail before the slower trim shifters settle.
 let code_wave = 0*v(vdd)
 foreach bit $bits
   let code_wave = 2*code_wave + (v(xtop.trim_p$bit) gt v(vdd)/2)
 end
 meas tran t_ready when v(ready)=half rise=1
-meas tran code find code_wave at=$&t_ready
+let t_read = t_ready + 0.5u
+meas tran code find code_wave at=$&t_read
 let code_end = code_wave[length(code_wave) - 1]
 
 * ------------------------------------------------------------------------------

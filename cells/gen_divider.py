@@ -9,13 +9,13 @@ from pathlib import Path
 # Ratios
 # ------------------------------------------------------------------------------
 
-K_X      = 0.4148         # sets the calibrated point
-K_L      = 0.068          # OV trip VM / kL
-S_TRIP   = 0.3937         # fitted at tt, V_UV = S / (g kU - kL)
+K_X      = 0.4119         # sets the calibrated point
+K_L      = 0.060          # OV trip VM / kL
+S_TRIP   = 0.4153         # fitted at tt, V_UV = S / (g kU - kL)
 GAIN     = 0.6121         # trip gain g, follower with the detector's body effect
-V_MID    = 3.00           # UV trip at the mid code, hysteresis on
+V_MID    = 3.04           # UV trip at the mid code, hysteresis on
 R_LSB    = 530.0          # one code
-R_HYST   = 1190.0         # UV hysteresis, one segment each side of u
+R_HYST   = 1785.0         # UV hysteresis, one segment each side of u
 R_TOTAL  = 480e3          # rail to vss, every code
 R_ON     = 105.0          # trim switch, W 40, between 88 Ohm (3.3 V gate)
                           # and 120 Ohm (2.9 V gate) at tt

@@ -27,9 +27,11 @@ xn2g n2d   nbias nsrc  vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=4 ad=5.8  as=5.8 
 xn2h n2d   nbias nsrc  vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=4 ad=5.8  as=5.8  pd=40.6 ps=40.6
 * Two cascodes share the drop to pbias. One alone sat at 4 V with a 5.5 V
 * rail, and its impact-ionisation current lifted every current 5%. L 4
-* cuts that current by a further factor of four.
+* cuts that current by a further factor of four. The upper one is native,
+* so that on pcas it still leaves the lower one 0.3 V at a 2.86 V rail at
+* ff_hot, where a thick-oxide device starved it and moved the UV trip 1%.
 xn2k n2u   ncas  n2d   vss sky130_fd_pr__nfet_g5v0d10v5 w=16 l=4 ad=4.64 as=4.64 pd=32.6 ps=32.6
-xn2u pbias pcas  n2u   vss sky130_fd_pr__nfet_g5v0d10v5 w=16 l=4 ad=4.64 as=4.64 pd=32.6 ps=32.6
+xn2u pbias pcas  n2u   vss sky130_fd_pr__nfet_05v0_nvt  w=16 l=4 ad=4.64 as=4.64 pd=32.6 ps=32.6
 * degeneration, 82 kOhm for 1 uA at tt
 xr1  nsrc  vss   vss sky130_fd_pr__res_high_po w=1.41 l=356
 

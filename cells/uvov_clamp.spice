@@ -7,8 +7,8 @@
 * ------------------------------------------------------------------------------
 * VM tap
 * ------------------------------------------------------------------------------
-* vm = 3/16 of vref from 13 and 3 units, 26 kOhm, so 1 Iu of clamp
-* current adds 26 mV. The tap's ratio is a count of equal units.
+* vm = vref / 6 from 15 and 3 units, 27 kOhm, so 1 Iu of clamp current
+* adds 27 mV. The tap's ratio is a count of equal units.
 xrt1  vref t1   vss sky130_fd_pr__res_high_po w=1.41 l=45.76
 xrt2  t1   t2   vss sky130_fd_pr__res_high_po w=1.41 l=45.76
 xrt3  t2   t3   vss sky130_fd_pr__res_high_po w=1.41 l=45.76
@@ -21,7 +21,9 @@ xrt9  t8   t9   vss sky130_fd_pr__res_high_po w=1.41 l=45.76
 xrt10 t9   t10  vss sky130_fd_pr__res_high_po w=1.41 l=45.76
 xrt11 t10  t11  vss sky130_fd_pr__res_high_po w=1.41 l=45.76
 xrt12 t11  t12  vss sky130_fd_pr__res_high_po w=1.41 l=45.76
-xrt13 t12  vm   vss sky130_fd_pr__res_high_po w=1.41 l=45.76
+xrt13 t12  t13  vss sky130_fd_pr__res_high_po w=1.41 l=45.76
+xrt14 t13  t14  vss sky130_fd_pr__res_high_po w=1.41 l=45.76
+xrt15 t14  vm   vss sky130_fd_pr__res_high_po w=1.41 l=45.76
 xrb1  vm   b1   vss sky130_fd_pr__res_high_po w=1.41 l=45.76
 xrb2  b1   b2   vss sky130_fd_pr__res_high_po w=1.41 l=45.76
 xrb3  b2   vss  vss sky130_fd_pr__res_high_po w=1.41 l=45.76

@@ -16,8 +16,9 @@ xm1a dn a l vss sky130_fd_pr__nfet_05v0_nvt w=16 l=4 ad=4.64 as=4.64 pd=32.6 ps=
 xm1b dn a l vss sky130_fd_pr__nfet_05v0_nvt w=16 l=4 ad=4.64 as=4.64 pd=32.6 ps=32.6
 xm1c dn a l vss sky130_fd_pr__nfet_05v0_nvt w=16 l=4 ad=4.64 as=4.64 pd=32.6 ps=32.6
 xm1d dn a l vss sky130_fd_pr__nfet_05v0_nvt w=16 l=4 ad=4.64 as=4.64 pd=32.6 ps=32.6
-* 15/64 more width, n Vt ln(1.23) centres H_OV over corners
-xm2  m2 a l vss sky130_fd_pr__nfet_05v0_nvt w=15 l=4 ad=4.35 as=4.35 pd=30.6 ps=30.6
+* 10.5/64 more width, n Vt ln(1.16), centres H_OV over corners at kL 0.061,
+* where each mV at the detector is 16 mV of rail
+xm2  m2 a l vss sky130_fd_pr__nfet_05v0_nvt w=10.5 l=4 ad=3.05 as=3.05 pd=22.1 ps=22.1
 xsw  dn hyst m2 vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.6 ps=4.6
 
 * ------------------------------------------------------------------------------
