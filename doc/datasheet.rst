@@ -22,7 +22,7 @@ the flag's state, give each trip its hysteresis.
 The UV trip is trimmed once after enable. The logic opens the top resistor
 and drives node x from the 1.2 V reference, which puts every tap where a
 2.90 V rail would put it, holds the hysteresis state of a falling rail and
-runs a six-bit successive-approximation search on the upper tap. The OV trip
+runs a seven-bit successive-approximation search on the upper tap. The OV trip
 is set by the clamp, referenced to a tap of vref, and is not trimmed.
 
 2 Ports
@@ -49,7 +49,7 @@ ready    output     1.8 V logic, high once calibration is done
 3.1 Calibration
 ---------------
 
-While en is low the trim code is 32 and fault is held high. The sequence
+While en is low the trim code is 64 and fault is held high. The sequence
 below runs on each rising en once the search permit is high. The permit,
 search_ok, is the flag block's low-rail guard and the bias good output taken
 together on vccd.
@@ -58,18 +58,19 @@ together on vccd.
 Step                                                    Cycles
 =====================================================  ======
 enable and permit through two-stage synchronisers       2
-cal and hold asserted                                   1
-taps settle at code 32                                  2
-six bits, each set, settled three cycles and judged     30
-through a two-stage synchroniser of det
-divider restored and hold released, then ready          1
+cal, hold and trial code 64 asserted                    1
+seven bits, each set and judged three cycles later      21
+from a one-flop sample of det
 =====================================================  ======
 
-The sequence takes 36 cycles from en to ready when the permit is already
-high at en, and one more when the bias good output rises in the cycle after
-en, as on a 1 us rail ramp with en raised at 3.0 V. A bit is cleared when
-det shows the detector conducting, because the code is then too high. A
-falling en returns every output to its reset value.
+The last decision restores the divider, releases hold and raises ready on
+the same edge. The sequence takes 24 cycles from en to ready when the permit
+is already high at en, and one more when the bias good output rises in the
+cycle after en, as on a 1 us rail ramp with en raised at 3.0 V. Each trial
+code holds for two cycles before det is sampled. A bit is cleared when det
+shows the detector conducting, because the code is then too high. A falling
+en returns every output to its reset value, and the clock may stop once
+ready is high, since the logic is then static.
 
 3.2 Fault flag
 --------------
@@ -85,7 +86,7 @@ to 2.63 V over the corners, the crossings and vccd from 1.62 to 1.98 V.
 --------------------------------
 
 When the permit falls before the divider is restored, the logic drops cal
-and hold at once and starts the search again from code 32 when the permit
+and hold at once and starts the search again from code 64 when the permit
 returns. The bias good output falls when the bias stops, and the guard when
 the rail falls below about 2.5 V. A dip that stays above the guard lets the
 search run on, and it still ends at the cold-start code (re-power bench,
@@ -323,19 +324,22 @@ the bias unit Iu, about 1 uA at tt and PTAT over the resistor.
 ==============  ===============================================================
 Block           Contents
 ==============  ===============================================================
-uvov_divider    480 kOhm res_high_po string with Rtop, R_UL and R_L in units
-                of l 45.76, six complementary binary segment pairs and a
-                hysteresis pair with W 40 switches, kit capacitors
+uvov_divider    482 kOhm res_high_po string with Rtop, R_XU, R_UL and R_L in
+                units of l 20, seven complementary binary segment pairs and
+                a hysteresis pair with W 40 switches, kit capacitors
                 compensating every section to 96 ns
 uvov_follower   native follower at 8 Iu with a 9 Iu drain limit from the same
-                row of NMOS units, both cascoded, 1 pF at a
-uvov_clamp      native diode at 1 Iu from a to a 32 kOhm vref tap at vref / 4,
-                12 divider units over 4
+                row of NMOS units, both cascoded, its drain held by a native
+                cascode, 1 pF at a
+uvov_clamp      native diode at 1 Iu from a to a 27 kOhm vref tap at vref / 6,
+                15 units over 3
 uvov_detector   four native units and a switched fifth, cascoded current-mode
                 load, full copy against a 4 Iu reference from a local diode,
-                0.96 mirror of the detector's own current into l
-uvov_bias       weak-inversion beta multiplier with every mirror cascoded, the
-                cascode biases, a start-up branch and a bias good output
+                0.94 mirror of the detector's own current into l with the
+                diode and copy cascoded alike, native catches on c and dp
+uvov_bias       weak-inversion beta multiplier with every mirror cascoded and
+                two cascodes under pbias, the cascode biases, a start-up
+                branch and a bias good output
 uvov_flag       Schmitt inverter, hysteresis gate, low-rail guard, search
                 permit and fault gate
 uvov_lsup       1.8 V to rail level shifter, both polarities
@@ -393,7 +397,8 @@ fixed-seed mismatch samples for the trip rows. They are listed below.
 Bench     What it does
 ========  ======================================================================
 trip      1 us ramp, enable at 3.0 V, calibration, then 2 mV/us ramps through
-          each trip band
+          each trip band with the clock stopped 7 us after ready; the code
+          read after ready and at the end must agree
 delay     trips found by slow ramp, then 10 ns steps from 100 mV inside to
           100 mV beyond each trip
 current   rail current averaged over 20 clock periods after calibration
@@ -401,11 +406,14 @@ function  0 to 5.5 V with a dip to 1.0 V, flag checked at levels clear of
           every trip band
 startup   rail ramped in 1 us and in 1 ms, PTAT current 20 us after each
 biasstep  200 mV rail steps with 10 ns edges about 2.9 and 3.8 V, PTAT
-          currents against their settled values
+          currents against their settled values, out on the flag's Schmitt
+          inverter and the hysteresis state from the flag
+enable    calibration at 3.3 V, then en dropped, the rail moved to 3.0, 4.5
+          or 5.5 V and calibration repeated, code difference
 repower   calibrated code after a rail-off of 5 us or 1 ms and after rail
           dips to 0 V and 2.75 V during the search, against a cold start
 guard     rail ramped at 10 mV/us, the guard's release and assert levels
-settle    tap u 2 us after the 31 to 32 trim step, reference forced
+settle    tap u 2 us after the 63 to 64 trim step, reference forced
 model     block simulations, behavioural model of the UV trip against code
 logic     Verilator bench of the logic around a behavioural comparator
 reset     Icarus test that no output is unknown after reset
@@ -423,7 +431,7 @@ calibrate   the start of the trip bench alone, search and then the UV band,
 loop        after calibration, the rail swept at 2 mV/us through both trips
             and back, waveform written
 steps       200 mV, 10 ns steps across the loop's trips, waveform written
-linearity   model trip at all 64 codes, transistor trips at seven codes
+linearity   model trip at all 128 codes, transistor trips at seven codes
 drift       model and transistor UV and OV trips at the code kept from 27 C
 noise       .noise with the operating point on the UV trip, referred to the
             rail

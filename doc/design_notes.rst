@@ -588,6 +588,196 @@ coefficient in the follower's current, or a smaller share of S carried by
 its overdrive, would flatten the trip after trim, and the datasheet states
 the drift as it stands.
 
+2.31 Seven-bit search in three cycles a bit
+-------------------------------------------
+
+The UV trim search has seven bits and starts from code 64. The enable passes
+a two-stage synchroniser. On the next edge, cal, hold and the first trial code
+(64, which is also the reset code) are asserted together. Each bit then takes
+three cycles. Its trial code is set on edge k, and det is sampled on edge k+2,
+which leaves the detector 2 us. The decision is applied on edge k+3 together
+with the next trial code. The last decision restores the divider and raises
+ready on the same edge, 24 edges after enable. The settle state and the
+separate restore cycle of the six-bit search are removed. A search_ok that
+falls before ready restores the divider on the third edge after it falls, and
+the search starts again from code 64 once search_ok returns. A search_ok that
+falls after ready leaves the code and ready unchanged.
+
+search_ok arrives after the first clock edge on the 1 us rail ramp, which
+costs one edge, so the trip bench reads 25 cycles against the 37 of the
+six-bit search. The logic bench checks every edge of each search against a
+comparator that answers 1.9 us after each code change. The edge codes 0 to
+128 make every code from 0 to 127 the result of one search (15393 checks, no
+errors, logic bench on commit 10fbb71). The first version of the bench's
+after-ready case checked the code only while search_ok was low, and a
+sequencer that restarted on any lost permit passed it. The case now also
+checks the five edges after search_ok returns.
+
+2.32 One-flop sample of det
+---------------------------
+
+det is read by a single flop (sky130_fd_sc_hd__dfrtp_1 in the routed
+netlist), and its sample is used one clock later. A det edge inside the flop's
+aperture can leave it metastable. It then has the period less its own
+clock-to-Q, the decision logic and the next flop's setup, about 990 ns, to
+resolve. The kit gives setup and clock-to-Q for this flop but no metastability
+figures, so the time constant was measured on the kit's transistor netlist
+with falling D, 50 ps edges and a 5 fF load. The D edge was bisected to within
+0.07 as of the balance point, and clock-to-Q was read at offsets from 10 ps
+down to 10 as. The table below gives the curves (scripts/flop_resolution.py on
+commit 8144b0e).
+
+=====================  ===================  ===================  ===========================
+Corner                 clk-to-Q at 10 ps    clk-to-Q at 10 as    Time constant
+=====================  ===================  ===================  ===========================
+tt, 27 C, 1.80 V       0.24 ns              0.81 ns              43 ps
+ss, 125 C, 1.62 V      0.43 ns              1.49 ns              77 ps
+ss, -40 C, 1.62 V      0.62 ns              3.87 ns              267 ps fitted, 429 ps steepest
+=====================  ===================  ===================  ===========================
+
+With 429 ps the chance that a sample is still unresolved after 990 ns is about
+e^-2300 for each det edge that falls in the aperture, and a search has at most
+seven such edges. A second flop would cost a cycle a bit for nothing at 1 MHz.
+A sample that resolves either way is the same as a detector that answered
+just before or just after its 2 us, which the detector's own decision time
+covers (section 2.34).
+
+2.33 Enable at a high rail
+--------------------------
+
+The enable-rail bench calibrates at 3.3 V, drops en, moves the rail to 3.0,
+4.5 or 5.5 V and calibrates again. On the six-bit design at commit 35c9ad2 the
+code moved by one at most at tt and ss_cold, and at ff_hot by three at 5.5 V
+(46 against 49). Three things followed the rail, found from DC operating
+points of the bias alone and of the core held in calibration at ff_hot:
+
+- the bias's ratio-8 cascode sat at 4 V with a 5.5 V rail, and its
+  impact-ionisation current lifted the unit current by 4.8% between 3.25 and
+  5.5 V;
+- the L-sink copy's drain followed the rail, and the sink ratio rose from
+  0.955 to 0.988 at 4 Iu;
+- the follower's drain sat on the rail, and its DIBL moved the detector's edge
+  by 1.1 codes between 3.4 and 5.5 V once the first two were mended.
+
+The bias now has two cascodes of L 4 under pbias, the upper one native on
+pcas, and moves the unit current by 0.2% from 3.3 to 5.5 V. The detector's
+diode and its L-sink copy sit under equal cascodes on pcas, and the ratio
+moves from 0.935 to 0.940 over the same range. A native cascode on dcas holds
+the follower's drain near 1.4 V. With a thick-oxide upper cascode on pcas the
+bias starved its lower cascode below 3.0 V at ff_hot, and the UV trip at
+ff_hot fell to 2.857 V in the trip bench, because the trip at 2.86 V then sat
+1% of X below the calibrated edge at 3.4 V. The native device leaves the lower
+cascode 0.3 V there, and the edge moves by less than 0.1 mV between 2.86 and
+3.4 V. The enable-rail bench then reads no code change at 5.5 V at tt and
+ff_hot (schematic core, commit c386940).
+
+2.34 Decisions near the edge
+----------------------------
+
+A 3-cycle bit leaves the detector 2 us, and the worst trial is one that lands
+just beyond the edge after a trial far on the other side. Near its edge the
+detector's node c has about 0.1 uA to climb from ground to the gain stage's
+threshold, 1 V below the rail, and after a trial far above the edge dp had
+collapsed to 0.4 V and took a microsecond to return. At ss_cold with a 5.5 V
+rail a trial 0.35 of a code above the edge after one 32 codes below took
+1.73 us, and one 0.35 of a code below after one 32 codes above 1.86 us, with
+the cascodes of section 2.33 in place (DC-found edge and transient of the
+schematic core). Two native followers on pcas now catch c and dp about 1 V
+below their working levels. c then climbs about 1 V, and dp no longer
+collapses. Both are off by 0.6 V or more at their working levels, so neither
+moves the edge.
+
+The decision bench holds the core in calibration, finds the kept code and the
+reference offset of the edge at it, and steps to a point 0.35 of a code beyond
+the edge, by the code through the level shifters and by the offset alone. The
+table below gives the times at ss_cold with a 5.5 V rail (decision bench,
+schematic core, commit c386940, code 85, one code 3.3 mV at U).
+
+===========================  ============  ==============  ==============  ================
+Start                        Code step up  Code step down  Offset step up  Offset step down
+===========================  ============  ==============  ==============  ================
+nearest code on other side   0.03 us       0.45 us         0.37 us         0.33 us
+32 codes on other side       1.11 us       1.12 us         1.01 us         1.01 us
+===========================  ============  ==============  ==============  ================
+
+Every case decides within 1.2 us, inside the 2 us of a 3-cycle bit.
+
+2.35 Trip bench without a running clock
+---------------------------------------
+
+The logic is static once ready is high, so the trip bench stops its clock at
+32 us, 7 us after ready, and runs its ramps without one. The code is read
+0.5 us after ready rises and again at the end, and the run fails if they
+differ. A copy of the logic patched to raise ready at the start of the search
+failed there. The first version read the code as ready rose, and failed at tt
+with 61 against 60, because ready crosses half its rail before the slower
+trim shifters settle on the same edge. On the six-bit design a run took 25.6,
+22.0 and 22.7 s of CPU at tt, ss_cold and ff_hot without mismatch, against
+105.3, 100.0 and 105.3 s with the clock running (commit 705f5d7), and the
+trips moved by at most 0.6 mV, about one time step of the ramp. The bands were
+kept, because each already covers the specification's limits by 10 mV beyond
+the bench's own 10 mV edge guard.
+
+2.36 Loaded benches
+-------------------
+
+The bias-step bench now drives the flag's Schmitt inverter from out and takes
+the core's hysteresis state from the flag. On the six-bit design it read
+0.91% at tt, 0.65% at ss_cold and 1.21% at ff_hot, against 0.69%, 0.66% and
+0.75% with out unloaded and hyst tied (commit 7673266), and with the Schmitt
+load alone 0.76% at ff_hot. On the seven-bit design it reads 0.80% at tt and
+1.94% at ff_hot (schematic core, commit c386940). The worst deviation is in
+the nbias copy within 3 us of the step down to 2.8 V, where the detector turns
+off. It stayed near 1.9% with the first bias, without the catches of section
+2.34, without the cascodes of section 2.33, and with hysteresis inverters of a
+tenth of the drive (2.7%), so its path is not yet found, and the row is
+listed as open. The core bench loads out with 76 fF, the Schmitt gate (24 um2
+at 2.98 fF/um2) plus 5 fF of wire, and feeds the rail through 1 Ohm.
+
+2.37 Range and room under x
+---------------------------
+
+On the six-bit ladder the search needed codes 10 to 86 over the passive
+crossings, and at fs with low passives the tap U at the edge lay above x less
+40 mV. A seventh bit gives the range. The room comes from kL, which lowers L
+by 2.9 V times its change and U by that over g. kL went from 0.090 to 0.061,
+which lowers U at the edge by about 140 mV, and the clamp's tap went from
+vref/4 to vref/6 to keep the OV trip near 3.8 V. A smaller kL raises each
+millivolt at the detector to more millivolts of rail at the OV edge, so M2
+went from W 15 to W 10.5, which brought the OV hysteresis at ff_hot from 184
+to 128 mV. The UV hysteresis segments went from 1190 to 1785 Ohm, since M2's
+share of the UV hysteresis fell with it. The trip bench then reads the
+figures in the table below (schematic core without mismatch, commit c386940).
+
+===========================  ====  ==========  ============  ==========  ============
+Corner                       Code  UV trip V   UV hyst mV    OV trip V   OV hyst mV
+===========================  ====  ==========  ============  ==========  ============
+tt                           74    2.8995      89.2          3.7735      93.4
+ss_cold                      85    2.9109      74.2          3.6780      71.5
+ff_hot                       73    2.8963      112.8         3.9843      127.8
+fs, 27 C, low passives       121   2.8967      71.9          3.7650      93.8
+sf, 27 C, high passives      31    2.9013      112.3         3.7876      93.2
+===========================  ====  ==========  ============  ==========  ============
+
+2.38 Calibrated point
+---------------------
+
+The UV trip after calibration lies near 1.2 V over kX, moved by four terms
+(trip bench and DC operating points at tt, schematic core, commit c386940):
+
+- the detector's net current into l, 6.5% of its 4 Iu through the string's
+  29 kOhm, lifts x in operation but not in calibration, so kX reads 0.4164
+  against 0.4148 drawn, -11 mV;
+- the string's 6 uA through the 200 Ohm reference and the 100 Ohm switch
+  lowers x in calibration by 1.8 mV, -4.4 mV;
+- the rail falls from 3.3 V in calibration to 2.87 V at the trip, which moves
+  the edge by -0.2% of x, -5.7 mV;
+- the search keeps the highest code that leaves the detector off, so the trip
+  lies up to one step above the point, +8 mV on average.
+
+kX was then set to 0.4119, which puts the trip at tt at 2.8995 V without
+mismatch.
+
 3 Simulation Notes
 ==================
 

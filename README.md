@@ -4,7 +4,7 @@ A UV/OV window supervisor for a 3.3 V rail, at transistor level on SKY130. A
 single native NMOS, the window detector, conducts only while the rail lies
 between its undervoltage (UV) and overvoltage (OV) trips, and a 1.8 V flag
 reports a fault outside that window. The UV trip is trimmed once at start-up
-to 2.90 V by a six-bit successive-approximation search, run by synthesisable
+to 2.90 V by a seven-bit successive-approximation search, run by synthesisable
 SystemVerilog logic that acts in ngspice through d_cosim. The OV trip is set
 by a clamp referenced to a vref tap and is not trimmed.
 
@@ -19,7 +19,7 @@ vdd ──┬─[cal switch]─[Rtop]─ x ─[up segments]─ u ─[down segmen
       └─ out ─▶ [Schmitt] ─ in_window ─▶ [flag: rail guard, bias_ok, ready] ─▶ fault
                               ├─ hyst = in_window or hold ─▶ M2, hysteresis segments
                               └─ search_ok = rail guard and bias_ok ─▶ logic
-logic (uvov_ctrl.sv, d_cosim): clk, en, det, search_ok ─▶ trim[5:0], cal, hold, ready ─▶ [level shifters]
+logic (uvov_ctrl.sv, d_cosim): clk, en, det, search_ok ─▶ trim[6:0], cal, hold, ready ─▶ [level shifters]
 ```
 
 ## Results
