@@ -1,13 +1,13 @@
 #!/usr/bin/env python3
 # ------------------------------------------------------------------------------
-# bench.py  trip model against the code-32 transistor run
+# bench.py  trip model against the mid-code transistor run
 # ------------------------------------------------------------------------------
 
 import math
 import sys
 
 import extract
-from uvov_model import MID_CODE, TARGET_V, ModelError
+from uvov_model import CODES, MID_CODE, TARGET_V, ModelError
 
 
 def figures(folder):
@@ -16,24 +16,25 @@ def figures(folder):
     predicted = model.trip(MID_CODE)
     level = model.trip_level(MID_CODE, predicted)
 
+    mid, top = MID_CODE, CODES - 1
     return {
-        "error_mv":            1e3 * abs(predicted - measured),
-        "trim_down_mv":        model.trim_down_mv(),
-        "trim_up_mv":          model.trim_up_mv(),
-        "trim_step_mv":        model.trim_step_mv(TARGET_V),
-        "trip32_model_v":      predicted,
-        "trip32_transistor_v": measured,
-        "trip0_v":             model.trip(0),
-        "trip63_v":            model.trip(63),
-        "calibrated_code":     model.calibrated_code(TARGET_V),
-        "s_v":                 model.s(level, predicted),
-        "gain":                model.g(level, predicted),
-        "i_net_na":            1e9 * model.i_net(level, predicted),
-        "ku32":                model.ku(MID_CODE, predicted),
-        "kl32":                model.kl(MID_CODE, predicted),
-        "r_tap_l_kohm":        1e-3 * model.r_l(MID_CODE, predicted),
-        "r_tap_u_kohm":        1e-3 * model.r_u(MID_CODE, predicted),
-        "top_level_v":         model.levels[-1],
+        "error_mv":                  1e3 * abs(predicted - measured),
+        "trim_down_mv":              model.trim_down_mv(),
+        "trim_up_mv":                model.trim_up_mv(),
+        "trim_step_mv":              model.trim_step_mv(TARGET_V),
+        f"trip{mid}_model_v":        predicted,
+        f"trip{mid}_transistor_v":   measured,
+        "trip0_v":                   model.trip(0),
+        f"trip{top}_v":              model.trip(top),
+        "calibrated_code":           model.calibrated_code(TARGET_V),
+        "s_v":                       model.s(level, predicted),
+        "gain":                      model.g(level, predicted),
+        "i_net_na":                  1e9 * model.i_net(level, predicted),
+        f"ku{mid}":                  model.ku(mid, predicted),
+        f"kl{mid}":                  model.kl(mid, predicted),
+        "r_tap_l_kohm":              1e-3 * model.r_l(mid, predicted),
+        "r_tap_u_kohm":              1e-3 * model.r_u(mid, predicted),
+        "top_level_v":               model.levels[-1],
     }
 
 

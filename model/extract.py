@@ -10,7 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
-from uvov_model import CODES, MID_CODE, Model, OvRelation, open_levels
+from uvov_model import BITS, CODES, MID_CODE, Model, OvRelation, open_levels
 
 ROOT = Path(__file__).resolve().parents[1]
 CORE = ROOT / "cells" / "uvov_core.spice"
@@ -21,12 +21,14 @@ CORE = ROOT / "cells" / "uvov_core.spice"
 
 RAIL_SWEEP    = (1.8, 5.5, 0.05)      # divider rail, V
 INJECTED_A    = 100e-9                # test current into L
-BLOCK_RAILS   = (2.8, 3.6)            # follower and detector rail, V
-LEVELS        = tuple(round(0.20 + 0.01 * k, 2) for k in range(19))    # L source, V
+# Below about 3.0 V, U at the trip falls with the rail, so the relation is
+# taken at close rails through that knee. The model holds it below 2.8 V.
+BLOCK_RAILS   = (2.8, 2.85, 2.9, 2.95, 3.0, 3.2, 3.6)     # follower and detector rail, V
+LEVELS        = tuple(round(0.17 + 0.01 * k, 2) for k in range(12))    # L source, V
 U_START       = 0.7                   # U search, V
 U_STEP        = 0.02
 U_STEPS       = 20
-RAIL_START    = 2.6                   # rail search at code 32, V
+RAIL_START    = 2.6                   # rail search at the mid code, V
 RAIL_STEP     = 0.02
 RAIL_STEPS    = 60
 OV_RAILS      = (3.4, 4.2)            # follower and detector rail at the OV edge, V
@@ -36,7 +38,7 @@ OV_STEP       = -0.01
 OV_STEPS      = 40
 OV_RAIL_START = 3.3                   # rail search from inside the window, V
 OV_RAIL_STEPS = 75
-HALVINGS      = 16                    # 0.3 uV on a 20 mV bracket
+HALVINGS      = 12                    # 5 uV on a 20 mV bracket
 TIMEOUT_S     = 900
 
 TRIP_CURRENT = [("i_net", "i(vl)")]   # kept at each detector edge
@@ -122,6 +124,11 @@ def points(start, stop, step):
     return int(round((stop - start) / step)) + 1
 
 
+def trim_bits():
+    # the divider's port order, most significant bit first
+    return range(BITS - 1, -1, -1)
+
+
 # ------------------------------------------------------------------------------
 # Divider alone
 # ------------------------------------------------------------------------------
@@ -129,8 +136,8 @@ def points(start, stop, step):
 def divider_deck():
     # Two copies share the code, and the second takes a test current into L,
     # so one sweep gives both taps and their rise per ampere.
-    gates_p = [f"gp{bit}" for bit in range(5, -1, -1)]
-    gates_n = [f"gn{bit}" for bit in range(5, -1, -1)]
+    gates_p = [f"gp{bit}" for bit in trim_bits()]
+    gates_n = [f"gn{bit}" for bit in trim_bits()]
     ports = " ".join(gates_p + gates_n)
     lines = head("divider taps against code and rail")
     lines += ["vrail vdd  0 3.3",
@@ -143,7 +150,7 @@ def divider_deck():
     start, stop, step = RAIL_SWEEP
     lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
     for code in range(CODES):
-        for bit in range(6):
+        for bit in trim_bits():
             high = (code >> bit) & 1
             lines.append(f"alter egp{bit} gain={high}")
             lines.append(f"alter egn{bit} gain={1 - high}")
@@ -364,7 +371,7 @@ def overvoltage(folder):
 def core_lines(code, rail="3.3"):
     # Control ports are wired to the rail or to ground, as the shifters
     # would drive them: hysteresis state held, divider in normal operation.
-    trim_p = ["vdd" if (code >> bit) & 1 else "0" for bit in range(5, -1, -1)]
+    trim_p = ["vdd" if (code >> bit) & 1 else "0" for bit in trim_bits()]
     trim_n = ["0" if port == "vdd" else "vdd" for port in trim_p]
     return [f"vrail    vdd      0 {rail}",
             "vvref    vref_src 0 1.2",
@@ -403,7 +410,7 @@ def core_trips(folder, code, start=RAIL_START, steps=RAIL_STEPS, over=False, tit
 def core_trip(folder):
     trip = core_trips(folder, MID_CODE)["uv"]
     if trip is None:
-        raise SimulationError(f"code 32: no UV edge for a rail from {RAIL_START} V "
+        raise SimulationError(f"code {MID_CODE}: no UV edge for a rail from {RAIL_START} V "
                               f"to {RAIL_START + RAIL_STEP * RAIL_STEPS:.2f} V")
     return trip
 

@@ -6,8 +6,9 @@ from dataclasses import dataclass
 
 import numpy as np
 
-CODES      = 64
-MID_CODE   = 32
+BITS       = 7
+CODES      = 2 ** BITS
+MID_CODE   = CODES // 2
 TARGET_V   = 2.90
 ONSET      = 0.8          # gain drop that marks the clamp taking over
 TOLERANCE  = 1e-7
@@ -61,7 +62,7 @@ class Model:
     r_tap_u:     tuple       # rise of U per ampere into L, ohm
 
     # follower and detector, one row per block rail, one column per L level
-    block_rails: tuple       # V
+    block_rails: tuple       # V, two or more
     levels:      tuple       # V at L
     u_trip:      tuple       # U at the trip
     i_trip:      tuple       # net current into L at the trip, A
@@ -74,8 +75,6 @@ class Model:
         for name in ("k_upper", "k_lower", "r_tap_l", "r_tap_u"):
             self._table(name, (CODES, len(rails)))
         block_rails = self._rising("block_rails", 2)
-        if len(block_rails) != 2:
-            raise ModelError("the trip relation is taken at exactly two rails")
         levels = self._rising("levels", 2)
         for name in ("u_trip", "i_trip"):
             self._table(name, (len(block_rails), len(levels)))
@@ -121,14 +120,14 @@ class Model:
     # --------------------------------------------------------------------------
 
     def _segment(self, name, level, rail):
-        # straight between levels, and straight in rail between the two
+        # straight between levels, and straight in rail between block rails
         # Past the top level the clamp has shut the window, so a code such as
         # 0 is read on the last segment carried on, as the span needs a trip.
+        # Beyond the lowest and highest block rails the relation is held.
         levels = self.levels
         k = int(np.clip(np.searchsorted(levels, level) - 1, 0, len(levels) - 2))
-        low, high = np.asarray(getattr(self, name), dtype=float)
-        share = (rail - self.block_rails[0]) / (self.block_rails[1] - self.block_rails[0])
-        row = low + share * (high - low)
+        table = np.asarray(getattr(self, name), dtype=float)
+        row = np.array([np.interp(rail, self.block_rails, column) for column in table.T])
         slope = (row[k + 1] - row[k]) / (levels[k + 1] - levels[k])
         return row[k] + slope * (level - levels[k]), slope
 

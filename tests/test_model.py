@@ -12,12 +12,13 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "model"))
 import extract                                     # noqa: E402
-from uvov_model import Model, ModelError, OvRelation, calibrated_code, open_levels   # noqa: E402
+from uvov_model import (CODES, MID_CODE, Model, ModelError, OvRelation,     # noqa: E402
+                        calibrated_code, open_levels)
 
 S_V     = 0.40
 GAIN    = 0.60
 K_L     = 0.09
-FIRST   = 1 / 3.9          # 1/V at code 0
+FIRST   = 1 / 4.7          # 1/V at code 0
 PER     = 0.0019           # 1/V per code
 LEVELS  = (0.10, 0.20, 0.30, 0.40)
 
@@ -28,50 +29,90 @@ LEVELS  = (0.10, 0.20, 0.30, 0.40)
 
 # g kU - kL = S (FIRST + PER code), so with no current into L the trip is
 # 1 / (FIRST + PER code) exactly.
-def ladder(current=0.0, r_l=0.0, r_u=0.0, u_trip=None):
-    k_upper = [(S_V * (FIRST + PER * code) + K_L) / GAIN for code in range(64)]
+def ladder(current=0.0, r_l=0.0, r_u=0.0, u_trip=None, block_rails=(2.8, 3.6)):
+    k_upper = [(S_V * (FIRST + PER * code) + K_L) / GAIN for code in range(CODES)]
     if u_trip is None:
-        u_trip = [(S_V + level) / GAIN for level in LEVELS]
+        u_trip = [[(S_V + level) / GAIN for level in LEVELS]] * len(block_rails)
     return Model(rails=(2.0, 5.0),
                  k_upper=tuple((k, k) for k in k_upper),
-                 k_lower=((K_L, K_L),) * 64,
-                 r_tap_l=((r_l, r_l),) * 64,
-                 r_tap_u=((r_u, r_u),) * 64,
-                 block_rails=(2.8, 3.6),
+                 k_lower=((K_L, K_L),) * CODES,
+                 r_tap_l=((r_l, r_l),) * CODES,
+                 r_tap_u=((r_u, r_u),) * CODES,
+                 block_rails=block_rails,
                  levels=LEVELS,
-                 u_trip=(tuple(u_trip), tuple(u_trip)),
-                 i_trip=((current,) * len(LEVELS),) * 2)
+                 u_trip=tuple(tuple(row) for row in u_trip),
+                 i_trip=((current,) * len(LEVELS),) * len(block_rails))
+
+
+def test_seven_bit_ladder():
+    assert (CODES, MID_CODE) == (128, 64)
 
 
 def test_trip_is_linear_in_inverse_code():
     model = ladder()
-    for code in (0, 17, 32, 63):
+    for code in (0, 17, 64, 127):
         assert model.trip(code) == pytest.approx(1 / (FIRST + PER * code), abs=1e-6)
 
 
 def test_spans_and_step():
     model = ladder()
-    trip = [1 / (FIRST + PER * code) for code in range(64)]
-    assert model.trim_down_mv() == pytest.approx(1e3 * (trip[32] - trip[63]), abs=1e-3)
-    assert model.trim_up_mv() == pytest.approx(1e3 * (trip[0] - trip[32]), abs=1e-3)
-    assert model.trim_down_mv() == pytest.approx(493.7, abs=0.1)
-    assert model.trim_up_mv() == pytest.approx(747.5, abs=0.1)
+    trip = [1 / (FIRST + PER * code) for code in range(CODES)]
+    assert model.trim_down_mv() == pytest.approx(1e3 * (trip[64] - trip[127]), abs=1e-3)
+    assert model.trim_up_mv() == pytest.approx(1e3 * (trip[0] - trip[64]), abs=1e-3)
+    assert model.trim_down_mv() == pytest.approx(788.4, abs=0.1)
+    assert model.trim_up_mv() == pytest.approx(1709.3, abs=0.1)
 
-    # 1/2.90 = FIRST + PER c lands between codes 46 and 47
-    assert model.calibrated_code() == 46
-    assert trip[46] >= 2.90 > trip[47]
-    assert model.trim_step_mv() == pytest.approx(1e3 * (trip[46] - trip[47]), abs=1e-3)
+    # 1/2.90 = FIRST + PER c lands between codes 69 and 70
+    assert model.calibrated_code() == 69
+    assert trip[69] >= 2.90 > trip[70]
+    assert model.trim_step_mv() == pytest.approx(1e3 * (trip[69] - trip[70]), abs=1e-3)
     assert model.trim_step_mv() == pytest.approx(16.0, abs=0.1)
+
+
+def test_codes_outside_the_ladder():
+    model = ladder()
+    for code in (-1, CODES):
+        with pytest.raises(ModelError):
+            model.trip(code)
 
 
 def test_current_into_l_raises_the_trip():
     current, r_l, r_u = 200e-9, 40e3, 28e3
     model = ladder(current, r_l, r_u)
-    base = 1 / (FIRST + PER * 32)
-    slope = S_V * (FIRST + PER * 32)
+    base = 1 / (FIRST + PER * 64)
+    slope = S_V * (FIRST + PER * 64)
     expected = (S_V + current * (r_l - GAIN * r_u)) / slope
-    assert model.trip(32) == pytest.approx(expected, abs=1e-6)
-    assert model.trip(32) - base == pytest.approx(0.0366, abs=2e-4)
+    assert model.trip(64) == pytest.approx(expected, abs=1e-6)
+    assert model.trip(64) - base == pytest.approx(0.0347, abs=2e-4)
+
+
+def test_relation_between_block_rails():
+    # U at the trip 10 mV lower at 2.8 V than at 3.0 V and above
+    rails = (2.8, 3.0, 3.6)
+    flat = [(S_V + level) / GAIN for level in LEVELS]
+    model = ladder(u_trip=[[u - 0.010 for u in flat], flat, flat], block_rails=rails)
+    level = 0.25
+    assert model.s(level, 3.3) == pytest.approx(S_V)
+    assert model.s(level, 2.9) == pytest.approx(S_V - 0.5 * GAIN * 0.010)
+    assert model.s(level, 2.8) == pytest.approx(S_V - GAIN * 0.010)
+    assert model.s(level, 2.5) == pytest.approx(S_V - GAIN * 0.010)
+    assert model.s(level, 4.5) == pytest.approx(S_V)
+    assert model.g(level, 2.9) == pytest.approx(GAIN)
+
+    # a trip inside the knee settles on the relation at its own rail
+    code = 69
+    trip = model.trip(code)
+    assert 2.8 < trip < 3.0
+    share = (3.0 - trip) / 0.2
+    slope = S_V * (FIRST + PER * code)
+    assert trip == pytest.approx((S_V - share * GAIN * 0.010) / slope, abs=1e-6)
+
+
+def test_block_rails_must_rise():
+    with pytest.raises(ModelError):
+        ladder(block_rails=(3.0, 2.8))
+    with pytest.raises(ModelError):
+        ladder(block_rails=(3.0,))
 
 
 # ------------------------------------------------------------------------------
@@ -90,29 +131,29 @@ def with_ov(model, level=0.34, slope=0.0, current=0.0):
 
 def test_ov_trip_where_l_meets_the_edge():
     model = with_ov(ladder())
-    assert model.ov_trip(32) == pytest.approx(0.34 / K_L, abs=1e-5)
+    assert model.ov_trip(64) == pytest.approx(0.34 / K_L, abs=1e-5)
 
 
 def test_ov_trip_follows_a_sloped_edge_and_current():
     current, r_l = 150e-9, 40e3
     model = with_ov(ladder(r_l=r_l), slope=0.05, current=current)
-    trip = model.ov_trip(32)
-    upper = model.ku(32, trip) * trip
+    trip = model.ov_trip(64)
+    upper = model.ku(64, trip) * trip
     assert K_L * trip + current * r_l == pytest.approx(0.34 + 0.05 * (upper - 1.5), abs=1e-6)
 
 
 def test_ov_trip_needs_its_relation_and_a_crossing():
     with pytest.raises(ModelError):
-        ladder().ov_trip(32)
+        ladder().ov_trip(64)
     with pytest.raises(ModelError):
-        with_ov(ladder(), level=0.6).ov_trip(32)
+        with_ov(ladder(), level=0.6).ov_trip(64)
 
 
 def test_tangent_follows_its_segment():
     # gain 0.6 up to L = 0.2, 0.5 above it
     u_trip = [(S_V + 0.10) / GAIN, (S_V + 0.20) / GAIN]
     u_trip += [u_trip[-1] + 0.1 / 0.5, u_trip[-1] + 0.2 / 0.5]
-    model = ladder(u_trip=u_trip)
+    model = ladder(u_trip=[u_trip, u_trip])
     assert model.g(0.15, 3.2) == pytest.approx(0.6)
     assert model.g(0.35, 3.2) == pytest.approx(0.5)
     assert model.s(0.15, 3.2) == pytest.approx(S_V)
@@ -177,14 +218,14 @@ def test_columns_missing_or_garbled(tmp_path):
 
 
 def test_printed_figures_missing_or_garbled():
-    log = "trip32 = 3.1\ntrip32_low_excess = 1.5\n"
-    assert extract.printed(log, ["trip32"])["trip32"] == 3.1
+    log = "trip64 = 3.1\ntrip64_low_excess = 1.5\n"
+    assert extract.printed(log, ["trip64"])["trip64"] == 3.1
     with pytest.raises(extract.SimulationError):
-        extract.printed(log, ["trip32", "trip32_high_excess"])
+        extract.printed(log, ["trip64", "trip64_high_excess"])
     with pytest.raises(extract.SimulationError):
-        extract.printed("trip32 = 3.1.2\n", ["trip32"])
+        extract.printed("trip64 = 3.1.2\n", ["trip64"])
     with pytest.raises(extract.SimulationError):
-        extract.printed("trip32 = nan\n", ["trip32"])
+        extract.printed("trip64 = nan\n", ["trip64"])
 
 
 def test_core_run_without_an_edge_fails(monkeypatch, tmp_path):
