@@ -12,7 +12,7 @@ from pathlib import Path
 import extract
 from uvov_model import CODES, TARGET_V, ModelError, calibrated_code
 
-CHECK_CODES = (0, 16, 31, 32, 33, 48, 63)
+CHECK_CODES = (0, 32, 63, 64, 65, 96, 127)
 UV_START    = 2.4         # transistor rail search, V
 UV_STEPS    = 100         # up to 4.4 V
 RECORD      = "record.json"
@@ -189,15 +189,14 @@ def noise(folder):
 # Rail current by branch
 # ------------------------------------------------------------------------------
 
-SHIFTERS = ["trim_n5 trim_p5", "trim_n4 trim_p4", "trim_n3 trim_p3", "trim_n2 trim_p2",
-            "trim_n1 trim_p1", "trim_n0 trim_p0", "cal_n cal", "hold_n hold"]
+SHIFTERS = [f"trim_n{bit} trim_p{bit}" for bit in extract.trim_bits()] + ["cal_n cal", "hold_n hold"]
 
 
 def branch_deck(lines, code, split):
     # Each block takes the rail through its own 0 V source. The shifters'
     # inputs are the logic's levels after calibration: the code, cal and
     # hold low, ready high.
-    low_bits = [1 - ((code >> bit) & 1) for bit in range(5, -1, -1)] + [1, 1]
+    low_bits = [1 - ((code >> bit) & 1) for bit in extract.trim_bits()] + [1, 1]
     lines = lines + ["vrail  vdd 0 pwl(0 0 1u 3.3)",
                      "vvccd  vccd 0 1.8",
                      "vvref  vref_src 0 1.2",
@@ -205,7 +204,7 @@ def branch_deck(lines, code, split):
                      "vready ready 0 1.8"]
     for name in ("bias", "flag", "shifters") + (("divider", "follower", "detector") if split else ("core",)):
         lines.append(f"vi_{name} vdd vdd_{name} 0")
-    trims = "trim_p5 trim_p4 trim_p3 trim_p2 trim_p1 trim_p0 trim_n5 trim_n4 trim_n3 trim_n2 trim_n1 trim_n0"
+    trims = " ".join([f"trim_{side}{bit}" for side in "pn" for bit in extract.trim_bits()])
     if split:
         lines += [f"xdiv vdd_divider 0 vref x u l cal cal_n hyst hyst_n {trims} uvov_divider",
                   "xfol vdd_follower 0 u a nbias pbias ncas dcas uvov_follower",

@@ -19,7 +19,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "model"))
 from crossings import bullet, log_end, paragraph, revision, table  # noqa: E402
-from uvov_model import ModelError, calibrated_code                   # noqa: E402
+from uvov_model import CODES, ModelError, calibrated_code            # noqa: E402
 
 ROOT    = Path(__file__).resolve().parents[1]
 CONFIG  = "benches/records.toml"
@@ -218,7 +218,7 @@ def linearity_section(data):
     summary = []
     for corner in corners:
         trips = runs[corner]["model_uv"]
-        pairs = [(code, 1e3 * (trips[code] - trips[code + 1])) for code in range(63)
+        pairs = [(code, 1e3 * (trips[code] - trips[code + 1])) for code in range(CODES - 1)
                  if trips[code] is not None and trips[code + 1] is not None]
         steps = [step for _, step in pairs]
         largest = max(pairs, key=lambda pair: pair[1])[0]
@@ -243,22 +243,22 @@ def linearity_section(data):
     lines += paragraph(
         "The transistor trips below check the model. Each is the rail at "
         "which the detector's output crosses half the rail, found by "
-        "operating points bisected to 0.3 uV, with the core extracted "
+        "operating points bisected to 5 uV, with the core extracted "
         "(capacitance only) and fed by the bias block. The error is the "
         "model less the transistors. A trip of none means that no edge was "
         "found for a rail from 2.4 to 4.4 V, because the clamp has shut the "
-        "window at that code.")
+        "window at that code or the detector already conducts at 2.4 V.")
     lines += table(["Corner", "Code", "Transistors (V)", "Model (V)", "Error (mV)"], checks)
 
     lines += paragraph("The model's trip at every code and its step to the next code "
                        "are listed below, in volts and millivolts.")
     rows = []
-    for code in range(64):
+    for code in range(CODES):
         row = [code]
         for corner in corners:
             trips = runs[corner]["model_uv"]
             here = trips[code]
-            there = trips[code + 1] if code < 63 else None
+            there = trips[code + 1] if code < CODES - 1 else None
             row += [volts(here), "" if here is None or there is None
                     else millivolts(1e3 * (here - there))]
         rows.append(row)

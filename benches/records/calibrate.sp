@@ -15,7 +15,8 @@ ven   en_b     0 pwl(0 {vlogic} {3.0/vdd*1u} {vlogic} {3.0/vdd*1u+10n} 0)
 
 .control
 save v(fault) v(vdd) v(vccd) v(en) v(ready)
-+    v(xtop.trim_p5) v(xtop.trim_p4) v(xtop.trim_p3) v(xtop.trim_p2) v(xtop.trim_p1) v(xtop.trim_p0)
++    v(xtop.trim_p6) v(xtop.trim_p5) v(xtop.trim_p4) v(xtop.trim_p3) v(xtop.trim_p2)
++    v(xtop.trim_p1) v(xtop.trim_p0)
 tran 0.2u 201u
 
 * ------------------------------------------------------------------------------
@@ -31,6 +32,7 @@ meas tran t_cal     trig v(en) val=half rise=1 targ v(ready) val=half rise=1
 * Calibrated code
 * ------------------------------------------------------------------------------
 meas tran rail_cal find v(vdd) at=58u
+meas tran b6 find v(xtop.trim_p6) at=58u
 meas tran b5 find v(xtop.trim_p5) at=58u
 meas tran b4 find v(xtop.trim_p4) at=58u
 meas tran b3 find v(xtop.trim_p3) at=58u
@@ -38,7 +40,8 @@ meas tran b2 find v(xtop.trim_p2) at=58u
 meas tran b1 find v(xtop.trim_p1) at=58u
 meas tran b0 find v(xtop.trim_p0) at=58u
 let h = rail_cal/2
-let code = 32*(b5 gt h) + 16*(b4 gt h) + 8*(b3 gt h) + 4*(b2 gt h) + 2*(b1 gt h) + (b0 gt h)
+let code = 64*(b6 gt h) + 32*(b5 gt h) + 16*(b4 gt h) + 8*(b3 gt h) + 4*(b2 gt h)
++          + 2*(b1 gt h) + (b0 gt h)
 let cal_cycles = ceil(t_cal/1u)
 print uv_fall cal_cycles code
 
