@@ -97,11 +97,14 @@ $(GDS): layout/uvov_core.py cells/uvov_core.spice cells/uvov_divider.spice \
 trip: deps logic-lib layout
 	signoff sim signoff/uvov.toml trip --corner tt --samples 0
 
-# Benches at the crossings, outside CI, recorded in doc/crossings.rst.
-CROSSING_JOBS ?= 4
+# Benches at the crossings, outside CI, recorded in doc/crossings.rst. A
+# subset (CROSSING_FLAGS="--crossings fs_res_low,sf_res_high") is recorded in
+# build/crossings/crossings.rst instead.
+CROSSING_JOBS  ?= 4
+CROSSING_FLAGS ?=
 
 crossings: deps logic-lib layout
-	$(PYTHON) scripts/crossings.py -j $(CROSSING_JOBS)
+	$(PYTHON) scripts/crossings.py -j $(CROSSING_JOBS) $(CROSSING_FLAGS)
 
 # Long sweeps outside CI, recorded in doc/records.rst, then their plots. The
 # plots are drawn from what did run even when a run failed.

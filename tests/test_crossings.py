@@ -6,6 +6,8 @@ import importlib.util
 import re
 from pathlib import Path
 
+import pytest
+
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests/cases/crossings"
 SPEC = importlib.util.spec_from_file_location("crossings", ROOT / "scripts/crossings.py")
@@ -140,8 +142,8 @@ def test_record_states_failures_and_passes():
             parse("current_tt.txt", "current", "tt", 0),
             parse("current_failed.txt", "current", "ss_hot", 1),
             parse("guard_missing.txt", "guard", "ss_hot", 2)]
-    text = crossings.record(runs, CORNERS, ["delay", "current", "guard"],
-                            "abc1234 with uncommitted changes", "2026-12-25", 4)
+    text, problems = crossings.record(runs, CORNERS, "abc1234 with uncommitted changes",
+                                      "2026-12-25", 4)
 
     assert "scripts/crossings.py" in text
     assert "``make crossings``" in text
@@ -150,7 +152,7 @@ def test_record_states_failures_and_passes():
     assert "row rail_current, met on the schematic: 44.76836 uA" in text
     assert "* failure: SIGNOFF ERROR: there is no bench guard" in text
 
-    summary = text.split("2 Summary")[1].split("3 Crossings")[0]
+    summary = text.split("3 Summary")[1].split("4 Crossings")[0]
     cells = [re.split(r"\s{2,}", line) for line in summary.splitlines()]
     assert ["delay", "rows not met: 3 of 4", "not run"] in cells
     assert ["current", "rows met", "run failed"] in cells
@@ -159,10 +161,46 @@ def test_record_states_failures_and_passes():
     assert ["current.i_rail_ua", "44.768", "run failed"] in cells
 
 
+    # neither crossing ran the trim pair
+    assert "ss_hot: trip and room were not both run" in problems
+    assert "--schematic" not in text
+
+
 def test_configured_crossings():
     names = [corner["name"] for corner in crossings.crossings()]
-    assert names == ["ss_hot", "ff_cold", "ff_hot_low_rail", "ff_res_high",
-                     "ss_res_low", "ss_cold_high_logic"]
+    assert names[:6] == ["ss_hot", "ff_cold", "ff_hot_low_rail", "ff_res_high",
+                         "ss_res_low", "ss_cold_high_logic"]
+    assert len(names) == 26
+    assert crossings.grid_errors(crossings.every_corner()) == []
+
+
+def test_grid_of_every_process():
+    points = {(process, temp) for process, temp, _ in crossings.GRID}
+    assert points == {(process, 27) for process in ("tt", "ss", "ff", "sf", "fs")} | {
+        (process, temp) for process in ("ss", "ff") for temp in (-40, 125)}
+    plan = crossings.chosen(crossings.every_corner())
+    assert len(plan) == 29
+    benches = {corner["name"]: benches for corner, benches in plan}
+    assert benches["ss_hot"] == crossings.BENCHES
+    assert benches["fs_res_low"] == ["trip", "room"]
+    assert benches["tt"] == ["trip", "room"]
+
+
+def test_grid_point_of_the_wrong_corner():
+    corners = [dict(corner) for corner in crossings.every_corner()]
+    for corner in corners:
+        if corner["name"] == "sf_res_high":
+            corner["res"] = "low"
+    assert crossings.grid_errors(corners) == ["sf_res_high: not sf at 27 C with high passives"]
+    corners = [corner for corner in corners if corner["name"] != "ff_cold"]
+    assert "ff_cold: no such corner" in crossings.grid_errors(corners)
+
+
+def test_subset_of_crossings():
+    plan = crossings.chosen(crossings.every_corner(), ["sf_res_high", "fs_res_low"])
+    assert [corner["name"] for corner, _ in plan] == ["sf_res_high", "fs_res_low"]
+    with pytest.raises(ValueError):
+        crossings.chosen(crossings.every_corner(), ["nokit_res_low"])
 
 
 def test_log_end_of_a_failed_deck(tmp_path):
@@ -202,3 +240,75 @@ def test_row_parameter_of_another_corner_is_unread():
     run = crossings.parse(text, "repower", "ss_hot", 0)
     assert any(failure.startswith("unread line: repower ff_cold") for failure in run.failures)
     assert run.outcome() == "run failed"
+
+
+# ------------------------------------------------------------------------------
+# Trim
+# ------------------------------------------------------------------------------
+
+
+def test_code_from_seven_trim_lines():
+    run = parse("trip_seven_lines.txt", "trip", "tt", 0)
+    assert run.failures == []
+    assert run.figures["code_end"] == "81"
+    assert crossings.trip_code(run.figures) == (81, None)
+
+    figures = dict(run.figures, code="80")
+    assert crossings.trip_code(figures) == (None, "code 80 printed, 81 on the trim lines")
+    figures = {name: value for name, value in run.figures.items()
+               if not re.fullmatch(r"b\d", name)}
+    assert crossings.trip_code(figures) == (81, None)
+
+
+def test_six_trim_lines_give_no_code():
+    run = parse("trip_ss_res_low.txt", "trip", "ss_res_low", 0)
+    assert crossings.trip_code(run.figures) == (None, "code read from 6 trim lines")
+
+
+def test_trim_row():
+    trip = parse("trip_seven_lines.txt", "trip", "tt", 0)
+    room = parse("room_tt.txt", "room", "tt", 0)
+    assert room.failures == []
+    row, problems = crossings.trim({"trip": trip, "room": room})
+    assert problems == []
+    assert (row["code"], row["spare_low"], row["spare_high"]) == (81, 81, 46)
+    assert row["room_mv"] == 213.25
+    assert row["trip_code"] == 81
+    assert (row["uv_fall"], row["uv_hyst_mv"], row["ov_rise"], row["ov_hyst_mv"]) == (
+        2.8798, 91.4, 3.8011, 90.8)
+
+
+def test_trim_of_a_six_line_trip():
+    trip = parse("trip_seven_lines.txt", "trip", "tt", 0)
+    trip.figures.pop("b6")
+    row, problems = crossings.trim({"trip": trip, "room": parse("room_tt.txt", "room", "tt", 0)})
+    assert row["code"] == 81
+    assert row["trip_code"] == "code read from 6 trim lines"
+    assert problems == []
+
+
+def test_trim_of_failed_and_disagreeing_runs():
+    trip = parse("trip_seven_lines.txt", "trip", "tt", 0)
+    room = parse("room_tt.txt", "room", "tt", 0)
+    room.figures["code"] = "82"
+    row, problems = crossings.trim({"trip": trip, "room": room})
+    assert problems == ["trip calibrated to 81, room to 82"]
+    assert row["spare_high"] == 45
+
+    failed = parse("current_failed.txt", "trip", "ss_hot", 1)
+    row, problems = crossings.trim({"trip": failed, "room": room})
+    assert "trip run failed" in problems
+    assert row["uv_fall"] == "run failed"
+    assert row["code"] == 82
+
+
+def test_record_of_the_trim():
+    runs = [parse("trip_seven_lines.txt", "trip", "tt", 0), parse("room_tt.txt", "room", "tt", 0)]
+    text, problems = crossings.record(runs, CORNERS, "abc1234", "2026-12-25", 2, schematic=True)
+    assert problems == []
+    assert "(``--schematic``)" in text
+    trim = text.split("2 Trim")[1].split("3 Summary")[0]
+    rows = [re.split(r"\s{2,}", line) for line in trim.splitlines()]
+    assert ["tt", "81", "81", "46", "2.8798", "91.4", "3.8011", "90.8", "213.2 (81)", "81"] in rows
+    assert ["tt", "27 C", "not run", "81 (213)", "not run"] in rows
+    assert "No crossing of this run ran every bench." in text

@@ -101,7 +101,7 @@ with d_cosim and vlnggen, Verilator, Icarus Verilog and the sky130A kit under
 | `make trip` | installs the packages, builds the logic and runs the trip bench at tt, printing the trips and the calibrated code |
 | `make test` | installs the packages, runs the tests and `signoff run` on every configuration in `signoff/` |
 | `make layout` | draws the core into `build/gds/uvov_core.gds`; `python layout/uvov_core.py --png doc/layout.png` also plots it |
-| `make crossings` | runs each bench once at the six crossings of process, temperature, rail, vccd and passives, outside CI, and writes `doc/crossings.rst` |
+| `make crossings` | runs the trip and room benches once at each crossing of the trim grid (every process with low, typical and high passives at 27 C, ss and ff at -40 and 125 C) and every bench at six crossings of process, temperature, rail, vccd and passives, outside CI, and writes `doc/crossings.rst` |
 | `make records` | runs the long sweeps outside CI (linearity, drift after trim, calibration spread, noise, rail current by branch, the loop and step waveforms), writes `doc/records.rst` and draws the datasheet's plots |
 
 `bash .ci/run` is what CI runs: it installs the packages, prints
