@@ -382,10 +382,16 @@ def core_lines(code, rail="3.3"):
             f".include {CORE}"]
 
 
-def core_deck(code=MID_CODE, start=RAIL_START, steps=RAIL_STEPS, over=False, title=None):
+def core_deck(code=MID_CODE, start=RAIL_START, steps=RAIL_STEPS, over=False, title=None,
+              step=RAIL_STEP):
+    # A negative step searches down from inside the window, where out first
+    # rises at the UV trip. At high codes the window opens again at low
+    # rails, so a search up from there would find no edge.
     lines = title or head(f"core and bias, trips at code {code}")
     lines = lines + core_lines(code) + [".control", "set num_threads=1", "set numdgt=12"]
-    lines += defaults("uv") + edge_search("vrail", start, RAIL_STEP, steps, "uv") + report("uv")
+    lines += defaults("uv") + edge_search("vrail", start, step, steps, "uv",
+                                          sense=1 if step > 0 else -1)
+    lines += report("uv")
     if over:
         # from inside the window upwards, the first rise of out is the OV trip
         lines += defaults("ov")
@@ -396,10 +402,11 @@ def core_deck(code=MID_CODE, start=RAIL_START, steps=RAIL_STEPS, over=False, tit
 
 
 def core_trips(folder, code, start=RAIL_START, steps=RAIL_STEPS, over=False, title=None,
-               name=None):
+               name=None, step=RAIL_STEP):
     """UV and, with over, OV trips at a code; None where no edge was found."""
     names = figures_of("uv") + (figures_of("ov") if over else [])
-    log = simulate(folder, name or f"core_{code}", core_deck(code, start, steps, over, title))
+    log = simulate(folder, name or f"core_{code}",
+                   core_deck(code, start, steps, over, title, step))
     values = printed(log, names)
     trips = {"uv": bracketed(values, "uv")}
     if over:

@@ -13,8 +13,9 @@ import extract
 from uvov_model import CODES, TARGET_V, ModelError, calibrated_code
 
 CHECK_CODES = (0, 32, 63, 64, 65, 96, 127)
-UV_START    = 2.4         # transistor rail search, V
-UV_STEPS    = 100         # up to 4.4 V
+UV_START    = 3.3         # transistor rail search, down from inside the window, V
+UV_STEP     = -0.02
+UV_STEPS    = 45          # down to 2.4 V
 RECORD      = "record.json"
 NOISE_BAND  = (1.0, 1e9)  # Hz
 GAIN_AT     = 10.0        # Hz
@@ -35,9 +36,9 @@ def linearity(folder):
             trips.append(None)
             notes.append(str(error))
 
-    # A code whose window the clamp has shut has no transistor trip, so its
-    # entry stays None and the record says so.
-    measured = {code: extract.core_trips(folder, code, UV_START, UV_STEPS)["uv"]
+    # A code with no edge from 3.3 V down to 2.4 V has no transistor trip, so
+    # its entry stays None and the record says so.
+    measured = {code: extract.core_trips(folder, code, UV_START, UV_STEPS, step=UV_STEP)["uv"]
                 for code in CHECK_CODES}
 
     steps = [1e3 * (trips[code] - trips[code + 1]) for code in range(CODES - 1)
@@ -69,7 +70,7 @@ def kept_code():
 def drift(folder):
     code = kept_code()
     model = extract.fit(folder, over=True)
-    measured = extract.core_trips(folder, code, UV_START, UV_STEPS, over=True)
+    measured = extract.core_trips(folder, code, UV_START, UV_STEPS, over=True, step=UV_STEP)
     missing = [name for name, value in measured.items() if value is None]
     if missing:
         raise extract.SimulationError(f"code {code}: no {' or '.join(missing)} edge on the transistors")
@@ -154,7 +155,7 @@ def noise(folder):
     for variant, title in (("extracted", extract.head), ("schematic", schematic_head)):
         lines = title(f"core and bias, noise at the UV trip, code {code}")
         # the edge is found on the same netlist, so the op sits on it
-        trip = extract.core_trips(folder, code, UV_START, UV_STEPS, title=lines,
+        trip = extract.core_trips(folder, code, UV_START, UV_STEPS, title=lines, step=UV_STEP,
                                   name=f"edge_{variant}")["uv"]
         if trip is None:
             raise extract.SimulationError(f"code {code}: no UV edge on the {variant} core")

@@ -243,11 +243,12 @@ def linearity_section(data):
     lines += paragraph(
         "The transistor trips below check the model. Each is the rail at "
         "which the detector's output crosses half the rail, found by "
-        "operating points bisected to 5 uV, with the core extracted "
-        "(capacitance only) and fed by the bias block. The error is the "
-        "model less the transistors. A trip of none means that no edge was "
-        "found for a rail from 2.4 to 4.4 V, because the clamp has shut the "
-        "window at that code or the detector already conducts at 2.4 V.")
+        "operating points stepped down from 3.3 V and bisected to 5 uV, with "
+        "the core extracted (capacitance only) and fed by the bias block. The "
+        "error is the model less the transistors. A trip of none means that "
+        "no edge was found from 3.3 V down to 2.4 V, because the trip lies "
+        "above 3.3 V, the clamp has shut the window, or the window stays open "
+        "down to 2.4 V.")
     lines += table(["Corner", "Code", "Transistors (V)", "Model (V)", "Error (mV)"], checks)
 
     lines += paragraph("The model's trip at every code and its step to the next code "
