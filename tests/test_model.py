@@ -243,6 +243,19 @@ def test_core_run_without_an_edge_fails(monkeypatch, tmp_path):
     assert extract.core_trip(tmp_path) == 3.1
 
 
+def test_core_deck_drives_seven_trim_lines_and_searches_both_ways():
+    lines = extract.core_deck(code=81, title=["core at code 81"])
+    core = next(line for line in lines if line.startswith("xcore"))
+    # code 81 is 1010001, and every trim_n line is the inverse of its trim_p
+    assert core.split()[9:23] == ["vdd", "0", "vdd", "0", "0", "0", "vdd",
+                                  "0", "vdd", "0", "vdd", "vdd", "vdd", "0"]
+    assert "let excess = 1 * (v(out) - 0.5 * v(vdd))" in lines
+
+    falling = extract.core_deck(code=81, start=3.3, step=-0.02, title=["core at code 81"])
+    assert "let excess = -1 * (v(out) - 0.5 * v(vdd))" in falling
+    assert "let hi = lo + -0.02" in falling
+
+
 def test_failed_simulation_raises(tmp_path):
     lines = ["broken deck", f".include {tmp_path / 'nowhere.spice'}", "vx a 0 1", "rx a 0 1k",
              ".control", "op", ".endc"]
