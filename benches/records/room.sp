@@ -1,6 +1,6 @@
-room: U's room under X in the last trial of the search
+room: U's room under X in the search's last trial
 * ------------------------------------------------------------------------------
-* room.sp  U's room under X in the last trial of the search
+* room.sp  U's room under X in the search's last trial
 * ------------------------------------------------------------------------------
 * The start of the trip bench alone: a 1 us ramp, enable at 3.0 V and the
 * search. X and U are read 0.3 us before ready rises, in the last trial,
