@@ -377,6 +377,7 @@ def mim(x0, y0, side, top, bottom):
 # Rows
 # ------------------------------------------------------------------------------
 GAP = 1.2          # diffusion to diffusion in a row
+RING_GAP = 2.0     # tap ring to tap ring, side by side
 
 
 def part(name, w, nets=None):
@@ -385,27 +386,27 @@ def part(name, w, nets=None):
     return (model, nets or n, w, l)
 
 
-def fet_row(y0, items, kind):
-    """FETs bottom-aligned at y0 inside one tap ring; items (device, nf) or
-    (device, nf, "flip")."""
-    x = X0 + 1.5
+def fet_row(x0, y0, items, kind):
+    """FETs bottom-aligned at y0 inside one tap ring from x0; items (device,
+    nf) or (device, nf, "flip"). Returns the ring's right edge and top."""
+    x = x0 + 1.5
     top = 0
     for item in items:
         spec = DEV[item[0]] if isinstance(item[0], str) else item[0]
         x = mos(x, y0, spec, item[1], flip=len(item) > 2) + GAP
         top = max(top, spec[2] / item[1])
-    x0, x1 = X0, x - GAP + 0.9
+    x1 = x - GAP + 0.9
     y1 = y0 + top + GATE_TOP + 0.6
     if kind != "p":
         # one HV N implant over the row; per device they would sit too close
-        rect("hvntm", X0 + 1.315, y0 - 0.185, x - GAP + 0.185, y0 + top + 0.185)
+        rect("hvntm", x0 + 1.315, y0 - 0.185, x - GAP + 0.185, y0 + top + 0.185)
     net = "vdd" if kind == "p" else "vss"
     ring(x0, y0 - 1.2, x1, y1, kind, net, x0 + 0.145)
     grow = 0.33 if kind == "p" else 0.185
     rect("hvi", x0 - grow, y0 - 1.2 - grow, x1 + grow, y1 + grow)
     if kind == "p":
         rect("nwell", x0 - grow, y0 - 1.2 - grow, x1 + grow, y1 + grow)
-    return y1 + grow
+    return x1 + grow, y1 + grow
 
 
 def res_row(y0, strips):
@@ -444,11 +445,12 @@ FINGER = 20.0      # widest finger of a device found from the netlist
 # Native row. The clamp unit sits on the four detector units' centroid, M2
 # beside them, with one orientation and a dummy at each end, since the
 # clamp's match to the detector's density sets the OV trip. The follower
-# stands apart.
+# stands apart with its cascode, facing down so that its drain meets the
+# cascode's source in the channel below.
 NAT_DUMMY = part("xdet_xm1a", 16, ["vss", "vss", "vss", "vss"])
 ROW_NATIVE = [(NAT_DUMMY, 1), ("xdet_xm1a", 1), ("xdet_xm1b", 1), ("xclp_xc", 1),
               ("xdet_xm1c", 1), ("xdet_xm1d", 1), ("xdet_xm2", 1), (NAT_DUMMY, 1),
-              ("xfol_xf", 1)]
+              ("xfol_xf", 1, "flip"), ("xfol_xfc", 1)]
 
 # Unit row. The L sink is split into halves placed ABBA about its own
 # centre, beside the detector, with a dummy at each end. The nine
@@ -467,13 +469,13 @@ ROW_UNITS = ([(UNIT_DUMMY, 1), (part("xdet_xnd", 20), 1), (part("xdet_xns", 19.2
 def detector(kind, known, down=()):
     """The detector's devices of one kind, the known ones in the order that
     their wiring was tuned for, then any others in netlist order. A device
-    whose gate is in down faces down."""
+    whose gate or drain is in down faces down."""
     placed = {k for row in (ROW_NATIVE, ROW_UNITS) for k, *_ in row if isinstance(k, str)}
     found = [k for k in DEV if k.startswith("xdet_") and DEV[k][0] == kind
              and k not in placed and k not in SINK]
     found.sort(key=lambda k: known.index(k) if k in known else len(known))
-    return [(k, math.ceil(DEV[k][2] / FINGER)) + (("flip",) if DEV[k][1][1] in down else ())
-            for k in found]
+    return [(k, math.ceil(DEV[k][2] / FINGER))
+            + (("flip",) if set(DEV[k][1][:2]) & set(down) else ()) for k in found]
 
 
 # Small NMOS row: the detector's devices over the native row, then the
@@ -489,14 +491,19 @@ ROW_SMALL = (detector("nfet_g5v0d10v5", ["xdet_xmc", "xdet_xsw", "xdet_xnrc", "x
 ROW_SWITCH = ([(k, 4) for k in DEV if re.fullmatch(r"xdiv_xs[ud][0-9h]", k)]
               + [("xdiv_xnr", 4)])
 
+# Native catches, in a ring of their own left of the PMOS row, so that c and
+# dp meet them in the channel below and vdd and pcas in the one above.
+ROW_CATCH = [("xdet_xdk", 1), ("xdet_xck", 1)]
+
 # PMOS row, one well on the rail, the detector's load first. Its load
 # diode, comparator copy, L-sink copy and gain PMOS face down, so dp, c and
-# out stay in the one channel below, next to their NMOS; so does any PMOS
-# driven from those nets.
-FACING_DOWN = ("xdet_dp", "xdet_c", "out")
+# out stay in the one channel below, next to their NMOS. So do any PMOS
+# driven from those nets and the two cascodes that drive dp and kd, whose
+# sources dm and km then climb short spines.
+FACING_DOWN = ("xdet_dp", "xdet_c", "out", "xdet_kd")
 ROW_PMOS = (sorted(detector("pfet_g5v0d10v5",
-                            ["xdet_xpd", "xdet_xpc", "xdet_xpk", "xdet_xgp", "xdet_xcgc",
-                             "xdet_xcgp", "xdet_xcb", "xdet_xcbc", "xdet_xlgp", "xdet_xlim"],
+                            ["xdet_xgp", "xdet_xpc", "xdet_xpd", "xdet_xpdc", "xdet_xpk",
+                             "xdet_xpkc", "xdet_xcgc", "xdet_xcgp", "xdet_xcb", "xdet_xcbc", "xdet_xlgp", "xdet_xlim"],
                             FACING_DOWN), key=lambda item: len(item) < 3)
             + [("xfol_xpr", 1), ("xfol_xpl", 1), ("xdiv_xpt", 2)])
 
@@ -579,19 +586,26 @@ def divider_row():
 
 
 # The clamp's tap (A over B) follows the divider with its own centre and
-# dummies.
-CLAMP = "AABAAABAABAAABAA"
-CLAMP_UNITS = {"A": [f"xclp_xrt{i}" for i in range(1, 13)],
-               "B": [f"xclp_xrb{i}" for i in range(1, 5)]}
+# dummies. Its 13 and 3 units are both odd, so no mirrored order exists. A
+# dummy (-) holds the centre, and B sits 5 and 2 columns left of it and 7
+# right, which puts both centroids on the centre.
+CLAMP = "AAABAABA-AAAAAABA"
+CLAMP_UNITS = {"A": [k for k in DEV if re.fullmatch(r"xclp_xrt\d+", k)],
+               "B": [k for k in DEV if re.fullmatch(r"xclp_xrb\d+", k)]}
 
 
 def array_strips():
     unit = DEV[TOP[0]][3]
     clamp_unit = DEV[CLAMP_UNITS["A"][0]][3]
     dummy, clamp_dummy = (unit, "vss", "vss", None), (clamp_unit, "vss", "vss", None)
-    tap = {k: chain(v) for k, v in CLAMP_UNITS.items()}
+    assert all(CLAMP.count(k) == len(v) for k, v in CLAMP_UNITS.items()), "clamp order"
+
+    # B starts on the side where A ends, so vm stays on one side
+    tap = {"A": chain(CLAMP_UNITS["A"]),
+           "B": chain(CLAMP_UNITS["B"], first_up=len(CLAMP_UNITS["A"]) % 2 == 0)}
     return ([dummy] + divider_row() + [dummy, clamp_dummy]
-            + [tap[letter].pop(0) for letter in CLAMP] + [clamp_dummy])
+            + [clamp_dummy if letter == "-" else tap[letter].pop(0) for letter in CLAMP]
+            + [clamp_dummy])
 
 
 # Capacitors, top plate first; the 1 pF at a sits over the detector's
@@ -623,27 +637,30 @@ def jumpers(groups, side):
 
 
 ROWS = [
-    ("fet", ROW_NATIVE, "n"),
-    ("fet", ROW_UNITS, "n"),
-    ("fet", ROW_SMALL, "n"),
-    ("fet", ROW_PMOS, "p"),
-    ("fet", ROW_SWITCH, "n"),
+    ("fet", (ROW_NATIVE, "n")),
+    ("fet", (ROW_UNITS, "n")),
+    ("fet", (ROW_SMALL, "n")),
+    ("fet", (ROW_CATCH, "n"), (ROW_PMOS, "p")),
+    ("fet", (ROW_SWITCH, "n")),
     ("res", array_strips),
     ("cap",),
 ]
+
+# Jumper tracks of the array. R_XU's one joint spans R_L's, so it has a
+# track of its own.
+UNIT_GROUPS = [TOP + CLAMP_UNITS["A"], UL + CLAMP_UNITS["B"], LOW, XU]
 
 # Channel track order, from the bottom of the channel below each row. nbias
 # and ncas lie beside ground-referred lines and pbias and pcas beside the
 # rail, since charge coupled from moving nets shifts every mirror. The gain
 # node c sits next to a bias line and away from hyst and out, since every
 # femtofarad from c to a moving net is multiplied by the gain stage.
-UNIT_GROUPS = [TOP + CLAMP_UNITS["A"], UL + CLAMP_UNITS["B"], LOW + XU]
 ORDER = {
-    1: ["xdet_dn", "xdet_m2", "vss", "a", "xfol_fd", "u"],
+    1: ["xdet_dn", "xdet_m2", "vss", "a", "xfol_fd", "dcas"],
     2: ["nbias", "vss", "xdet_lgs", "xdet_kd", "l", "xfol_rd", "xfol_sd"],
-    3: ["ncas", "xdet_cg", "xdet_cr", "vdd", "hyst", "a", "xdet_dn", "xfol_pref",
-        "xdet_lg", "xdet_dcas", "xdet_nc1", "xdet_c", "xdet_dp", "out"],
-    4: ["vdd", "pbias", "pcas", "xdet_cgp", "xdet_cb", "xdet_lg", "xdet_dp"],
+    3: ["ncas", "xdet_cg", "xdet_cr", "vdd", "pcas", "hyst", "a", "xdet_dn", "xfol_pref",
+        "xdet_lg", "dcas", "xdet_nc1", "xdet_c", "xdet_dp", "out"],
+    4: ["vdd", "pbias", "pcas", "xdet_cgp", "xdet_cb", "xdet_lg"],
     5: jumpers(UNIT_GROUPS, -1),
     6: jumpers(UNIT_GROUPS, +1),
 }
@@ -651,15 +668,20 @@ ORDER = {
 # Spines. The detector's nets climb at the nearest free column beside their
 # own pins, since each femtofarad on them slows the flag; dp, c and out need
 # none, as their PMOS face down. Node a climbs beside the native row to its
-# capacitor. Other nets climb at the right margin.
-LOCAL = ["xdet_dn", "xdet_m2", "xdet_cr", "xdet_kd", "xdet_cg", "xdet_nc1", "xdet_dcas",
-         "xdet_cgp", "xdet_lg", "xdet_cb", "xfol_pref", "xfol_fd", "a"]
+# capacitor, and pcas beside its cascodes, which keeps its track in the
+# detector's channel short. Other nets climb at the right margin.
+LOCAL = ["xdet_dn", "xdet_m2", "xdet_cr", "xdet_kd", "xdet_cg", "xdet_nc1", "dcas",
+         "xdet_cgp", "xdet_lg", "xdet_cb", "xfol_pref", "xfol_fd", "a", "pcas"]
 MARGIN = ["vss", "vdd"]
 
 
 def draw_row(row, y):
     if row[0] == "fet":
-        return fet_row(y + 1.2, row[1], row[2])
+        x, top = X0, 0
+        for items, kind in row[1:]:
+            x, y1 = fet_row(x, y + 1.2, items, kind)
+            x, top = x + RING_GAP, max(top, y1)
+        return top
     if row[0] == "res":
         return res_row(y, row[1]())
     return cap_row(y)

@@ -141,3 +141,14 @@ def test_clamp_sits_on_the_detector_centroid(drawn):
     detector, clamp = columns("xdet_xm1a"), columns("xclp_xc")
     assert len(detector) == 4 and len(clamp) == 1
     assert sum(detector) / 4 == pytest.approx(clamp[0], abs=0.01)
+
+
+def test_clamp_tap_groups_share_the_tap_centre(drawn):
+    module, placed = drawn
+    at = {device: x for device, x, y, l in module.STRIPS if device}
+    tap = module.CLAMP_UNITS["A"] + module.CLAMP_UNITS["B"]
+    clamp_l = module.DEV[tap[0]][3]
+    columns = [x for device, x, y, l in module.STRIPS if l == clamp_l]
+    centre = (min(columns) + max(columns)) / 2
+    for names in module.CLAMP_UNITS.values():
+        assert sum(at[k] for k in names) / len(names) == pytest.approx(centre, abs=0.01), names
