@@ -388,13 +388,14 @@ def part(name, w, nets=None):
 
 def fet_row(x0, y0, items, kind):
     """FETs bottom-aligned at y0 inside one tap ring from x0; items (device,
-    nf) or (device, nf, "flip"). Returns the ring's right edge and top."""
+    nf) with "flip" or "top" after them, the latter for a device raised to
+    the row's top. Returns the ring's right edge and top."""
+    specs = [DEV[item[0]] if isinstance(item[0], str) else item[0] for item in items]
+    top = max(spec[2] / item[1] for spec, item in zip(specs, items))
     x = x0 + 1.5
-    top = 0
-    for item in items:
-        spec = DEV[item[0]] if isinstance(item[0], str) else item[0]
-        x = mos(x, y0, spec, item[1], flip=len(item) > 2) + GAP
-        top = max(top, spec[2] / item[1])
+    for spec, item in zip(specs, items):
+        lift = top - snap(spec[2] / item[1]) if "top" in item[2:] else 0
+        x = mos(x, y0 + lift, spec, item[1], flip="flip" in item[2:]) + GAP
     x1 = x - GAP + 0.9
     y1 = y0 + top + GATE_TOP + 0.6
     if kind != "p":
@@ -466,23 +467,30 @@ ROW_UNITS = ([(UNIT_DUMMY, 1), (part("xdet_xnd", 20), 1), (part("xdet_xns", 19.2
              + [(UNIT_DUMMY, 1)])
 
 
-def detector(kind, known, down=()):
+def detector(kind, known, down=(), high=()):
     """The detector's devices of one kind, the known ones in the order that
     their wiring was tuned for, then any others in netlist order. A device
-    whose gate or drain is in down faces down."""
+    whose gate or drain is in down faces down, and one whose drain is in
+    high sits at the row's top."""
     placed = {k for row in (ROW_NATIVE, ROW_UNITS) for k, *_ in row if isinstance(k, str)}
     found = [k for k in DEV if k.startswith("xdet_") and DEV[k][0] == kind
              and k not in placed and k not in SINK]
     found.sort(key=lambda k: known.index(k) if k in known else len(known))
-    return [(k, math.ceil(DEV[k][2] / FINGER))
-            + (("flip",) if set(DEV[k][1][:2]) & set(down) else ()) for k in found]
+    items = []
+    for k in found:
+        drain, gate = DEV[k][1][:2]
+        items.append((k, math.ceil(DEV[k][2] / FINGER)) + ("flip",) * bool({drain, gate} & set(down))
+                     + ("top",) * (drain in high))
+    return items
 
 
 # Small NMOS row: the detector's devices over the native row, then the
-# follower's cascodes.
+# follower's cascodes. The NMOS that drive dp, c and out sit at the row's
+# top, so their drains reach the channel above on short stubs, since a
+# femtofarad more on c slows both flag edges by several ns.
 ROW_SMALL = (detector("nfet_g5v0d10v5", ["xdet_xmc", "xdet_xsw", "xdet_xnrc", "xdet_xgn",
                                          "xdet_xnr", "xdet_xcgd", "xdet_xlgc", "xdet_xcd1",
-                                         "xdet_xcd2"])
+                                         "xdet_xcd2"], high=("xdet_dp", "xdet_c", "out"))
              + [("xfol_xsc", 2), ("xfol_xrc", 1)])
 
 # Switch row under the array: the trim switches in ladder order, as the
@@ -653,13 +661,14 @@ UNIT_GROUPS = [TOP + CLAMP_UNITS["A"], UL + CLAMP_UNITS["B"], LOW, XU]
 # Channel track order, from the bottom of the channel below each row. nbias
 # and ncas lie beside ground-referred lines and pbias and pcas beside the
 # rail, since charge coupled from moving nets shifts every mirror. The gain
-# node c sits next to a bias line and away from hyst and out, since every
-# femtofarad from c to a moving net is multiplied by the gain stage.
+# node c sits between two bias lines and away from hyst, dp and out, since
+# every femtofarad from c to a net that moves against it counts double or
+# more.
 ORDER = {
     1: ["xdet_dn", "xdet_m2", "vss", "a", "xfol_fd", "dcas"],
     2: ["nbias", "vss", "xdet_lgs", "xdet_kd", "l", "xfol_rd", "xfol_sd"],
     3: ["ncas", "xdet_cg", "xdet_cr", "vdd", "pcas", "hyst", "a", "xdet_dn", "xfol_pref",
-        "xdet_lg", "dcas", "xdet_nc1", "xdet_c", "xdet_dp", "out"],
+        "xdet_lg", "dcas", "xdet_c", "xdet_nc1", "xdet_dp", "out"],
     4: ["vdd", "pbias", "pcas", "xdet_cgp", "xdet_cb", "xdet_lg"],
     5: jumpers(UNIT_GROUPS, -1),
     6: jumpers(UNIT_GROUPS, +1),
