@@ -195,13 +195,18 @@ def wire(spines, local):
     def tracks(net):
         return [key for key in span if key[1] == net]
 
+    def apart(sx, lo, hi, ox, olo, ohi):
+        """Two spines keep their spacing, met3 pads included, end to end as
+        well as side by side."""
+        return abs(ox - sx) > SPINE + 0.399 or hi + 0.5 <= olo or ohi + 0.5 <= lo
+
     def clear(net, sx, drawn):
         """A spine of net at sx, its track runs and pads, meet nothing."""
         keys = tracks(net)
         ys = [span[k][0].y(net) for k in keys]
         lo, hi = min(ys) - 0.2, max(ys) + 0.2
         for other, ox, olo, ohi in drawn:
-            if other != net and abs(ox - sx) < SPINE + 0.3 and hi > olo and ohi > lo:
+            if other != net and not apart(sx, lo, hi, ox, olo, ohi):
                 return False
         for ty in ys:
             for other, oside, ox, olo, ohi in stubs:
@@ -252,8 +257,7 @@ def wire(spines, local):
             continue
         lo, hi = min(ys) - 0.2, max(ys) + 0.2
         for other, ox, olo, ohi in drawn:
-            assert abs(ox - sx) >= SPINE + 0.3 or hi <= olo or ohi <= lo, \
-                f"spine of {net} meets {other}"
+            assert apart(sx, lo, hi, ox, olo, ohi), f"spine of {net} meets {other}"
         drawn.append((net, sx, lo, hi))
         rect("met4", sx - SPINE / 2, lo, sx + SPINE / 2, hi)
         for ty in ys:
