@@ -665,9 +665,9 @@ UNIT_GROUPS = [TOP + CLAMP_UNITS["A"], UL + CLAMP_UNITS["B"], LOW, XU]
 # Channel track order, from the bottom of the channel below each row. nbias
 # and ncas lie beside ground-referred lines and pbias and pcas beside the
 # rail, since charge coupled from moving nets shifts every mirror. The gain
-# node c sits between two bias lines and away from hyst, dp and out, since
-# every femtofarad from c to a net that moves against it counts double or
-# more.
+# node c takes the top track, beside a bias line and next to its PMOS pins,
+# away from hyst, dp and out, since every femtofarad on c slows the flag and
+# one to a net that moves against it counts double or more.
 ORDER = {
     1: ["xdet_dn", "xdet_m2", "vss", "a", "xfol_fd", "dcas"],
     2: ["nbias", "vss", "xdet_lgs", "xdet_kd", "l", "xfol_rd", "xfol_sd"],
