@@ -483,8 +483,8 @@ def detector(kind, known, down=(), high=()):
     items = []
     for k in found:
         drain, gate = DEV[k][1][:2]
-        items.append((k, math.ceil(DEV[k][2] / FINGER)) + ("flip",) * bool({drain, gate} & set(down))
-                     + ("top",) * (drain in high))
+        options = ("flip",) * bool({drain, gate} & set(down)) + ("top",) * (drain in high)
+        items.append((k, math.ceil(DEV[k][2] / FINGER)) + options)
     return items
 
 
@@ -515,7 +515,8 @@ ROW_CATCH = [("xdet_xdk", 1), ("xdet_xck", 1)]
 FACING_DOWN = ("xdet_dp", "xdet_c", "out", "xdet_kd")
 ROW_PMOS = (sorted(detector("pfet_g5v0d10v5",
                             ["xdet_xgp", "xdet_xpc", "xdet_xpd", "xdet_xpdc", "xdet_xpk",
-                             "xdet_xpkc", "xdet_xcgc", "xdet_xcgp", "xdet_xcb", "xdet_xcbc", "xdet_xlgp", "xdet_xlim"],
+                             "xdet_xpkc", "xdet_xcgc", "xdet_xcgp", "xdet_xcb", "xdet_xcbc",
+                             "xdet_xlgp", "xdet_xlim"],
                             FACING_DOWN), key=lambda item: len(item) < 3)
             + [("xfol_xpr", 1), ("xfol_xpl", 1), ("xdiv_xpt", 2)])
 
