@@ -599,10 +599,10 @@ def divider_row():
 
 
 # The clamp's tap (A over B) follows the divider with its own centre and
-# dummies. Its 13 and 3 units are both odd, so no mirrored order exists. A
+# dummies. Its 15 and 3 units are both odd, so no mirrored order exists. A
 # dummy (-) holds the centre, and B sits 5 and 2 columns left of it and 7
 # right, which puts both centroids on the centre.
-CLAMP = "AAABAABA-AAAAAABA"
+CLAMP = "AAAABAABA-AAAAAABAA"
 CLAMP_UNITS = {"A": [k for k in DEV if re.fullmatch(r"xclp_xrt\d+", k)],
                "B": [k for k in DEV if re.fullmatch(r"xclp_xrb\d+", k)]}
 
@@ -745,7 +745,7 @@ def draw():
 
 PORTS = re.search(r"\.subckt uvov_core ([^\n]*)",
                   re.sub(r"\n\+", " ", (ROOT / "cells" / "uvov_core.spice").read_text())
-                  ).group(1).split() + ["u"]
+                  ).group(1).split() + ["u", "x"]
 
 
 def labels(spines):
