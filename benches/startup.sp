@@ -18,6 +18,10 @@ ven   en_b     0 {vlogic}
 
 .include $ROOT/benches/uvov_harness.spice
 
+* en stays low, so the logic holds its reset state and its clock is stopped
+* after one pulse, which keeps the 1.5 ms run short.
+.param clock_pulses = 1
+
 .control
 set num_threads=1
 save v(xtop.xbias.nsrc)

@@ -180,8 +180,8 @@ def netlist():
     top = max(BITS) + 1
 
     ports = ["vdd", "vss", "vref", "x", "u", "l", "cal", "cal_n", "hyst", "hyst_n"]
-    ports += [f"trim_p{bit}" for bit in BITS]
-    ports += [f"trim_n{bit}" for bit in BITS]
+    ports += [f"trim_p{bit}" for bit in range(6, -1, -1)]  # every line the logic drives
+    ports += [f"trim_n{bit}" for bit in range(6, -1, -1)]
 
     rtop, upper, lower, fixed = [], [], [], []
     units(rtop, "xrt", "t", "x", plan["n_top"], unit_l, "Rtop")

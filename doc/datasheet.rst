@@ -349,40 +349,45 @@ uvov_lsup       1.8 V to rail level shifter, both polarities
 ========
 
 The core (divider, follower, clamp and detector) is drawn by
-layout/uvov_core.py and measures 168.9 by 378.1 um, 63,855 um2 by the
+layout/uvov_core.py and measures 287.2 by 290.9 um, 83,561 um2 by the
 sign-off's LVS figure. The blocks outside it (bias, flag and level shifters)
-are schematics with estimated wire loads. The drawing has eight rows, shown
+are schematics with estimated wire loads. The drawing has seven rows, listed
 below from the bottom.
 
-=============  ================================================================
-Row            Contents
-=============  ================================================================
-native         M1's four units, M2 and the clamp unit in one orientation with a
-               dummy at each end, then the follower, in one guard ring
-unit NMOS      the L sink as ABBA halves, then the nine drain-limit units
-               alternating with the eight sinks about one centre, dummies at
-               both ends
-small NMOS     the detector's load, reference and gain devices over the native
-               row, and the follower's cascodes
-PMOS           the detector's load mirror and limit, the follower's mirror and
-               the calibration switch, in one well; the load diode, its copies
-               and the gain PMOS face down, next to their NMOS
-switches       the fourteen trim switches in ladder order and the reference
-               switch
-unit array     26 Rtop, 9 R_UL and 4 R_L units interleaved about one centre
-               with R_XU and R_UL's piece beside it, then the clamp's 12 over 4
-               units about their own centre, dummies between and at both ends
-trim           the fourteen trim segments in ladder order
-capacitors     the 1 pF at a over the detector's column, then the four divider
-               capacitors
-=============  ================================================================
+==============  ===============================================================
+Row             Contents
+==============  ===============================================================
+native          M1's four units, M2 and the clamp unit in one orientation with a
+                dummy at each end, then the follower facing down and its native
+                cascode, in one guard ring
+unit NMOS       the L sink as ABBA halves, then the nine drain-limit units
+                alternating with the eight sinks about one centre, dummies at
+                both ends
+small NMOS      the detector's load, reference and gain devices, those driving
+                dp, c and out at the row's top, and the follower's cascodes
+PMOS            the two native catches in a guard ring of their own, then one
+                well with the detector's load mirror, cascodes, limit and
+                cascode bias, the follower's mirror and the calibration switch;
+                the load diode, its copies, their cascodes and the gain PMOS
+                face down
+switches        the sixteen trim switches in ladder order and the reference
+                switch
+unit array      58 Rtop, 2 R_XU, 18 R_UL and 6 R_L units and the trim strips in
+                mirrored pairs of columns about one centre, then the clamp's 15
+                over 3 units about a centre dummy, dummies between and at both
+                ends
+capacitors      the 1 pF at a over the detector's column, then the four divider
+                capacitors
+==============  ===============================================================
 
 Each row has a channel below it with one met2 track a net. Pins reach their
-track on met1 from below and on met3 from above, and nets that span channels
-climb met4 spines, beside the detector for its own nets and for a. DRC is
-clean in the kit's KLayout deck and in Magic, and LVS matches 142 devices
-and 24 ports (signoff/core.toml). The benches of the supervisor simulate the
-core as extracted, capacitance only.
+track on met1 from below and on met3 from above. Nets that span channels climb
+met4 spines, beside the detector for its own nets, a and pcas. DRC is clean in
+the kit's KLayout deck and in Magic, and LVS matches 213 devices and 26 ports
+(signoff/core.toml, run on commit 9b69797). The trim segments' share of the
+Rtop-to-string mismatch is 2.16 mV of UV trip at 3 sigma, computed by
+scripts/divider_match.py. The benches of the supervisor simulate the core
+as extracted, capacitance only.
 
 .. image:: layout.png
 

@@ -778,6 +778,78 @@ The UV trip after calibration lies near 1.2 V over kX, moved by four terms
 kX was then set to 0.4119, which puts the trip at tt at 2.8995 V without
 mismatch.
 
+2.39 Drawing the seven-bit divider
+----------------------------------
+
+Rtop, R_XU, R_UL and R_L are 58, 2, 18 and 6 units of one res_high_po strip,
+W 1.41 and L 20, so their ratios are set by count. Rtop's count sets the total
+at 481.7 kOhm. One code is sized at 535 Ohm so that the ladder takes what the
+units leave of kX, which is drawn as 0.41190. The rounding of R_UL places code
+64 2.4 codes from the code for 3.04 V, and the rounding of R_L sets kL at
+0.0608. cells/gen_divider.py tries unit lengths from 20 to 45.76 um and keeps
+the one with the fewest units that holds the total and the code within 3%, kL
+within 2% and the mid code within four codes. The large bits cannot be whole
+units, because every segment also carries its switch's 105 Ohm, so they are
+drawn as equal strips close to the unit's length. The first solution drawn had
+kX at 0.4148, and the second, with kX at 0.4119, had no unit length that met
+every freedom until the mid code moved to 3.04 V, since R_XU cannot fall below
+one unit.
+
+2.40 Trim segments in the unit array
+------------------------------------
+
+Every trim segment is split into an even number of equal strips, which sit in
+mirrored columns about the centre of the unit array. Every strip is centred on
+one line, so each segment, and each group of units, has its centroid at the
+array's centre. Only the two bit-0 segments, which are too short to halve,
+lie one column either side of the centre. The kit's res_high_po model gives a
+body mismatch of 0.0206 over the square root of W L, and a head mismatch of
+0.063 over the square root of W on the heads' resistance (345.83 Ohm per
+square over W + 0.155 um). The UV trip moves by V_UV (1 - kX) times the
+relative error of the string against Rtop. Over every code, the trim segments
+then give at most 2.16 mV of UV trip at 3 sigma, and Rtop against the whole
+string 4.64 mV. The kit models no gradient, and with the drawn centroids the
+string's centroid lies 3 nm from Rtop's, which is 0.05 uV of UV trip for a
+sheet gradient of 1% per mm (scripts/divider_match.py on commit 9b69797).
+Runs of 300 and 1500 repeated instances in ngspice at tt_mm gave 25.4 and
+13.17 Ohm for the unit and bit-0 strips of the first drawing against 26.3 and
+13.15 Ohm computed.
+
+2.41 Redrawn core
+-----------------
+
+The clamp's tap units are 15 over 3, both odd, so no mirrored order exists. A
+dummy holds the tap's centre, and B's units sit 5 and 2 columns left of it and
+7 right, which puts both centroids on the centre. The L sink has a dummy at
+both ends, and the clamp sits on the centroid of the four detector units with
+M2 at the end of the group. The follower's native cascode sits beside the
+follower, the two catches in a guard ring of their own left of the PMOS row,
+and the detector's PMOS cascodes face down beside their devices.
+
+The first complete drawing gave the OV flag 250.1 ns at ss_cold and the UV
+flag 252.4 ns at tt. Each net's wiring was removed in turn from the extracted
+netlist, and the delay bench was rerun. At ss_cold c's 14.5 fF accounted for
+53 ns (UV) and 108 ns (OV), the 95 fF of dp, dm, km and kd for 19 and 60 ns,
+and out's 6.8 fF for 5 and 25 ns. The NMOS that drive dp, c and out were
+raised to the top of the small NMOS row, and c was given the top track of the
+detector's channel, next to its PMOS pins, which brought c to 9.9 fF. Two
+spines in one column on adjacent tracks met end to end, which gave a met4
+spacing error and an LVS short, because the spine check ignored the met3
+pads, and spines now keep 0.5 um apart end to end, pads included. With 58
+Rtop units the first unit's rail end moved to its lower head, so the planted
+layout fault now takes Rtop's rail-end net from the netlist.
+
+The drawn core measures 287.2 by 290.9 um, 83,561 um2 by the LVS figure,
+against 168.9 by 378.1 um before, and carries 4019 fF of wiring. DRC and LVS
+are clean with 213 devices and 26 ports, and the core's row, the UV trip at
+code 64, reads 3.0367 to 3.2258 V over tt, ss_cold and ff_hot (signoff run of
+signoff/core.toml on commit 9b69797). The delay bench on the extracted core
+reads 149.1, 162.7 and 157.7 ns for the UV step and 181.3, 225.6 and 136.7 ns
+for the OV step at tt, ss_cold and ff_hot, without mismatch. The smaller kL
+of section 2.37 leaves the OV step less overdrive at the detector, and the OV
+flag at ss_cold, which read 205.8 ns on the drawing at kL 0.0675, has 24 ns
+to spare.
+
 3 Simulation Notes
 ==================
 
