@@ -128,3 +128,60 @@ covers it.
                                                     schematic and 162 to 193 ns on the
                                                     drawn core.
 ==  ====================================  ========  ====================================  ==============================
+
+4 Review of the Second Landing
+==============================
+
+The second landing was run at the kit's five processes with three passive
+corners and over temperature, and its netlists, benches and layout were read
+again. The table lists each finding, its severity, what this revision does
+and the row or run that covers it.
+
+==  ====================================  ========  ====================================  ==============================
+#   Failing case                          Severity  Fix                                   Covered by
+==  ====================================  ========  ====================================  ==============================
+1   fs at 27 and 125 C and ss with low    high      Seventh trim bit and kL 0.061, which  uv_trip; crossings record over
+    passives: the six-bit search ended              lowers U at the edge about 140 mV;    the trim grid; trim_window
+    at code 63 with UV trips of 3.037,              fs with low passives now keeps code   entry
+    2.987 and 3.088 V; the kit's                    121.
+    processes need codes 10 to 86.
+2   Code kept from 27 C: the UV trip      high      Not in this revision; the room under  drift records; crossings
+    moves +47/-46 (ss), +65/-73 (tt) and            x leaves about 108 mV at fs with low  record room column
+    +88/-111 mV (ff) at -40/125 C.                  passives for the cancelling term.
+3   Enable at 5.5 V at ff_hot: code 49    high      Two L 4 cascodes under pbias (the     enable_code row at 3.0, 4.5
+    against 46, from the bias's ratio-8             upper native), the detector's diode   and 5.5 V
+    cascode and the L-sink copy's drain.            and copy cascoded alike, a native
+                                                    cascode on the follower's drain.
+4   A 2 kOhm reference source moves the   high      Not in this revision; the clamp's     open with the OV trim
+    calibrated code by three.                       tap now draws 6.0 uA against 6.9 uA.
+5   The follower's cascodes run at        medium    Comment corrected; the circuit fix    open with the OV trim
+    unequal density and its comment                 belongs with the OV trim.
+    claimed the ratio exact.
+6   The biasstep bench left out unloaded  medium    out drives the flag's Schmitt         bias_step row (open, pending
+    and hyst tied, and the core bench               inverter and hyst comes from the      list); core_trip64 row
+    loaded out with 5 fF and no rail                flag; the core bench loads out with
+    source impedance.                               76 fF through a 1 Ohm rail.
+7   Trim segments in a row of their own,  medium    Every group in whole units of one     scripts/divider_match.py and
+    R_XU and R_UL as single non-unit                strip, trim segments in mirrored      its test; uv_trip with
+    strips, no outer dummy on the L                 column pairs, dummies at both ends    mismatch on the extracted core
+    sink, the clamp off the detector's              of the L sink, the clamp on the
+    centroid.                                       centroid; trim share 2.16 mV at 3
+                                                    sigma.
+8   Power-up to 5.5 V in 1 us stresses    medium    Not in this revision.                 open with the drift after trim
+    pcas's capacitor with 5.28 V.
+9   A VM tap capped at 1.5 uA would put   high      No cap on the tap's load; the tap is  ov_trip, ov_hysteresis
+    150 mV of PTAT clamp current on VM.             27 kOhm.
+10  A PTAT current injected across U and  high      Not taken; the room for a term        crossings record room column
+    L would be seen only in part by                 outside the divider is kept under x.
+    calibration.
+11  A 3-cycle bit gives the detector 2    high      Native catches on c and dp; the       uv_cal_cycles and cal_cycles
+    us, which design notes 2.16                     detector decides at 0.35 of a code    rows; decision bench in design
+    rejected.                                       within 1.2 us at ss_cold with a 5.5   notes 2.34
+                                                    V rail.
+12  The follower's gate on x during an    high      Not in this revision; U stays under   open with the OV trim
+    OV search misses its drain limit                x less 40 mV.
+    near the top of the ladder.
+13  Plan figures that contradicted        medium    The trip bench stops its clock after  CI time in the closing note
+    themselves, and no named way to 120             ready and reads the code twice; the
+    CPU-minutes.                                    start-up bench runs without a clock.
+==  ====================================  ========  ====================================  ==============================
