@@ -99,7 +99,9 @@ end
 * ------------------------------------------------------------------------------
 * Code check
 * ------------------------------------------------------------------------------
-if code_end ne code
+* The read at ready is interpolated between time points, so it is compared
+* to the nearest whole code.
+if abs(code_end - code) gt 0.5
   echo code at the end differs from the code at ready
   quit 1
 end
