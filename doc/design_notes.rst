@@ -775,17 +775,20 @@ The UV trip after calibration lies near 1.2 V over kX, moved by four terms
 - the search keeps the highest code that leaves the detector off, so the trip
   lies up to one step above the point, +8 mV on average.
 
-kX was then set to 0.4119, which puts the trip at tt at 2.8995 V without
-mismatch.
+kX was then set to 0.4119, which put the trip at tt at 2.8995 V without
+mismatch. Over 30 mismatch samples at tt the calibrated mean then read
+2.9036 V with a sigma of 5.1 mV (records on commit bc1035a), and kX moved to
+0.4124, which lowers every calibrated trip by 3.5 mV and leaves every code
+unchanged, since the search itself runs with x forced.
 
 2.39 Drawing the seven-bit divider
 ----------------------------------
 
 Rtop, R_XU, R_UL and R_L are 58, 2, 18 and 6 units of one res_high_po strip,
 W 1.41 and L 20, so their ratios are set by count. Rtop's count sets the total
-at 481.7 kOhm. One code is sized at 535 Ohm so that the ladder takes what the
-units leave of kX, which is drawn as 0.41190. The rounding of R_UL places code
-64 2.4 codes from the code for 3.04 V, and the rounding of R_L sets kL at
+at 482.1 kOhm. One code is sized at 538 Ohm so that the ladder takes what the
+units leave of kX, which is drawn as 0.41240. The rounding of R_UL places code
+64 2.2 codes from the code for 3.04 V, and the rounding of R_L sets kL at
 0.0608. cells/gen_divider.py tries unit lengths from 20 to 45.76 um and keeps
 the one with the fewest units that holds the total and the code within 3%, kL
 within 2% and the mid code within four codes. The large bits cannot be whole
@@ -793,7 +796,9 @@ units, because every segment also carries its switch's 105 Ohm, so they are
 drawn as equal strips close to the unit's length. The first solution drawn had
 kX at 0.4148, and the second, with kX at 0.4119, had no unit length that met
 every freedom until the mid code moved to 3.04 V, since R_XU cannot fall below
-one unit.
+one unit. The planted missing-LSB fault first failed to simulate, because the
+divider's ports followed the generator's bits, so the ports now list every
+line the logic drives.
 
 2.40 Trim segments in the unit array
 ------------------------------------
@@ -849,6 +854,32 @@ for the OV step at tt, ss_cold and ff_hot, without mismatch. The smaller kL
 of section 2.37 leaves the OV step less overdrive at the detector, and the OV
 flag at ss_cold, which read 205.8 ns on the drawing at kL 0.0675, has 24 ns
 to spare.
+
+2.42 Model through the low rail
+-------------------------------
+
+With the thick-oxide upper cascode of section 2.33, U at the detector's trip
+fell with the rail below about 3.0 V, by 4.2 mV at 2.8 V at tt and 13 mV at
+ff_hot, and the model's straight trip relation between 2.8 and 3.6 V put the
+mid code's trip 12.9 and 46.3 mV below the schematic core. The relation is
+now taken at seven rails from 2.8 to 3.6 V and read piecewise, and the model
+agrees within 0.04 to 0.18 mV over the three corners on the schematic core
+(model bench, commit c386940). A model run costs about 61 s of CPU against
+25 s with two rails. The native upper cascode removed the bend, but the
+seven rails are kept, since they cost little and follow the rail where the
+trip is taken.
+
+2.43 Room under x
+-----------------
+
+The crossings record reads X less U at the detector's edge in the last trial
+of the search. The least room is 83 mV, at fs with low passives and code 121,
+and the next 109 mV, at ss, 125 C, with low passives (crossings record on
+commit bc1035a). That is 43 mV above the 40 mV floor at the highest code any
+crossing needs. A cancelling term for the drift after trim that takes 30 mV
+of U's level still fits, and one that takes 57 mV would leave 26 mV, so the
+follower's own level shift must give up part of its share as that term
+grows.
 
 3 Simulation Notes
 ==================
