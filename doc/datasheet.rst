@@ -453,27 +453,27 @@ code 63 and the UV trip lies at 3.088 V. The flag delays stay within 141 to
 11 Open Items
 =============
 
-The rows below are not met yet, each with its reason as signoff/pending
+The items below are not met yet, each with its reason as signoff/pending
 gives it. They do not gate CI.
 
-* trim_window: the UV trim does not calibrate at least 4 codes inside the
-  ladder everywhere: at ss, 27 C, low passives the search runs out at code
-  63 with a UV trip of 3.088 V (the tap U at the edge lies above x), at ff,
-  27 C, high passives it lands at code 21 with a 17.7 mV step, and at
-  ss_cold the ten samples of the sign-off run reach code 60 and the 30
-  samples of the records codes 53 to 63, one of them the last code; these
-  are the figures of the design as built, after four recorded attempts that
-  were dropped (UV/OV Supervisor Design Notes, section 2.20; crossings
-  record, run on ce86ff6; records, section 4)
-* bias_step_crossing: the bias step is met at the sign-off corners (0.66 to
-  0.75%) but reads 1.015% at the ff_cold crossing (-40 C, 3.4 V, low
-  passives) against its 1% row; the drawn core adds about 0.2% over its
-  schematic, mostly in the unit row where each sink's drain strip runs
-  beside its nbias gate (UV/OV Supervisor Design Notes, section 2.29;
-  crossings record, run on ce86ff6)
+* uvov:spec:bias_step: with out on the flag's Schmitt inverter and the
+  core's hysteresis state from the flag, as the bench now loads them, the
+  bias step reads 1.03, 1.00 and 2.59% at tt, ss_cold and ff_hot against its
+  1% row (sign-off run on 9b69797, extracted core); the schematic reads
+  0.80% at tt and 1.94% at ff_hot, the worst deviation is the nbias copy
+  within 3 us of the step down to 2.8 V where the detector turns off, and
+  four changes tried (the first bias, no catches, no detector cascodes,
+  weaker hysteresis inverters) and four times the nbias capacitance (1.51%)
+  did not find its path (UV/OV Supervisor Design Notes, section 2.36)
+* uvov:faults:detector_reference_on_nbias: the planted fault's row,
+  bias_step, fails without the fault too (above), so the fault can catch
+  nothing until bias_step is met
+* bias_step_crossing: the bias step at the ff_cold crossing (-40 C, 3.4 V,
+  low passives) is open with the row above; it read 1.015% with out unloaded
+  on the six-bit design (crossings record, run on ce86ff6)
 * flag_delay_stretch: the 100 ns stretch rows flag_delay_uv_fast and
-  flag_delay_ov_fast, which gate nothing, read 195.9 and 206.4 ns at ss_cold
-  in the sign-off run on d9677ec; the schematic core read 130 to 166 ns
-  before it was drawn, and the eight recorded steps on the extracted core
-  brought its 311 and 599 ns at tt down to these figures (UV/OV Supervisor
-  Design Notes, section 2.28)
+  flag_delay_ov_fast, which gate nothing, read 162.7 and 225.6 ns at ss_cold
+  in the sign-off run on 9b69797; the schematic core reads 126 to 133 ns
+  (UV) and 76 to 128 ns (OV), and the smaller kL of the seven-bit trim left
+  the OV step less overdrive (UV/OV Supervisor Design Notes, sections 2.28
+  and 2.41)

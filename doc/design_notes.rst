@@ -881,6 +881,23 @@ of U's level still fits, and one that takes 57 mV would leave 26 mV, so the
 follower's own level shift must give up part of its share as that term
 grows.
 
+2.44 Step at the low-S crossings
+--------------------------------
+
+The step between neighbouring codes grows as S falls, and S is least at sf
+with high passives, where the search keeps code 31. Operating points of the
+core alone, with the bias block, the trim gates at 2.9 V and the hysteresis
+state of a falling rail, with the rail swept down to the detector's edge at
+codes 29 to 33, read 2.9385, 2.9205, 2.9013, 2.8884 and 2.8697 V (schematic
+core, commit d51785f). The steps of 18.0, 19.3, 12.8 and 18.8 mV show a code
+of about 18.0 mV there, with about 1.3 mV added at each bit that toggles,
+since each segment carries 105 Ohm for a switch that gives a little less at
+that gate. The model's step at the sign-off corners is 13.2 to 14.7 mV, and
+at the six full crossings at most 17.6 mV. The code must shrink by about 11%
+to hold 18 mV with the bit error at sf, which the unit arithmetic of section
+2.39 allows only with another unit length, so the trim window stays listed
+as open with these figures.
+
 3 Simulation Notes
 ==================
 
