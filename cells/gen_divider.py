@@ -9,7 +9,7 @@ from pathlib import Path
 # Ratios
 # ------------------------------------------------------------------------------
 
-K_X      = 0.4124         # sets the calibrated point
+K_X      = 0.41265        # sets the calibrated point
 K_L      = 0.060          # OV trip VM / kL
 S_TRIP   = 0.4153         # fitted at tt, V_UV = S / (g kU - kL)
 GAIN     = 0.6121         # trip gain g, follower with the detector's body effect
