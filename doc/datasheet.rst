@@ -225,16 +225,22 @@ reads 84.7 mV of UV hysteresis and 88.5 mV at the OV trip.
 5 Trim, Drift and Spread
 ========================
 
+The figures in this section come from ``make records`` on commit d51785f,
+whose kX of 0.4124 the present 0.41265 replaced. The change lowers every
+calibrated UV trip by about 1.8 mV and moves no code, since the search runs
+with x forced. The calibration spread at tt was run again on commit 82f4d1b.
+
 5.1 Trim against code
 ---------------------
 
 The UV trip falls with the trim code. The figure below gives the model's
 trip at every code at the three corners and the extracted core's trip at
-codes 0, 16, 31, 32, 33, 48 and 63, which the model matches within 2.6 mV.
-At code 0 (and 16 at ss_cold) the clamp has shut the window, so the
-transistors have no trip and only the model is drawn. The trip falls at
-every step, by 12.5 to 35.9 mV, and the step at the code calibrated by the
-model is 14.2 to 16.0 mV.
+codes 0, 32, 63, 64, 65, 96 and 127, which the model matches within 2.0 mV
+wherever the transistors have a trip. Near code 0 the clamp has shut the
+window, and near code 127 at tt and ff_hot the window stays open down to
+2.4 V, so only the model is drawn there. The trip falls at every step, by
+7.7 to 43.8 mV, and the step at the code calibrated by the model is 13.2 to
+14.7 mV.
 
 .. image:: trip_vs_code.png
 
@@ -245,47 +251,48 @@ The table below gives the codes kept by the search and the calibrated UV
 trip over 30 fixed-seed mismatch samples at each corner, for the whole
 supervisor with the extracted core and the logic in d_cosim.
 
-=======  ==========  =============  ==========  =========  ============
-Corner   Codes kept  Trip mean (V)  Sigma (mV)  Least (V)  Greatest (V)
-=======  ==========  =============  ==========  =========  ============
-tt       41 to 54    2.8945         9.66        2.8765     2.9151
-ss_cold  53 to 63    2.8922         7.60        2.8798     2.9076
-ff_hot   40 to 53    2.8945         7.44        2.8773     2.9071
-=======  ==========  =============  ==========  =========  ============
+===============  ==========  =============  ==========  =========  ============
+Corner           Codes kept  Trip mean (V)  Sigma (mV)  Least (V)  Greatest (V)
+===============  ==========  =============  ==========  =========  ============
+tt (82f4d1b)     69 to 78    2.9000         5.78        2.8883     2.9101
+tt (d51785f)     68 to 76    2.9035         5.73        2.8936     2.9135
+ss_cold          80 to 88    2.9058         4.76        2.8962     2.9143
+ff_hot           66 to 76    2.8942         5.83        2.8831     2.9042
+===============  ==========  =============  ==========  =========  ============
 
 5.3 Drift after trim
 --------------------
 
 The search runs at each enable, so the trip is trimmed at the temperature of
 use. A supervisor enabled at 27 C that then warms or cools keeps its code,
-and its trips move as shown below (tt, 3.3 V, code 47 kept from 27 C). The
+and its trips move as shown below (tt, 3.3 V, code 74 kept from 27 C). The
 model is fitted at each temperature, and the extracted core is run at every
 point.
 
 .. image:: drift.png
 
-The table below gives the transistors' trips at the four temperatures of
-interest. The UV trip falls by about 0.83 mV/K. It lies near the detector's
-offset S over the slope g kU - kL, and from -40 to 125 C S falls by 16%
-while the slope falls by only 11% (UV/OV Supervisor Design Notes, section
-2.30). It leaves the 2.86 to 2.94 V window below about -25 C and above about
-69 C, so an application that needs the UV trip held through a large
-temperature change enables the supervisor again. The OV trip rises by about
-1.4 mV/K and stays inside its 3.45 to 4.15 V limits.
+The table below gives the transistors' trips at the temperatures of
+interest. The UV trip falls by about 0.80 mV/K. It lies near the detector's
+offset S over the slope g kU - kL, and from -40 to 125 C S falls by 20%
+while the slope falls by 15% (UV/OV Supervisor Design Notes, section 2.30).
+It leaves the 2.86 to 2.94 V window below about -23 C and above about 83 C,
+so an application that needs the UV trip held through a large temperature
+change enables the supervisor again. The OV trip rises by about 1.7 mV/K and
+stays inside its 3.45 to 4.15 V limits.
 
 ===============  ========  ============  ========  ============
 Temperature (C)  UV (V)    UV model (V)  OV (V)    OV model (V)
 ===============  ========  ============  ========  ============
--40              2.9559    2.9552        3.6433    3.6485
-27               2.8910    2.8904        3.7319    3.7369
-85               2.8487    2.8481        3.8122    3.8170
-125              2.8184    2.8187        3.8766    3.8822
+-40              2.9573    2.9567        3.6779    3.6831
+27               2.8976    2.8969        3.7741    3.7791
+85               2.8587    2.8579        3.8645    3.8692
+125              2.8250    2.8253        3.9556    3.9612
 ===============  ========  ============  ========  ============
 
 6 Rail Current
 ==============
 
-The supervisor draws 49.3 uA from the rail at tt and 3.3 V after
+The supervisor draws 46.2 uA from the rail at tt and 3.3 V after
 calibration. The table below splits it by branch, each block on a 0 V source
 of its own, with the core's blocks as schematics (records, section 6). The
 clamp's current comes from node a and is part of the follower's branch. The
@@ -294,14 +301,14 @@ logic and the reference draw nothing from the rail.
 ========================  ============
 Branch                    Current (uA)
 ========================  ============
-divider                   6.84
-follower and clamp        16.65
-detector and comparator   20.81
-bias                      4.38
+divider                   6.82
+follower and clamp        16.60
+detector and comparator   17.84
+bias                      4.36
 flag                      0.60
 level shifters            0.00
-total, core as schematic  49.28
-total, core extracted     49.29
+total, core as schematic  46.22
+total, core extracted     46.23
 ========================  ============
 
 7 Noise
@@ -309,10 +316,10 @@ total, core extracted     49.29
 
 ngspice's devices are silent in transient, so the detector's noise is an
 estimate from .noise, made at tt with the operating point on the UV trip.
-Referred to the rail over 1 Hz to 1 GHz it is 751 uV rms on the extracted
-core, 4.5 mV for six sigma, mostly from the bias block's PTAT current.
+Referred to the rail over 1 Hz to 1 GHz it is 819 uV rms on the extracted
+core, 4.9 mV for six sigma, mostly from the bias block's PTAT current.
 Against the 60 mV least hysteresis of the specification this leaves a factor
-of 13, so the flag is not expected to chatter at the trip (records, section
+of 12, so the flag is not expected to chatter at the trip (records, section
 5).
 
 8 Blocks
@@ -425,8 +432,8 @@ reset     Icarus test that no output is unknown after reset
 ========  ======================================================================
 
 The records (doc/records.rst) are made by ``make records`` outside CI, with
-the benches below. They were run on commit 85ceb05, 2026-12-25, in 16
-minutes, and no run failed.
+the benches below. They were run on commit d51785f, 2026-12-26, in 32
+minutes with four jobs, and no run failed.
 
 ==========  ====================================================================
 Bench       What it does
@@ -443,12 +450,15 @@ noise       .noise with the operating point on the UV trip, referred to the
 branches    rail current through a 0 V source for each block
 ==========  ====================================================================
 
-The benches were also run once at six crossings of process, temperature,
-rail, vccd and passives by ``make crossings`` on the drawn core, and
-doc/crossings.rst records every figure and miss. Every bench works at every
-crossing, except that at ss, 27 C with low passives the trim runs out at
-code 63 and the UV trip lies at 3.088 V. The flag delays stay within 141 to
-215 ns at the crossings where the trim works.
+``make crossings`` ran the trip and room benches at each of the 27 points of
+the trim grid (tt, ss, ff, sf and fs with low, typical and high passives at
+27 C, ss and ff at -40 and 125 C with each), and every bench at six further
+crossings of process, temperature, rail, vccd and passives, on commit
+d51785f (doc/crossings.rst). The search kept codes 31 to 120, at least 7
+codes from either end of the ladder, U lay at least 83 mV under x, and every
+UV trip after calibration lay within 2.870 to 2.910 V. The flag delays at the
+six crossings are 122.7 to 191.0 ns (UV) and 133.1 to 213.6 ns (OV). The
+bias step misses its 1% row at five of the six, as at the sign-off corners.
 
 11 Open Items
 =============
@@ -456,6 +466,17 @@ code 63 and the UV trip lies at 3.088 V. The flag delays stay within 141 to
 The items below are not met yet, each with its reason as signoff/pending
 gives it. They do not gate CI.
 
+* trim_window: the seven-bit trim calibrates with 6 codes to spare or more
+  at every crossing of the trim grid (codes 31 to 121, crossings record on
+  bc1035a) and 72 to 88 at the sign-off corners with ten samples (sign-off
+  run on 9b69797), and U stays 83 mV or more under x, but the step at the
+  calibrated code is not under 18 mV everywhere: at sf, 27 C, high passives
+  the UV trips in operation at codes 29 to 33 read 2.9385, 2.9205, 2.9013,
+  2.8884 and 2.8697 V, steps of 18.0, 19.3, 12.8 and 18.8 mV, so the code
+  itself is near 18 mV there and each bit toggle adds about 1.3 mV (DC
+  operating points of the schematic core with the trim gates at 2.9 V,
+  commit d51785f); the code needs to shrink by about 11% (UV/OV Supervisor
+  Design Notes, section 2.44)
 * uvov:spec:bias_step: with out on the flag's Schmitt inverter and the
   core's hysteresis state from the flag, as the bench now loads them, the
   bias step reads 1.03, 1.00 and 2.59% at tt, ss_cold and ff_hot against its
@@ -469,8 +490,9 @@ gives it. They do not gate CI.
   bias_step, fails without the fault too (above), so the fault can catch
   nothing until bias_step is met
 * bias_step_crossing: the bias step at the ff_cold crossing (-40 C, 3.4 V,
-  low passives) is open with the row above; it read 1.015% with out unloaded
-  on the six-bit design (crossings record, run on ce86ff6)
+  low passives) is open with the row above; it reads 1.26% with the flag
+  loading the core (crossings record, run on d51785f), against 1.015% with
+  out unloaded on the six-bit design
 * flag_delay_stretch: the 100 ns stretch rows flag_delay_uv_fast and
   flag_delay_ov_fast, which gate nothing, read 162.7 and 225.6 ns at ss_cold
   in the sign-off run on 9b69797; the schematic core reads 126 to 133 ns

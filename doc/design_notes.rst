@@ -777,9 +777,13 @@ The UV trip after calibration lies near 1.2 V over kX, moved by four terms
 
 kX was then set to 0.4119, which put the trip at tt at 2.8995 V without
 mismatch. Over 30 mismatch samples at tt the calibrated mean then read
-2.9036 V with a sigma of 5.1 mV (records on commit bc1035a), and kX moved to
-0.4124, which lowers every calibrated trip by 3.5 mV and leaves every code
-unchanged, since the search itself runs with x forced.
+2.9036 V with a sigma of 5.1 mV (records on commit bc1035a). kX moved to
+0.4124, which lowered the trip without mismatch by 3.4 mV, but the mean of a
+new set of 30 samples read 2.9035 V (records on d51785f), and 0.4129 read
+2.8969 V. A 30-sample mean has a standard error of about 1 mV, and between
+these runs it moved by more than the trip without mismatch did. kX is now 0.41265, and the 30-sample mean at tt reads 2.9000 V with a sigma
+of 5.8 mV over codes 69 to 78 (calibrate bench with 30 samples, commit
+82f4d1b).
 
 2.39 Drawing the seven-bit divider
 ----------------------------------
