@@ -108,46 +108,49 @@ sign-off run named at the end of this section.
 ==================  ==============================  ==============  =========  ======  =================  ==============  ========
 Row                 Description                     Limit           Worst      Unit    Corner             Source          Status
 ==================  ==============================  ==============  =========  ======  =================  ==============  ========
-uv_trip             UV falling trip after           at least 2.86,  2.8773     V       ff_hot sample 1    extracted core  met
+uv_trip             UV falling trip after           at least 2.86,  2.9154     V       ss_cold sample 8   extracted core  met
                     calibration                     at most 2.94
-ov_trip             OV rising trip, untrimmed       at least 3.45,  3.5401     V       ss_cold sample 10  extracted core  met
+ov_trip             OV rising trip, untrimmed       at least 3.45,  4.0971     V       ff_hot sample 6    extracted core  met
                                                     at most 4.15
-uv_hysteresis       hysteresis at the UV trip       at least 60,    65.834     mV      ss_cold sample 3   extracted core  met
+uv_hysteresis       hysteresis at the UV trip       at least 60,    72.607     mV      ss_cold sample 10  extracted core  met
                                                     at most 150
-ov_hysteresis       hysteresis at the OV trip       at least 60,    66.318     mV      ss_cold sample 2   extracted core  met
+ov_hysteresis       hysteresis at the OV trip       at least 60,    68.502     mV      ss_cold sample 10  extracted core  met
                                                     at most 150
-cal_cycles          clock cycles from enable to     at most 40      37         cycles  tt sample 1        extracted core  met
+cal_cycles          clock cycles from enable to     at most 40      25         cycles  tt sample 1        extracted core  met
                     calibration done
-flag_delay_uv       fault flag after a step from    at most 250     195.9      ns      ss_cold            extracted core  met
+flag_delay_uv       fault flag after a step from    at most 250     162.8      ns      ss_cold            extracted core  met
                     100 mV above to 100 mV below
                     the UV trip
-flag_delay_ov       fault flag after a step from    at most 250     206.4      ns      ss_cold            extracted core  met
+flag_delay_ov       fault flag after a step from    at most 250     212.3      ns      ss_cold            extracted core  met
                     100 mV below to 100 mV above
                     the OV trip
-flag_delay_uv_fast  stretch goal for the UV flag    at most 100     195.9      ns      ss_cold            extracted core  stretch,
+flag_delay_uv_fast  stretch goal for the UV flag    at most 100     162.8      ns      ss_cold            extracted core  stretch,
                     delay                                                                                                 missed
-flag_delay_ov_fast  stretch goal for the OV flag    at most 100     206.4      ns      ss_cold            extracted core  stretch,
+flag_delay_ov_fast  stretch goal for the OV flag    at most 100     212.3      ns      ss_cold            extracted core  stretch,
                     delay                                                                                                 missed
-rail_current        rail current at 3.3 V after     at most 60      49.29      uA      tt                 extracted core  met
+rail_current        rail current at 3.3 V after     at most 60      46.245     uA      tt                 extracted core  met
                     calibration
 function_tt         wrong flag readings over a 0    at most 0       0                  tt                 extracted core  met
                     to 5.5 V rail sweep, typical
                     corner
 function            wrong flag readings over a 0    at most 0       0                  tt                 extracted core  met
                     to 5.5 V rail sweep
-startup_fast        PTAT current 20 us after a 1    at least 0.98,  1                  ss_cold            extracted core  met
+startup_fast        PTAT current 20 us after a 1    at least 0.98,  1                  tt                 extracted core  met
                     us rail ramp, over its settled  at most 1.02
                     value
 startup_slow        PTAT current 20 us after a 1    at least 0.98,  1                  tt                 extracted core  met
                     ms rail ramp, over its settled  at most 1.02
                     value
-model_agreement     model against transistors, UV   at most 15      1.8541     mV      ff_hot             model against   met
-                    falling trip at trim code 32                                                          extracted core
-trim_span_down      UV trip at code 32 less the     at least 480    483.35     mV      tt                 model           met
-                    trip at code 63
-trim_span_up        UV trip at code 0 less the      at least 480    809.52     mV      tt                 model           met
-                    trip at code 32
-trim_step           UV trip step between the two    at most 18      16.003     mV      ff_hot             model           met
+model_agreement     model against transistors, UV   at most 15      1.7636     mV      ff_hot             model against   met
+                    falling trip at the middle                                                            extracted core
+                    trim code
+trim_span_down      UV trip at the middle code      at least 480    736.83     mV      tt                 model           met
+                    less the trip at the highest
+                    code
+trim_span_up        UV trip at the lowest code      at least 480    1611.2     mV      tt                 model           met
+                    less the trip at the middle
+                    code
+trim_step           UV trip step between the two    at most 18      14.633     mV      ff_hot             model           met
                     trim codes around the
                     calibrated point
 logic_bench         self-checking logic bench       at most 0       0                  tt                 RTL, Verilator  met
@@ -158,67 +161,73 @@ flow_violations     violations after detailed       at most 0       0           
                     routing of the logic
 flow_derate         on-chip variation derate        at least 5      5          %       tt                 routed logic    met
                     applied in timing
-setup_slack_slow    worst setup slack at the slow   at least 0      597.87     ns      tt                 routed logic    met
+setup_slack_slow    worst setup slack at the slow   at least 0      597.98     ns      tt                 routed logic    met
                     corner
-hold_slack_slow     worst hold slack at the slow    at least 0      0.693      ns      tt                 routed logic    met
+hold_slack_slow     worst hold slack at the slow    at least 0      0.6948     ns      tt                 routed logic    met
                     corner
-setup_slack_fast    worst setup slack at the fast   at least 0      599.23     ns      tt                 routed logic    met
+setup_slack_fast    worst setup slack at the fast   at least 0      599.26     ns      tt                 routed logic    met
                     corner
-hold_slack_fast     worst hold slack at the fast    at least 0      0.2128     ns      tt                 routed logic    met
+hold_slack_fast     worst hold slack at the fast    at least 0      0.2135     ns      tt                 routed logic    met
                     corner
 ==================  ==============================  ==============  =========  ======  =================  ==============  ========
 
 The two stretch rows print the same delays against 100 ns and gate nothing.
-The project adds the rows below, for the bias, the re-power and dip cases,
-the trim settling and the flag's low-rail guard.
+The project adds the rows below, for the logic's coverage, the calibration
+time of the UV search alone, the code at enable on a high rail, the bias,
+the re-power and dip cases, the trim settling and the flag's low-rail guard.
 
 ==================  ==============================  ==============  =========  ======  =================  ==============  ========
 Row                 Description                     Limit           Worst      Unit    Corner             Source          Status
 ==================  ==============================  ==============  =========  ======  =================  ==============  ========
-logic_checks        checks made by the logic        at least 64     5467               tt                 RTL, Verilator  met
+logic_checks        checks made by the logic        at least 128    15393              tt                 RTL, Verilator  met
                     bench, at least one for every
-                    trim code
-bias_step           worst PTAT current change       at most 1       0.75172    %       ff_hot             extracted core  met
-                    through 200 mV, 10 ns rail
+                    one of the 128 trim codes
+uv_cal_cycles       clock cycles from enable to     at most 25      25         cycles  tt sample 1        extracted core  met
+                    calibration done, UV search
+                    alone
+enable_code         calibrated code with enable     at most 1       0          codes   tt vcal=3.0        extracted core  met
+                    raised at a 3.0 to 5.5 V rail,
+                    against enable at 3.3 V
+bias_step           worst PTAT current change       at most 1       2.5904     %       ff_hot             extracted core  missed,
+                    through 200 mV, 10 ns rail                                                                            pending
                     steps at 2.9 and 3.8 V
-repower_code        calibrated code after a         at most 1       0          codes   tt t_off=5u        extracted core  met
-                    rail-off, against a cold start
+repower_code        calibrated code after a rail-   at most 1       0          codes   tt t_off=5u        extracted core  met
+                    off, against a cold start
 dip_code            calibrated code after the rail  at most 1       0          codes   tt                 extracted core  met
                     falls to 0 V or 2.75 V during
                     the search, against a cold
                     start
-settle_codes        tap U error 2 us after the      at most 0.1     0.0043803          ss_cold            extracted core  met
-                    31/32 trim step, in codes
-guard_release       rising rail at which the        at least 1, at  2.626      V       ff_hot             schematic       met
-                    low-rail guard releases the     most 2.75                          vlogic=1.98
-                    fault
-guard_assert        falling rail at which the       at least 1, at  2.5623     V       ff_hot             schematic       met
-                    low-rail guard asserts the      most 2.75                          vlogic=1.98
-                    fault
+settle_codes        tap U error 2 us after the      at most 0.1     0.0035484          ss_cold            extracted core  met
+                    63/64 trim step, in codes
+guard_release       rising rail at which the low-   at least 1, at  2.626      V       ff_hot             schematic       met
+                    rail guard releases the fault   most 2.75                          vlogic=1.98
+guard_assert        falling rail at which the low-  at least 1, at  2.5623     V       ff_hot             schematic       met
+                    rail guard asserts the fault    most 2.75                          vlogic=1.98
 guard_hold          wrong fault or rail_ok          at most 0       0                  tt vlogic=1.62     schematic       met
                     readings at a 1.0 V rail
 ==================  ==============================  ==============  =========  ======  =================  ==============  ========
 
 The figures above come from ``bash .ci/run`` (``make test``, the signoff
 runs of signoff/core.toml and signoff/uvov.toml) on a clean clone of commit
-d9677ec, 2026-12-25, which both ended SIGNOFF PASS. Trip rows take ten
-fixed-seed mismatch samples at each of tt, ss_cold and ff_hot, and the guard
-rows run at vccd 1.62 and 1.98 V. The same run gave the drawn core's own
-row, the UV trip at code 32, as 3.1425 to 3.3296 V over tt, ss_cold and
-ff_hot.
+82f4d1b, 2026-12-26. signoff/core.toml ended SIGNOFF PASS, and
+signoff/uvov.toml SIGNOFF OPEN, with the bias step and its planted fault on
+the pending list (section 11). Trip rows take ten fixed-seed mismatch samples
+at each of tt, ss_cold and ff_hot, and the guard rows run at vccd 1.62 and
+1.98 V. The same run gave the drawn core's own row, the UV trip at code 64,
+as 3.0311 to 3.2203 V over tt, ss_cold and ff_hot.
 
 The figure below shows the rail stepped by 200 mV across each trip at tt,
 from 100 mV inside to 100 mV beyond it with a 10 ns edge, and the fault flag
 with its delay marked from the rail's crossing of the trip. It is drawn by
 scripts/plot_records.py from the steps bench of the records
-(doc/records.rst, section 7), which read 170 ns and 204 ns.
+(doc/records.rst, section 7), which read 148.9 ns and 187.8 ns.
 
 .. image:: steps.png
 
 The figure below shows the flag over a rail swept at 2 mV/us after
 calibration at tt, down through the UV trip, up through both trips and down
 through the OV trip again, from the loop bench of the records. The loop
-reads 84.7 mV of UV hysteresis and 88.5 mV at the OV trip.
+reads 88.7 mV of UV hysteresis and 92.3 mV at the OV trip.
 
 .. image:: loop.png
 
@@ -467,8 +476,8 @@ The items below are not met yet, each with its reason as signoff/pending
 gives it. They do not gate CI.
 
 * trim_window: the seven-bit trim calibrates with 6 codes to spare or more
-  at every crossing of the trim grid (codes 31 to 121, crossings record on
-  bc1035a) and 72 to 88 at the sign-off corners with ten samples (sign-off
+  at every crossing of the trim grid (codes 31 to 120, crossings record on
+  d51785f) and 72 to 88 at the sign-off corners with ten samples (sign-off
   run on 9b69797), and U stays 83 mV or more under x, but the step at the
   calibrated code is not under 18 mV everywhere: at sf, 27 C, high passives
   the UV trips in operation at codes 29 to 33 read 2.9385, 2.9205, 2.9013,
@@ -479,11 +488,11 @@ gives it. They do not gate CI.
   Design Notes, section 2.44)
 * uvov:spec:bias_step: with out on the flag's Schmitt inverter and the
   core's hysteresis state from the flag, as the bench now loads them, the
-  bias step reads 1.03, 1.00 and 2.59% at tt, ss_cold and ff_hot against its
-  1% row (sign-off run on 9b69797, extracted core); the schematic reads
-  0.80% at tt and 1.94% at ff_hot, the worst deviation is the nbias copy
-  within 3 us of the step down to 2.8 V where the detector turns off, and
-  four changes tried (the first bias, no catches, no detector cascodes,
+  bias step reads 1.06, 1.00 and 2.59% at tt, ss_cold and ff_hot against its
+  1% row (clean-clone CI run on 82f4d1b, extracted core); the schematic
+  reads 0.80% at tt and 1.94% at ff_hot, the worst deviation is the nbias
+  copy within 3 us of the step down to 2.8 V where the detector turns off,
+  and four changes tried (the first bias, no catches, no detector cascodes,
   weaker hysteresis inverters) and four times the nbias capacitance (1.51%)
   did not find its path (UV/OV Supervisor Design Notes, section 2.36)
 * uvov:faults:detector_reference_on_nbias: the planted fault's row,
@@ -494,8 +503,8 @@ gives it. They do not gate CI.
   loading the core (crossings record, run on d51785f), against 1.015% with
   out unloaded on the six-bit design
 * flag_delay_stretch: the 100 ns stretch rows flag_delay_uv_fast and
-  flag_delay_ov_fast, which gate nothing, read 162.7 and 225.6 ns at ss_cold
-  in the sign-off run on 9b69797; the schematic core reads 126 to 133 ns
-  (UV) and 76 to 128 ns (OV), and the smaller kL of the seven-bit trim left
-  the OV step less overdrive (UV/OV Supervisor Design Notes, sections 2.28
-  and 2.41)
+  flag_delay_ov_fast, which gate nothing, read 162.8 and 212.3 ns at ss_cold
+  in the clean-clone CI run on 82f4d1b; the schematic core reads 126 to 133
+  ns (UV) and 76 to 128 ns (OV), and the smaller kL of the seven-bit trim
+  left the OV step less overdrive (UV/OV Supervisor Design Notes, sections
+  2.28 and 2.41)

@@ -37,53 +37,58 @@ and the routed netlist. The two stretch rows print the flag delays against
 
 | Row | Limit | Worst | Unit | Corner | Source | Status |
 |---|---|---|---|---|---|---|
-| UV falling trip after calibration | at least 2.86, at most 2.94 | 2.8773 | V | ff_hot sample 1 | extracted core | met |
-| OV rising trip, untrimmed | at least 3.45, at most 4.15 | 3.5401 | V | ss_cold sample 10 | extracted core | met |
-| hysteresis at the UV trip | at least 60, at most 150 | 65.834 | mV | ss_cold sample 3 | extracted core | met |
-| hysteresis at the OV trip | at least 60, at most 150 | 66.318 | mV | ss_cold sample 2 | extracted core | met |
-| clock cycles from enable to calibration done | at most 40 | 37 | cycles | tt sample 1 | extracted core | met |
-| fault flag after a step from 100 mV above to 100 mV below the UV trip | at most 250 | 195.9 | ns | ss_cold | extracted core | met |
-| fault flag after a step from 100 mV below to 100 mV above the OV trip | at most 250 | 206.4 | ns | ss_cold | extracted core | met |
-| stretch goal for the UV flag delay | at most 100 | 195.9 | ns | ss_cold | extracted core | stretch, missed |
-| stretch goal for the OV flag delay | at most 100 | 206.4 | ns | ss_cold | extracted core | stretch, missed |
-| rail current at 3.3 V after calibration | at most 60 | 49.29 | uA | tt | extracted core | met |
+| UV falling trip after calibration | at least 2.86, at most 2.94 | 2.9154 | V | ss_cold sample 8 | extracted core | met |
+| OV rising trip, untrimmed | at least 3.45, at most 4.15 | 4.0971 | V | ff_hot sample 6 | extracted core | met |
+| hysteresis at the UV trip | at least 60, at most 150 | 72.607 | mV | ss_cold sample 10 | extracted core | met |
+| hysteresis at the OV trip | at least 60, at most 150 | 68.502 | mV | ss_cold sample 10 | extracted core | met |
+| clock cycles from enable to calibration done | at most 40 | 25 | cycles | tt sample 1 | extracted core | met |
+| fault flag after a step from 100 mV above to 100 mV below the UV trip | at most 250 | 162.8 | ns | ss_cold | extracted core | met |
+| fault flag after a step from 100 mV below to 100 mV above the OV trip | at most 250 | 212.3 | ns | ss_cold | extracted core | met |
+| stretch goal for the UV flag delay | at most 100 | 162.8 | ns | ss_cold | extracted core | stretch, missed |
+| stretch goal for the OV flag delay | at most 100 | 212.3 | ns | ss_cold | extracted core | stretch, missed |
+| rail current at 3.3 V after calibration | at most 60 | 46.245 | uA | tt | extracted core | met |
 | wrong flag readings over a 0 to 5.5 V rail sweep, typical corner | at most 0 | 0 |  | tt | extracted core | met |
 | wrong flag readings over a 0 to 5.5 V rail sweep | at most 0 | 0 |  | tt | extracted core | met |
-| PTAT current 20 us after a 1 us rail ramp, over its settled value | at least 0.98, at most 1.02 | 1 |  | ss_cold | extracted core | met |
+| PTAT current 20 us after a 1 us rail ramp, over its settled value | at least 0.98, at most 1.02 | 1 |  | tt | extracted core | met |
 | PTAT current 20 us after a 1 ms rail ramp, over its settled value | at least 0.98, at most 1.02 | 1 |  | tt | extracted core | met |
-| model against transistors, UV falling trip at trim code 32 | at most 15 | 1.8541 | mV | ff_hot | model against extracted core | met |
-| UV trip at code 32 less the trip at code 63 | at least 480 | 483.35 | mV | tt | model | met |
-| UV trip at code 0 less the trip at code 32 | at least 480 | 809.52 | mV | tt | model | met |
-| UV trip step between the two trim codes around the calibrated point | at most 18 | 16.003 | mV | ff_hot | model | met |
+| model against transistors, UV falling trip at the middle trim code | at most 15 | 1.7636 | mV | ff_hot | model against extracted core | met |
+| UV trip at the middle code less the trip at the highest code | at least 480 | 736.83 | mV | tt | model | met |
+| UV trip at the lowest code less the trip at the middle code | at least 480 | 1611.2 | mV | tt | model | met |
+| UV trip step between the two trim codes around the calibrated point | at most 18 | 14.633 | mV | ff_hot | model | met |
 | self-checking logic bench around the analog model | at most 0 | 0 |  | tt | RTL, Verilator | met |
 | outputs unknown after reset in Icarus | at most 0 | 0 |  | tt | RTL, Icarus | met |
 | violations after detailed routing of the logic | at most 0 | 0 |  | tt | routed logic | met |
 | on-chip variation derate applied in timing | at least 5 | 5 | % | tt | routed logic | met |
-| worst setup slack at the slow corner | at least 0 | 597.87 | ns | tt | routed logic | met |
-| worst hold slack at the slow corner | at least 0 | 0.693 | ns | tt | routed logic | met |
-| worst setup slack at the fast corner | at least 0 | 599.23 | ns | tt | routed logic | met |
-| worst hold slack at the fast corner | at least 0 | 0.2128 | ns | tt | routed logic | met |
-| checks made by the logic bench, at least one for every trim code | at least 64 | 5467 |  | tt | RTL, Verilator | met |
-| worst PTAT current change through 200 mV, 10 ns rail steps at 2.9 and 3.8 V | at most 1 | 0.75172 | % | ff_hot | extracted core | met |
+| worst setup slack at the slow corner | at least 0 | 597.98 | ns | tt | routed logic | met |
+| worst hold slack at the slow corner | at least 0 | 0.6948 | ns | tt | routed logic | met |
+| worst setup slack at the fast corner | at least 0 | 599.26 | ns | tt | routed logic | met |
+| worst hold slack at the fast corner | at least 0 | 0.2135 | ns | tt | routed logic | met |
+| checks made by the logic bench, at least one for every one of the 128 trim codes | at least 128 | 15393 |  | tt | RTL, Verilator | met |
+| clock cycles from enable to calibration done, UV search alone | at most 25 | 25 | cycles | tt sample 1 | extracted core | met |
+| calibrated code with enable raised at a 3.0 to 5.5 V rail, against enable at 3.3 V | at most 1 | 0 | codes | tt vcal=3.0 | extracted core | met |
+| worst PTAT current change through 200 mV, 10 ns rail steps at 2.9 and 3.8 V | at most 1 | 2.5904 | % | ff_hot | extracted core | missed, pending |
 | calibrated code after a rail-off, against a cold start | at most 1 | 0 | codes | tt t_off=5u | extracted core | met |
 | calibrated code after the rail falls to 0 V or 2.75 V during the search, against a cold start | at most 1 | 0 | codes | tt | extracted core | met |
-| tap U error 2 us after the 31/32 trim step, in codes | at most 0.1 | 0.0043803 |  | ss_cold | extracted core | met |
+| tap U error 2 us after the 63/64 trim step, in codes | at most 0.1 | 0.0035484 |  | ss_cold | extracted core | met |
 | rising rail at which the low-rail guard releases the fault | at least 1, at most 2.75 | 2.626 | V | ff_hot vlogic=1.98 | schematic | met |
 | falling rail at which the low-rail guard asserts the fault | at least 1, at most 2.75 | 2.5623 | V | ff_hot vlogic=1.98 | schematic | met |
 | wrong fault or rail_ok readings at a 1.0 V rail | at most 0 | 0 |  | tt vlogic=1.62 | schematic | met |
 
-Run: `bash .ci/run` (`make test`, the signoff runs of signoff/core.toml and signoff/uvov.toml) on a clean clone of commit d9677ec, 2026-12-25, both ending SIGNOFF PASS, with 111 tests passed, spec 32 of 32 and faults 6 of 6. The drawn core's own row, core_trip32, read 3.1425 to 3.3296 V (at least 2.45, at most 3.35) at tt, ss_cold and ff_hot, and its DRC, LVS (142 devices, 24 ports) and planted layout fault passed. The project's own open items, the trim window, the bias step at the ff_cold crossing and the two missed stretch rows, stay in `signoff/pending`, which signoff does not judge. Trip rows take ten fixed-seed mismatch samples at each of tt, ss_cold and ff_hot. The crossings in `doc/crossings.rst` were run on the drawn core (commit ce86ff6) and the records in `doc/records.rst` on commit 85ceb05.
+Run: `time HOME=$(mktemp -d) CI=true bash .ci/run` (`make test`, the signoff runs of signoff/core.toml and signoff/uvov.toml) on a clean clone of commit 82f4d1b, 2026-12-26, in 16 min 8 s on 8 cores and 79.8 CPU-minutes (user plus system), with 131 tests passed. signoff/core.toml ended SIGNOFF PASS: the drawn core's own row, core_trip64, read 3.0311 to 3.2203 V (at least 2.45, at most 3.35) at tt, ss_cold and ff_hot, and its DRC, LVS (213 devices, 26 ports) and planted layout fault passed. signoff/uvov.toml ended SIGNOFF OPEN, with spec 33 of 34 and faults 5 of 6: the bias step, now read with the flag loading the core, and the planted fault on its row are on `signoff/pending` with their reasons, beside the trim window's step at sf with high passives, the bias step at the ff_cold crossing and the two missed stretch rows. Trip rows take ten fixed-seed mismatch samples at each of tt, ss_cold and ff_hot. The crossings in `doc/crossings.rst` and the records in `doc/records.rst` were run on commit d51785f, whose kX of 0.4124 the present 0.41265 replaced (about 1.8 mV lower UV trips, no code moved).
 
-The records of `make records` (`doc/records.rst`, run on commit 85ceb05) add
+The records of `make records` (`doc/records.rst`, run on commit d51785f) add
 what CI is too short to make. The model's UV trip falls at every one of the
-64 codes at tt, ss_cold and ff_hot and matches the extracted core within 2.6
-mV at every checked code whose window is open. Over 30 mismatch samples a
-corner the calibrated UV trip has a sigma of 7.4 to 9.7 mV and stays within
-2.877 to 2.915 V. With the code kept from 27 C, the UV trip moves from 2.956
-V at -40 C to 2.818 V at 125 C and the OV trip from 3.643 to 3.877 V. The
+128 codes at tt, ss_cold and ff_hot and matches the extracted core within
+2.0 mV at every checked code whose window is open. Over 30 mismatch samples
+a corner the calibrated UV trip has a sigma of 4.8 to 5.8 mV and stays within
+2.883 to 2.914 V, and at tt its mean is 2.9000 V with the present kX (run on
+commit 82f4d1b). With the code kept from 27 C, the UV trip moves from 2.957 V
+at -40 C to 2.825 V at 125 C and the OV trip from 3.678 to 3.956 V. The
 detector's noise at the UV trip, estimated from .noise and referred to the
-rail, is 751 uV rms, a factor of 13 below the least hysteresis for six
-sigma.
+rail, is 819 uV rms, a factor of 12 below the least hysteresis for six
+sigma. `make crossings` (`doc/crossings.rst`, commit d51785f) runs the trip
+at 27 points of process, passives and temperature, where the search keeps
+codes 31 to 120.
 
 Rows not met yet are listed, each with its reason, in `signoff/pending`.
 The datasheet is `doc/datasheet.rst`, the design notes `doc/design_notes.rst`
