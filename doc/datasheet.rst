@@ -475,7 +475,7 @@ bias step misses its 1% row at five of the six, as at the sign-off corners.
 The items below are not met yet, each with its reason as signoff/pending
 gives it. They do not gate CI.
 
-* trim_window: the seven-bit trim calibrates with 6 codes to spare or more
+* trim_window: the seven-bit trim calibrates with 7 codes to spare or more
   at every crossing of the trim grid (codes 31 to 120, crossings record on
   d51785f) and 72 to 88 at the sign-off corners with ten samples (sign-off
   run on 9b69797), and U stays 83 mV or more under x, but the step at the

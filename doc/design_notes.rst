@@ -877,9 +877,9 @@ trip is taken.
 -----------------
 
 The crossings record reads X less U at the detector's edge in the last trial
-of the search. The least room is 83 mV, at fs with low passives and code 121,
+of the search. The least room is 83 mV, at fs with low passives and code 120,
 and the next 109 mV, at ss, 125 C, with low passives (crossings record on
-commit bc1035a). That is 43 mV above the 40 mV floor at the highest code any
+commit d51785f). That is 43 mV above the 40 mV floor at the highest code any
 crossing needs. A cancelling term for the drift after trim that takes 30 mV
 of U's level still fits, and one that takes 57 mV would leave 26 mV, so the
 follower's own level shift must give up part of its share as that term
