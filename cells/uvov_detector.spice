@@ -62,9 +62,10 @@ xdk  vdd pcas dp vss sky130_fd_pr__nfet_05v0_nvt w=2.4 l=4 ad=0.70 as=0.70 pd=5.
 * L sink
 * ------------------------------------------------------------------------------
 * Full copy into an NMOS mirror returns about 0.94 of the detector's current.
-* A ratio above one latches the detector on through the 39 kOhm at l, and
-* each 1% of ratio moves the OV trip 17 mV, so the mirror is sized for
-* about 2% sigma and its shortfall kept larger than the mismatch.
+* A ratio above one latches the detector on through the 28 kOhm at l, and
+* each 1% of ratio moves the OV trip about 25 mV at kL 0.061, so the mirror
+* is sized for about 2% sigma and its shortfall kept larger than the
+* mismatch.
 * The copy's drain followed the rail before it had a cascode, and the
 * ratio rose from 0.950 to 0.994 between 3.4 and 5.5 V.
 xpk  km dp pl vdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.6 ps=16.6
