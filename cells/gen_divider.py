@@ -43,7 +43,8 @@ MIM_PER_UM2 = 2.0e-15     # cap_mim_m3_1, about 2 fF/um2
 TAU         = 96e-9       # R C of every compensated section
 SWITCH_W    = 40
 
-BITS = range(6, -1, -1)
+LINES = range(6, -1, -1)   # trim lines the logic drives
+BITS  = LINES              # segment pairs drawn
 
 NFET = "sky130_fd_pr__nfet_g5v0d10v5"
 PFET = "sky130_fd_pr__pfet_g5v0d10v5"
@@ -180,8 +181,8 @@ def netlist():
     top = max(BITS) + 1
 
     ports = ["vdd", "vss", "vref", "x", "u", "l", "cal", "cal_n", "hyst", "hyst_n"]
-    ports += [f"trim_p{bit}" for bit in range(6, -1, -1)]  # every line the logic drives
-    ports += [f"trim_n{bit}" for bit in range(6, -1, -1)]
+    ports += [f"trim_p{bit}" for bit in LINES]
+    ports += [f"trim_n{bit}" for bit in LINES]
 
     rtop, upper, lower, fixed = [], [], [], []
     units(rtop, "xrt", "t", "x", plan["n_top"], unit_l, "Rtop")
