@@ -209,7 +209,7 @@ guard_hold          wrong fault or rail_ok          at most 0       0           
 
 The figures above come from ``bash .ci/run`` (``make test``, the signoff
 runs of signoff/core.toml and signoff/uvov.toml) on a clean clone of commit
-82f4d1b, 2026-12-26. signoff/core.toml ended SIGNOFF PASS, and
+527e4f0, 2026-12-26. signoff/core.toml ended SIGNOFF PASS, and
 signoff/uvov.toml SIGNOFF OPEN, with the bias step and its planted fault on
 the pending list (section 11). Trip rows take ten fixed-seed mismatch samples
 at each of tt, ss_cold and ff_hot, and the guard rows run at vccd 1.62 and
@@ -400,7 +400,7 @@ Each row has a channel below it with one met2 track a net. Pins reach their
 track on met1 from below and on met3 from above. Nets that span channels climb
 met4 spines, beside the detector for its own nets, a and pcas. DRC is clean in
 the kit's KLayout deck and in Magic, and LVS matches 213 devices and 26 ports
-(signoff/core.toml, run on commit 9b69797). The trim segments' share of the
+(signoff/core.toml, run on commit 527e4f0). The trim segments' share of the
 Rtop-to-string mismatch is 2.16 mV of UV trip at 3 sigma, computed by
 scripts/divider_match.py. The benches of the supervisor simulate the core
 as extracted, capacitance only.
@@ -477,19 +477,19 @@ gives it. They do not gate CI.
 
 * trim_window: the seven-bit trim calibrates with 7 codes to spare or more
   at every crossing of the trim grid (codes 31 to 120, crossings record on
-  d51785f) and 72 to 88 at the sign-off corners with ten samples (sign-off
-  run on 9b69797), and U stays 83 mV or more under x, but the step at the
-  calibrated code is not under 18 mV everywhere: at sf, 27 C, high passives
-  the UV trips in operation at codes 29 to 33 read 2.9385, 2.9205, 2.9013,
-  2.8884 and 2.8697 V, steps of 18.0, 19.3, 12.8 and 18.8 mV, so the code
-  itself is near 18 mV there and each bit toggle adds about 1.3 mV (DC
+  d51785f) and 68 to 86 at the sign-off corners with ten samples (clean-
+  clone CI run on 527e4f0), and U stays 83 mV or more under x, but the step
+  at the calibrated code is not under 18 mV everywhere: at sf, 27 C, high
+  passives the UV trips in operation at codes 29 to 33 read 2.9385, 2.9205,
+  2.9013, 2.8884 and 2.8697 V, steps of 18.0, 19.3, 12.8 and 18.8 mV, so the
+  code itself is near 18 mV there and each bit toggle adds about 1.3 mV (DC
   operating points of the schematic core with the trim gates at 2.9 V,
   commit d51785f); the code needs to shrink by about 11% (UV/OV Supervisor
   Design Notes, section 2.44)
 * uvov:spec:bias_step: with out on the flag's Schmitt inverter and the
   core's hysteresis state from the flag, as the bench now loads them, the
   bias step reads 1.06, 1.00 and 2.59% at tt, ss_cold and ff_hot against its
-  1% row (clean-clone CI run on 82f4d1b, extracted core); the schematic
+  1% row (clean-clone CI run on 527e4f0, extracted core); the schematic
   reads 0.80% at tt and 1.94% at ff_hot, the worst deviation is the nbias
   copy within 3 us of the step down to 2.8 V where the detector turns off,
   and four changes tried (the first bias, no catches, no detector cascodes,
@@ -504,7 +504,7 @@ gives it. They do not gate CI.
   out unloaded on the six-bit design
 * flag_delay_stretch: the 100 ns stretch rows flag_delay_uv_fast and
   flag_delay_ov_fast, which gate nothing, read 162.8 and 212.3 ns at ss_cold
-  in the clean-clone CI run on 82f4d1b; the schematic core reads 126 to 133
+  in the clean-clone CI run on 527e4f0; the schematic core reads 126 to 133
   ns (UV) and 76 to 128 ns (OV), and the smaller kL of the seven-bit trim
   left the OV step less overdrive (UV/OV Supervisor Design Notes, sections
   2.28 and 2.41)

@@ -817,9 +817,9 @@ body mismatch of 0.0206 over the square root of W L, and a head mismatch of
 square over W + 0.155 um). The UV trip moves by V_UV (1 - kX) times the
 relative error of the string against Rtop. Over every code, the trim segments
 then give at most 2.16 mV of UV trip at 3 sigma, and Rtop against the whole
-string 4.64 mV. The kit models no gradient, and with the drawn centroids the
+string 4.63 mV. The kit models no gradient, and with the drawn centroids the
 string's centroid lies 3 nm from Rtop's, which is 0.05 uV of UV trip for a
-sheet gradient of 1% per mm (scripts/divider_match.py on commit 9b69797).
+sheet gradient of 1% per mm (scripts/divider_match.py on commit 527e4f0).
 Runs of 300 and 1500 repeated instances in ngspice at tt_mm gave 25.4 and
 13.17 Ohm for the unit and bit-0 strips of the first drawing against 26.3 and
 13.15 Ohm computed.

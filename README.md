@@ -74,7 +74,7 @@ and the routed netlist. The two stretch rows print the flag delays against
 | falling rail at which the low-rail guard asserts the fault | at least 1, at most 2.75 | 2.5623 | V | ff_hot vlogic=1.98 | schematic | met |
 | wrong fault or rail_ok readings at a 1.0 V rail | at most 0 | 0 |  | tt vlogic=1.62 | schematic | met |
 
-Run: `time HOME=$(mktemp -d) CI=true bash .ci/run` (`make test`, the signoff runs of signoff/core.toml and signoff/uvov.toml) on a clean clone of commit 82f4d1b, 2026-12-26, in 16 min 8 s on 8 cores and 79.8 CPU-minutes (user plus system), with 131 tests passed. signoff/core.toml ended SIGNOFF PASS: the drawn core's own row, core_trip64, read 3.0311 to 3.2203 V (at least 2.45, at most 3.35) at tt, ss_cold and ff_hot, and its DRC, LVS (213 devices, 26 ports) and planted layout fault passed. signoff/uvov.toml ended SIGNOFF OPEN, with spec 33 of 34 and faults 5 of 6: the bias step, now read with the flag loading the core, and the planted fault on its row are on `signoff/pending` with their reasons, beside the trim window's step at sf with high passives, the bias step at the ff_cold crossing and the two missed stretch rows. Trip rows take ten fixed-seed mismatch samples at each of tt, ss_cold and ff_hot. The crossings in `doc/crossings.rst` and the records in `doc/records.rst` were run on commit d51785f, whose kX of 0.4124 the present 0.41265 replaced (about 1.8 mV lower UV trips, no code moved).
+Run: `time HOME=$(mktemp -d) CI=true bash .ci/run` (`make test`, the signoff runs of signoff/core.toml and signoff/uvov.toml) on a clean clone of commit 527e4f0, 2026-12-26, in 13 min 56 s on 8 cores and 70.0 CPU-minutes (user plus system), with 131 tests passed. signoff/core.toml ended SIGNOFF PASS: the drawn core's own row, core_trip64, read 3.0311 to 3.2203 V (at least 2.45, at most 3.35) at tt, ss_cold and ff_hot, and its DRC, LVS (213 devices, 26 ports) and planted layout fault passed. signoff/uvov.toml ended SIGNOFF OPEN, with spec 33 of 34 and faults 5 of 6: the bias step, now read with the flag loading the core, and the planted fault on its row are on `signoff/pending` with their reasons, beside the trim window's step at sf with high passives, the bias step at the ff_cold crossing and the two missed stretch rows. Trip rows take ten fixed-seed mismatch samples at each of tt, ss_cold and ff_hot. The crossings in `doc/crossings.rst` and the records in `doc/records.rst` were run on commit d51785f, whose kX of 0.4124 the present 0.41265 replaced (about 1.8 mV lower UV trips, no code moved).
 
 The records of `make records` (`doc/records.rst`, run on commit d51785f) add
 what CI is too short to make. The model's UV trip falls at every one of the
