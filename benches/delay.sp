@@ -42,18 +42,31 @@ ven en_b 0 pwl(0 {vlogic} {3.0/vdd*1u} {vlogic} {3.0/vdd*1u+10n} 0)
 * ------------------------------------------------------------------------------
 * Trip track-and-hold
 * ------------------------------------------------------------------------------
-* Each capacitor follows the rail inside its ramp's window while the flag is
-* low, and keeps the rail's value from the moment the flag rises.
+* Each capacitor follows the rail inside its ramp's window until the flag
+* first rises there, and keeps the rail's value from then on, so the steps
+* are taken about the same trip as the measures below.
 evdd_copy  vdd_copy  0 vdd 0 1
 vuv_window uv_window 0 pwl(0 0  59.9u 0  60u 1  143.9u 1  144u 0)
 vov_window ov_window 0 pwl(0 0 184.9u 0 185u 1  639.9u 1  640u 0)
-buv_gate   uv_gate   0 v = v(uv_window)*(1 - v(fault)/vlogic)
-bov_gate   ov_gate   0 v = v(ov_window)*(1 - v(fault)/vlogic)
+buv_gate   uv_gate   0 v = v(uv_window)*(1 - v(uv_risen))
+bov_gate   ov_gate   0 v = v(ov_window)*(1 - v(ov_risen))
 suv_track  vdd_copy  uv_hold uv_gate 0 track_switch
 sov_track  vdd_copy  ov_hold ov_gate 0 track_switch
 cuv_hold   uv_hold   0 1n
 cov_hold   ov_hold   0 1n
 .model track_switch sw(vt=0.5 vh=0.05 ron=1 roff=1e12)
+
+* Latches of the first rise in each window. They leak through 1 GOhm, a
+* time constant of 10 ms, only so the operating point starts them at 0 V.
+buv_rise   uv_rise   0 v = v(uv_window)*(v(fault) > vlogic/2 ? 1 : 0)
+bov_rise   ov_rise   0 v = v(ov_window)*(v(fault) > vlogic/2 ? 1 : 0)
+suv_latch  one       uv_risen uv_rise 0 track_switch
+sov_latch  one       ov_risen ov_rise 0 track_switch
+cuv_risen  uv_risen  0 10p
+cov_risen  ov_risen  0 10p
+ruv_risen  uv_risen  0 1g
+rov_risen  ov_risen  0 1g
+vone       one       0 1
 
 .control
 save v(fault) v(vdd) v(vccd)
@@ -63,15 +76,19 @@ tran 0.2u 686u
 * Trips and flag delays
 * ------------------------------------------------------------------------------
 * A trip off its slow ramp fails the run, since the steps are timed from it.
-* Each step's 50% point is where v(vdd) crosses the trip.
+* Each step's 50% point is where v(vdd) crosses the trip. The flag is given
+* at the last rise of fault while the rail stays beyond the trip, and fault
+* must still be high where the rail leaves (176 us) or the run ends.
 meas tran vl         find v(vccd)  at=5u
 let half = vl/2
 meas tran uv_trip    find v(vdd)   when v(fault)=half rise=1 from=64u  to=144u
 meas tran ov_trip    find v(vdd)   when v(fault)=half rise=1 from=190u to=640u
 meas tran t_uv_step  when v(vdd)=uv_trip  fall=1 from=169.9u to=170.1u
-meas tran t_uv_flag  when v(fault)=half   rise=1 from=169.9u to=176u
+meas tran t_uv_flag  when v(fault)=half   rise=last from=169.9u to=176u
 meas tran t_ov_step  when v(vdd)=ov_trip  rise=1 from=679.9u to=680.1u
-meas tran t_ov_flag  when v(fault)=half   rise=1 from=679.9u to=686u
+meas tran t_ov_flag  when v(fault)=half   rise=last from=679.9u to=686u
+meas tran uv_end     find v(fault) at=175.9u
+meas tran ov_end     find v(fault) at=685.9u
 
 * Each held trip must lie 10 mV inside its 2 mV/us band, 2.98 to 2.82 V for
 * UV and 3.45 to 4.35 V for OV, or the steps would not straddle it.
@@ -84,6 +101,10 @@ if ov_trip lt 3.46 or ov_trip gt 4.34
 end
 if $#left gt 0
   echo trips outside their slow bands: $left
+  quit 1
+end
+if uv_end lt half or ov_end lt half
+  echo fault not held high to the end of a step
   quit 1
 end
 
