@@ -6,7 +6,7 @@
 * current whichever state the detector is in. A full copy against 4 Iu
 * sets the trip at 4 Iu, the clamp's density.
 
-.subckt uvov_detector vdd vss a l out hyst nbias pbias ncas pcas dcas
+.subckt uvov_detector vdd vss a l out hyst hyst_n nbias pbias ncas pcas dcas
 
 * ------------------------------------------------------------------------------
 * Detector and hysteresis device
@@ -20,6 +20,14 @@ xm1d dn a l vss sky130_fd_pr__nfet_05v0_nvt w=16 l=4 ad=4.64 as=4.64 pd=32.6 ps=
 * where each mV at the detector is 16 mV of rail
 xm2  m2 a l vss sky130_fd_pr__nfet_05v0_nvt w=10.5 l=4 ad=3.05 as=3.05 pd=22.1 ps=22.1
 xsw  dn hyst m2 vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.6 ps=4.6
+* Half-width dummy on hyst_n. xsw kicks its channel charge and overlap into
+* dn at each flag edge, which reaches c through the load faster than the
+* hysteresis and flipped the flag back several times a crossing. The dummy
+* takes the same charge back. Its drain dx is left open rather than tied to
+* dn, because the extraction gives a device with both ends on one net the
+* whole net's junction area a second time. It is drawn as two fingers about
+* dx, so dn holds both outer strips.
+xswd dx hyst_n dn vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.15 as=0.29 pd=1.3 ps=2.58
 
 * ------------------------------------------------------------------------------
 * Current-mode load

@@ -33,11 +33,19 @@ xhp1    hyst_m    in_window vdd       vdd  sky130_fd_pr__pfet_g5v0d10v5 w=2    l
 xhp2    hyst_b    hold      hyst_m    vdd  sky130_fd_pr__pfet_g5v0d10v5 w=2    l=0.5 ad=0.58  as=0.58  pd=4.58  ps=4.58
 xhn1    hyst_b    in_window vss       vss  sky130_fd_pr__nfet_g5v0d10v5 w=1    l=0.5 ad=0.29  as=0.29  pd=2.58  ps=2.58
 xhn2    hyst_b    hold      vss       vss  sky130_fd_pr__nfet_g5v0d10v5 w=1    l=0.5 ad=0.29  as=0.29  pd=2.58  ps=2.58
+* unit inverter, the OR of both inputs
+xhon    hyst_o    hyst_b    vss       vss  sky130_fd_pr__nfet_g5v0d10v5 w=1    l=0.5 ad=0.29  as=0.29  pd=2.58  ps=2.58
+xhop    hyst_o    hyst_b    vdd       vdd  sky130_fd_pr__pfet_g5v0d10v5 w=2    l=0.5 ad=0.58  as=0.58  pd=4.58  ps=4.58
+* hyst_n switches one stage before hyst, in both directions. The charge
+* that hyst_n's switches kick into the divider and the detector's drain
+* then pushes the way the flag has gone, and hyst's own kick, which pushes
+* back, comes after it and cancels it. In the other order the flag flipped
+* back several times a crossing.
 * 2/4 um, 0.47 ns into 50 fF at ss, -40 C, 2.9 V (inverter delay table)
-xhyn    hyst      hyst_b    vss       vss  sky130_fd_pr__nfet_g5v0d10v5 w=2    l=0.5 ad=0.58  as=0.58  pd=4.58  ps=4.58
-xhyp    hyst      hyst_b    vdd       vdd  sky130_fd_pr__pfet_g5v0d10v5 w=4    l=0.5 ad=1.16  as=1.16  pd=8.58  ps=8.58
-xhynn   hyst_n    hyst      vss       vss  sky130_fd_pr__nfet_g5v0d10v5 w=2    l=0.5 ad=0.58  as=0.58  pd=4.58  ps=4.58
-xhynp   hyst_n    hyst      vdd       vdd  sky130_fd_pr__pfet_g5v0d10v5 w=4    l=0.5 ad=1.16  as=1.16  pd=8.58  ps=8.58
+xhynn   hyst_n    hyst_o    vss       vss  sky130_fd_pr__nfet_g5v0d10v5 w=2    l=0.5 ad=0.58  as=0.58  pd=4.58  ps=4.58
+xhynp   hyst_n    hyst_o    vdd       vdd  sky130_fd_pr__pfet_g5v0d10v5 w=4    l=0.5 ad=1.16  as=1.16  pd=8.58  ps=8.58
+xhyn    hyst      hyst_n    vss       vss  sky130_fd_pr__nfet_g5v0d10v5 w=2    l=0.5 ad=0.58  as=0.58  pd=4.58  ps=4.58
+xhyp    hyst      hyst_n    vdd       vdd  sky130_fd_pr__pfet_g5v0d10v5 w=4    l=0.5 ad=1.16  as=1.16  pd=8.58  ps=8.58
 
 * ------------------------------------------------------------------------------
 * Detector state to vccd
@@ -117,6 +125,7 @@ cw_schmitt_n schmitt_n vss 1f
 cw_in_window in_window vss 2f
 cw_hyst_m    hyst_m    vss 1f
 cw_hyst_b    hyst_b    vss 1f
+cw_hyst_o    hyst_o    vss 1f
 cw_det_n     det_n     vss 1f
 cw_tap_upper tap_upper vss 1f
 cw_tap_lower tap_lower vss 1f

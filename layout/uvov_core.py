@@ -231,6 +231,9 @@ def wire(spines, local):
         if len(keys) < 2:
             continue
         pins = [p[1] for p in PINS if p[0] == net]
+        if net in LOWEST_PINS:
+            low = min(p[2] for p in PINS if p[0] == net)
+            pins = [p[1] for p in PINS if p[0] == net and p[2] == low]
         candidates = sorted({snap(x + k * 0.05) for x in pins for k in range(-120, 121)},
                             key=lambda c: min(abs(c - x) for x in pins))
         sx = next((c for c in candidates if c > X0 + 0.5 and clear(net, c, drawn)), None)
@@ -474,8 +477,8 @@ ROW_UNITS = ([(UNIT_DUMMY, 1), (part("xdet_xnd", 20), 1), (part("xdet_xns", 19.2
 def detector(kind, known, down=(), high=()):
     """The detector's devices of one kind, the known ones in the order that
     their wiring was tuned for, then any others in netlist order. A device
-    whose gate or drain is in down faces down, and one whose drain is in
-    high sits at the row's top."""
+    whose gate or drain is in down faces down, and one whose gate or drain
+    is in high sits at the row's top."""
     placed = {k for row in (ROW_NATIVE, ROW_UNITS) for k, *_ in row if isinstance(k, str)}
     found = [k for k in DEV if k.startswith("xdet_") and DEV[k][0] == kind
              and k not in placed and k not in SINK]
@@ -483,18 +486,26 @@ def detector(kind, known, down=(), high=()):
     items = []
     for k in found:
         drain, gate = DEV[k][1][:2]
-        options = ("flip",) * bool({drain, gate} & set(down)) + ("top",) * (drain in high)
-        items.append((k, math.ceil(DEV[k][2] / FINGER)) + options)
+        options = (("flip",) * bool({drain, gate} & set(down))
+                   + ("top",) * bool({drain, gate} & set(high)))
+        items.append((k, FINGERS.get(k, math.ceil(DEV[k][2] / FINGER))) + options)
     return items
 
+
+# The hysteresis dummy's open drain lies between two fingers, so that dn
+# holds both outer strips.
+FINGERS = {"xdet_xswd": 2}
 
 # Small NMOS row: the detector's devices over the native row, then the
 # follower's cascodes. The NMOS that drive dp, c and out sit at the row's
 # top, so their drains reach the channel above on short stubs, since a
-# femtofarad more on c slows both flag edges by several ns.
-ROW_SMALL = (detector("nfet_g5v0d10v5", ["xdet_xmc", "xdet_xsw", "xdet_xnrc", "xdet_xgn",
-                                         "xdet_xnr", "xdet_xcgd", "xdet_xlgc", "xdet_xcd1",
-                                         "xdet_xcd2"], high=("xdet_dp", "xdet_c", "out"))
+# femtofarad more on c slows both flag edges by several ns. So do the
+# hysteresis switch and its dummy, whose gate stubs would otherwise run
+# 20 um beside dn.
+ROW_SMALL = (detector("nfet_g5v0d10v5", ["xdet_xmc", "xdet_xsw", "xdet_xswd", "xdet_xnrc",
+                                         "xdet_xgn", "xdet_xnr", "xdet_xcgd", "xdet_xlgc",
+                                         "xdet_xcd1", "xdet_xcd2"],
+                      high=("xdet_dp", "xdet_c", "out", "hyst", "hyst_n"))
              + [("xfol_xsc", 2), ("xfol_xrc", 1)])
 
 # Switch row under the array: the trim switches in ladder order, as the
@@ -663,6 +674,14 @@ ROWS = [
 # track of its own.
 UNIT_GROUPS = [TOP + CLAMP_UNITS["A"], UL + CLAMP_UNITS["B"], LOW, XU]
 
+# The switch gates under the array. hyst and hyst_n swing the rail whenever
+# the flag changes, so each lies between two gate lines that hold still in
+# operation, away from the ladder's nodes. Charge that they couple into the
+# ladder moves the taps before the hysteresis has settled, and the flag
+# chatters.
+TRIM_GATES = ([f"trim_p{k}" for k in range(6, -1, -1)] + ["hyst", "cal", "hyst_n"]
+              + [f"trim_n{k}" for k in range(6, -1, -1)])
+
 # Channel track order, from the bottom of the channel below each row. nbias
 # and ncas lie beside ground-referred lines and pbias and pcas beside the
 # rail, since charge coupled from moving nets shifts every mirror. The gain
@@ -672,11 +691,11 @@ UNIT_GROUPS = [TOP + CLAMP_UNITS["A"], UL + CLAMP_UNITS["B"], LOW, XU]
 ORDER = {
     1: ["xdet_dn", "xdet_m2", "vss", "a", "xfol_fd", "dcas"],
     2: ["nbias", "vss", "xdet_lgs", "xdet_kd", "l", "xfol_rd", "xfol_sd"],
-    3: ["ncas", "xdet_cg", "xdet_cr", "vdd", "pcas", "hyst", "a", "xdet_dn", "xfol_pref",
-        "xdet_lg", "dcas", "xdet_nc1", "xdet_dp", "out", "vss", "xdet_dm", "xdet_km", "xdet_kd",
-        "xdet_cgp", "xdet_cb", "xdet_c"],
+    3: ["ncas", "xdet_cg", "xdet_cr", "hyst", "hyst_n xdet_dx", "vdd", "pcas", "a", "xdet_dn",
+        "xfol_pref", "xdet_lg", "dcas", "xdet_nc1", "xdet_dp", "out", "vss", "xdet_dm", "xdet_km",
+        "xdet_kd", "xdet_cgp", "xdet_cb", "xdet_c"],
     4: ["vdd", "pbias", "pcas", "xdet_cgp", "xdet_cb", "xdet_lg"],
-    5: jumpers(UNIT_GROUPS, -1),
+    5: jumpers(UNIT_GROUPS, -1) + TRIM_GATES,
     6: jumpers(UNIT_GROUPS, +1),
 }
 
@@ -684,10 +703,16 @@ ORDER = {
 # own pins, since each femtofarad on them slows the flag; dp, c and out need
 # none, as their PMOS face down. Node a climbs beside the native row to its
 # capacitor, and pcas beside its cascodes, which keeps its track in the
-# detector's channel short. Other nets climb at the right margin.
+# detector's channel short. hyst and hyst_n climb beside their own
+# switches, so that no long run of them lies beside the detector or the
+# ladder. Other nets climb at the right margin.
 LOCAL = ["xdet_dn", "xdet_m2", "xdet_cr", "xdet_kd", "xdet_cg", "xdet_nc1", "dcas",
-         "xdet_cgp", "xdet_lg", "xdet_cb", "xfol_pref", "xfol_fd", "a", "pcas"]
+         "xdet_cgp", "xdet_lg", "xdet_cb", "xfol_pref", "xfol_fd", "a", "pcas", "hyst", "hyst_n"]
 MARGIN = ["vss", "vdd"]
+
+# Of these, only the lowest pins choose the column, so that the spine rises
+# beside the detector's switches and the long run lies under the array.
+LOWEST_PINS = ["hyst", "hyst_n"]
 
 
 def draw_row(row, y):

@@ -278,7 +278,7 @@ def detector_deck():
               "vl    l    0 0.28",
               "xfol  vdd 0 u a nbias pbias ncas dcas uvov_follower",
               "xclp  a vref 0 uvov_clamp",
-              "xdet  vdd 0 a l out vdd nbias pbias ncas pcas dcas uvov_detector",
+              "xdet  vdd 0 a l out vdd 0 nbias pbias ncas pcas dcas uvov_detector",
               "xbias vdd 0 nbias pbias ncas pcas bias_ok uvov_bias",
               ".control", "set num_threads=1", "set numdgt=12"]
     # Each level starts its search at the trip of the level below, since U
@@ -334,7 +334,7 @@ def overvoltage_deck():
               f"vl    l    0 {OV_START}",
               "xfol  vdd 0 u a nbias pbias ncas dcas uvov_follower",
               "xclp  a vref 0 uvov_clamp",
-              "xdet  vdd 0 a l out vdd nbias pbias ncas pcas dcas uvov_detector",
+              "xdet  vdd 0 a l out vdd 0 nbias pbias ncas pcas dcas uvov_detector",
               "xbias vdd 0 nbias pbias ncas pcas bias_ok uvov_bias",
               ".control", "set num_threads=1", "set numdgt=12"]
     for index, rail in enumerate(OV_RAILS):

@@ -210,7 +210,7 @@ def branch_deck(lines, code, split):
         lines += [f"xdiv vdd_divider 0 vref x u l cal cal_n hyst hyst_n {trims} uvov_divider",
                   "xfol vdd_follower 0 u a nbias pbias ncas dcas uvov_follower",
                   "xclp a vref 0 uvov_clamp",
-                  "xdet vdd_detector 0 a l out hyst nbias pbias ncas pcas dcas uvov_detector"]
+                  "xdet vdd_detector 0 a l out hyst hyst_n nbias pbias ncas pcas dcas uvov_detector"]
     else:
         lines.append(f"xcore vdd_core 0 vref out hyst hyst_n cal cal_n {trims} nbias pbias ncas pcas uvov_core")
     lines += ["xbias vdd_bias 0 nbias pbias ncas pcas bias_ok uvov_bias",
