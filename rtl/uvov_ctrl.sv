@@ -73,6 +73,11 @@ module uvov_ctrl (
   // waits for search_ok, the rail guard and the bias good together, and
   // starts again from the reset code whenever it falls before ready, since a
   // decision on a dying rail is not trusted.
+  //
+  // The divider is restored on the edge that samples the last bit, a cycle
+  // before ready rises. The taps take some hundreds of ns to move from the
+  // calibration point to the rail's own, and the detector passes through
+  // the window on the way whenever the rail lies above it.
 
   always_ff @(posedge clk or negedge en)
     if (!en) begin
@@ -98,13 +103,14 @@ module uvov_ctrl (
 
         SEARCH: begin
           phase <= phase + 2'd1;
+          if (phase == 2'd1 && trial_bit[0])
+            cal_reg <= 1'b0;
           if (phase == 2'd2) begin
             phase     <= 2'd0;
             trim_reg  <= judged_code | (trial_bit >> 1);
             trial_bit <= trial_bit >> 1;
             if (trial_bit[0]) begin
               state     <= DONE;
-              cal_reg   <= 1'b0;
               ready_reg <= 1'b1;
             end
           end

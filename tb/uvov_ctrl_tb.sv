@@ -143,12 +143,15 @@ module uvov_ctrl_tb;
         check(!cal && !ready, "cal and ready low through the synchroniser");
         if (from_reset)
           check(trim == RESET_CODE, "reset code until cal rises");
-      end else if (edge_count < READY_EDGE) begin
+      end else if (edge_count < READY_EDGE - 1) begin
         check(cal && !ready, "cal high and ready low through the search");
         check(trim == search_code(edge_value, (edge_count - CAL_EDGE) / BIT_CYCLES),
               "trial code of the bit, three cycles each");
+      end else if (edge_count < READY_EDGE) begin
+        check(!cal && !ready, "divider restored on the last sample, a cycle before ready");
+        check(trim == search_code(edge_value, BITS - 1), "last trial code kept to its decision");
       end else begin
-        check(ready && !cal, "ready and the divider restored on the last decision");
+        check(ready && !cal, "ready on the last decision");
         check(trim == search_code(edge_value, BITS), "code kept after the last decision");
       end
     end
