@@ -43,6 +43,14 @@ fault    output     1.8 V logic, high outside the window or before ready
 ready    output     1.8 V logic, high once calibration is done
 =======  =========  ===========================================================
 
+vref draws about 12 uA at tt while the search runs, 6 uA into the string
+below x (UV/OV Supervisor Design Notes, section 2.38) and 6 uA into the
+clamp's tap of 194.7 kOhm, and the tap's 6 uA alone in operation. The
+characteristics in section 4 hold for a 200 Ohm reference source, as the
+benches drive vref, and the present design was not run with a higher one. On
+the six-bit design a 2 kOhm source moved the calibrated code by three (UV/OV
+Supervisor Review, section 4, finding 4).
+
 3 Operation
 ===========
 
