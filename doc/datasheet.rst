@@ -71,11 +71,14 @@ seven bits, each set and judged three cycles later      21
 from a one-flop sample of det
 =====================================================  ======
 
-The last decision restores the divider, releases hold and raises ready on
-the same edge. The sequence takes 24 cycles from en to ready when the permit
-is already high at en, and one more when the bias good output rises in the
-cycle after en, as on a 1 us rail ramp with en raised at 3.0 V. Each trial
-code holds for two cycles before det is sampled. A bit is cleared when det
+The edge that samples the last bit also restores the divider and releases
+hold, and ready rises with the last decision on the next edge. The taps take
+some hundreds of ns to move from the calibration point to the rail's own, so
+they have settled before fault follows the detector. The sequence takes 24
+cycles from en to ready when the permit is already high at en, and one more
+when the bias good output rises in the cycle after en, as on a 1 us rail
+ramp with en raised at 3.0 V. Each trial code holds for two cycles before
+det is sampled. A bit is cleared when det
 shows the detector conducting, because the code is then too high. A falling
 en returns every output to its reset value, and the clock may stop once
 ready is high, since the logic is then static.
@@ -84,7 +87,10 @@ ready is high, since the logic is then static.
 --------------
 
 fault is low only while the rail lies inside the window, ready is high and
-the bias is running. A low-rail guard in the flag holds fault high below
+the bias is running. Once ready is high, fault follows the detector with one
+edge at each crossing of a trip. A rail that lies inside the UV hysteresis
+band when ready rises may read either side, and keeps it until the rail
+leaves the band. A low-rail guard in the flag holds fault high below
 about 2.6 V, where the rail-level nodes cannot be trusted. It is referenced
 to the difference of a thick-oxide and a native threshold over a resistor
 ratio, so it follows neither vccd nor one threshold, and it releases at 2.57
@@ -336,8 +342,12 @@ estimate from .noise, made at tt with the operating point on the UV trip.
 Referred to the rail over 1 Hz to 1 GHz it is 819 uV rms on the extracted
 core, 4.9 mV for six sigma, mostly from the bias block's PTAT current.
 Against the 60 mV least hysteresis of the specification this leaves a factor
-of 12, so the flag is not expected to chatter at the trip (records, section
-5).
+of 12 (records, section 5). The flag gives one edge at each crossing of
+either trip at 2 mV/us, in both directions, at tt, ss_cold and ff_hot
+(edges bench, section 10). The hysteresis switches kick their channel charge
+into the divider and the detector's drain at each edge, and the switches on
+hyst_n, whose charge pushes the way the flag has gone, act one stage before
+those on hyst, whose charge a dummy takes back.
 
 8 Blocks
 ========
@@ -388,7 +398,8 @@ unit NMOS       the L sink as ABBA halves, then the nine drain-limit units
                 alternating with the eight sinks about one centre, dummies at
                 both ends
 small NMOS      the detector's load, reference and gain devices, those driving
-                dp, c and out at the row's top, and the follower's cascodes
+                dp, c and out and the hysteresis switch and its dummy at the
+                row's top, and the follower's cascodes
 PMOS            the two native catches in a guard ring of their own, then one
                 well with the detector's load mirror, cascodes, limit and
                 cascode bias, the follower's mirror and the calibration switch;
@@ -406,7 +417,9 @@ capacitors      the 1 pF at a over the detector's column, then the four divider
 
 Each row has a channel below it with one met2 track a net. Pins reach their
 track on met1 from below and on met3 from above. Nets that span channels climb
-met4 spines, beside the detector for its own nets, a and pcas. DRC is clean in
+met4 spines, beside the detector for its own nets, a, pcas, hyst and hyst_n.
+hyst and hyst_n run under the array between trim gate lines, which hold still
+in operation, away from the ladder's nodes. DRC is clean in
 the kit's KLayout deck and in Magic, and LVS matches 213 devices and 26 ports
 (signoff/core.toml, run on commit 527e4f0). The trim segments' share of the
 Rtop-to-string mismatch is 2.16 mV of UV trip at 3 sigma, computed by
@@ -429,7 +442,9 @@ trip      1 us ramp, enable at 3.0 V, calibration, then 2 mV/us ramps through
           each trip band with the clock stopped 7 us after ready; the code
           read after ready and at the end must agree
 delay     trips found by slow ramp, then 10 ns steps from 100 mV inside to
-          100 mV beyond each trip
+          100 mV beyond each trip, the flag read at fault's last rise
+edges     trips found on 10 mV/us ramps, then each crossed again at 2 mV/us
+          in both directions on a 5 ns grid, fault's edges counted
 current   rail current averaged over 20 clock periods after calibration
 function  0 to 5.5 V with a dip to 1.0 V, flag checked at levels clear of
           every trip band
@@ -438,7 +453,8 @@ biasstep  200 mV rail steps with 10 ns edges about 2.9 and 3.8 V, PTAT
           currents against their settled values, out on the flag's Schmitt
           inverter and the hysteresis state from the flag
 enable    calibration at 3.3 V, then en dropped, the rail moved to 3.0, 4.5
-          or 5.5 V and calibration repeated, code difference
+          or 5.5 V and calibration repeated, code difference and fault read
+          from each rise of ready on a 5 ns grid
 repower   calibrated code after a rail-off of 5 us or 1 ms and after rail
           dips to 0 V and 2.75 V during the search, against a cold start
 guard     rail ramped at 10 mV/us, the guard's release and assert levels

@@ -902,6 +902,72 @@ to hold 18 mV with the bit error at sf, which the unit arithmetic of section
 2.39 allows only with another unit length, so the trim window stays listed
 as open with these figures.
 
+2.45 Flag chatter at the trip crossings
+---------------------------------------
+
+The edges bench crosses each trip at 2 mV/us on a 5 ns time grid and counts
+fault's edges. On the drawn core of commit aacb74e a crossing gave up to 3
+edges at the UV trip and 69 (tt) and 79 (ss_cold) at the OV trip, and the
+schematic core 3 at the OV trip at tt. Two causes added up.
+
+- hyst ran its track beside xdiv_p0 across the switch row to a spine at the
+  right margin beside u's. The drawn core had 21.7 fF from hyst to xdiv_p0,
+  8.9 fF to u, 3.4 fF to pcas and 1.7 fF to dn, where hyst_n had 1.9 fF to u.
+- The hysteresis switches kick their channel charge and overlap into the
+  nodes they touch, and hyst_n switched one stage after hyst. At the OV
+  trip at tt (schematic core) xsw pulled dn down by 76 mV within 1 ns, and
+  the divider's switches pulled u down by 87 mV and l by 15 mV until hyst_n
+  followed. Through the load, dp fell 38 mV and c rose 110 mV while it sat in
+  the gain stage's linear range, and out fell back through the Schmitt
+  inverter before the hysteresis had taken hold.
+
+hyst and hyst_n now climb beside their own switches in the detector and run
+among the trim gates under the array, and the hysteresis switch sits at the
+top of its row. hyst's coupling is 1.8 fF to xdiv_p0, 1.5 fF to u and 0.3 fF
+to dn. A half-width dummy on hyst_n takes xsw's charge back at dn, and
+hyst_n now drives hyst, so the switches on hyst_n, whose charge pushes the
+way the flag has gone, act first in both directions. The edges bench then
+reads one edge at every crossing at tt, ss_cold and ff_hot, on the schematic
+and on the extracted core.
+
+Three other fixes failed. Drivers of L 8, sized for edges of about 15 ns,
+left the detector at its edge for longer, and the OV crossing at tt gave 27 edges (schematic).
+M2 switched at its gate drew its gate charge from a on entering the window,
+which gave 3 to 15 edges at the UV rising and OV falling crossings
+(schematic). A dummy with both ends on dn worked, but the extraction gave it
+the whole of dn's junction area a second time (22.0 against 44.9 um2), and
+the UV flag took 2.2 ns longer at ss_cold, so its drain is left open.
+
+The delay bench held each trip at the flag's last rise in its band, which at
+ss_cold put the OV step 5.7 mV further beyond the first-rise trip that times
+it (3.6903 against 3.6847 V). It now holds the first rise, and reads the
+delay at fault's last rise, with fault still high where the step ends. On
+commit aacb74e it then reads 148.8 and 162.8 ns (UV) and 229.0 and 321.8 ns
+(OV) at tt and ss_cold, and 158.3 and 176.1 ns at ff_hot. The repaired
+design reads 150.2, 163.7 and 160.3 ns (UV) and 186.4, 228.2 and 139.5 ns
+(OV) at tt, ss_cold and ff_hot (commit d2ebb7a, as are the edges and bias
+step figures here). The UV flag lost 1 to 2 ns, because hyst, held at the
+rail in the window, had coupled part of each rail step into u and xdiv_p0.
+The bias step reads 0.906, 1.0038 and 1.8426% at the three corners, against
+1.06 and 2.59% at tt and ff_hot in the clean-clone CI run on 527e4f0 and
+1.0042% at ss_cold on aacb74e. hyst's coupling to pcas fell from 3.4 to
+0.15 fF.
+
+2.46 False in-window reading at the hand-over
+---------------------------------------------
+
+The enable bench reads fault from ready on. With the logic of commit aacb74e,
+enable raised at 5.5 V at tt gave 4 edges after ready, two false in-window
+pulses, and at 3.3 V fault returned high once after falling. ready rose on
+the edge that restored the divider, and the taps took some hundreds of ns to
+move from the calibration point to the rail's own, passing through the
+window on the way. The divider is now restored on the edge that samples the
+last bit, and ready rises with the last decision one cycle later, so the
+count from enable to ready is unchanged. The bench reads no wrong reading
+at tt, ss_cold and ff_hot with enable at 3.0, 4.5 and 5.5 V (commit
+2eb8c68). At ff_hot 3.0 V lies below the UV rising trip (3.008 V), and
+fault stays high, as it should for a rail that has not yet crossed it.
+
 3 Simulation Notes
 ==================
 

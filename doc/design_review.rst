@@ -185,3 +185,23 @@ and the row or run that covers it.
     themselves, and no named way to 120             ready and reads the code twice; the
     CPU-minutes.                                    start-up bench runs without a clock.
 ==  ====================================  ========  ====================================  ==============================
+
+
+5 Review of the Third Landing
+=============================
+
+Runs of the third landing at slow trip crossings, at enable on a high rail
+and over the trim span showed the faults below. The table lists each
+finding, its severity, the fix and the row that covers it.
+
+==  ====================================  ========  ====================================  ==============================
+#   Failing case                          Severity  Fix                                   Covered by
+==  ====================================  ========  ====================================  ==============================
+1   Slow trip crossings: up to 79 fault   high      hyst and hyst_n off the ladder, a     flag_edges row; delays read at
+    edges at the OV trip (ss_cold), from            dummy at dn, hyst_n switched first.   the last rise
+    hyst's 21.7 fF to xdiv_p0 and the
+    switches' charge.
+2   Enable above the OV trip: fault fell  high      Divider restored a cycle before       handover_flag row at 3.0, 4.5
+    briefly after ready, while the taps             ready.                                and 5.5 V
+    left the calibration point.
+==  ====================================  ========  ====================================  ==============================
