@@ -788,14 +788,15 @@ of 5.8 mV over codes 69 to 78 (calibrate bench with 30 samples, commit
 2.39 Drawing the seven-bit divider
 ----------------------------------
 
-Rtop, R_XU, R_UL and R_L are 58, 2, 18 and 6 units of one res_high_po strip,
+Rtop, R_XU, R_UL and R_L are 58, 1, 19 and 6 units of one res_high_po strip,
 W 1.41 and L 20, so their ratios are set by count. Rtop's count sets the total
-at 482.1 kOhm. One code is sized at 538 Ohm so that the ladder takes what the
-units leave of kX, which is drawn as 0.41240. The rounding of R_UL places code
-64 2.2 codes from the code for 3.04 V, and the rounding of R_L sets kL at
-0.0608. cells/gen_divider.py tries unit lengths from 20 to 45.76 um and keeps
-the one with the fewest units that holds the total and the code within 3%, kL
-within 2% and the mid code within four codes. The large bits cannot be whole
+at 482.3 kOhm. One code is sized at 539.9 Ohm so that the ladder takes what
+the units leave of kX, which is drawn as 0.41266. The rounding of R_UL places
+code 64 0.2 codes from the code for 2.94 V, and the rounding of R_L sets kL at
+0.0608. cells/gen_divider.py tries unit lengths from 20 to 45.76 um, of which
+those that hold the total and the code within 3%, kL within 2% and the mid
+code within four codes are ranked by the dummies they need, then by their
+margin to those freedoms, then by their units. The large bits cannot be whole
 units, because every segment also carries its switch's 105 Ohm, so they are
 drawn as equal strips close to the unit's length. The first solution drawn had
 kX at 0.4148, and the second, with kX at 0.4119, had no unit length that met
@@ -810,16 +811,19 @@ line the logic drives.
 Every trim segment is split into an even number of equal strips, which sit in
 mirrored columns about the centre of the unit array. Every strip is centred on
 one line, so each segment, and each group of units, has its centroid at the
-array's centre. Only the two bit-0 segments, which are too short to halve,
-lie one column either side of the centre. The kit's res_high_po model gives a
+array's centre. R_XU's one unit holds the centre, and R_UL's odd unit lies
+next to it against a dummy, which puts R_UL's centroid 0.1 um off the centre.
+The two bit-0 segments, which are too short to halve, lie two columns either
+side of the centre. The kit's res_high_po model gives a
 body mismatch of 0.0206 over the square root of W L, and a head mismatch of
 0.063 over the square root of W on the heads' resistance (345.83 Ohm per
 square over W + 0.155 um). The UV trip moves by V_UV (1 - kX) times the
 relative error of the string against Rtop. Over every code, the trim segments
 then give at most 2.16 mV of UV trip at 3 sigma, and Rtop against the whole
 string 4.63 mV. The kit models no gradient, and with the drawn centroids the
-string's centroid lies 3 nm from Rtop's, which is 0.05 uV of UV trip for a
-sheet gradient of 1% per mm (scripts/divider_match.py on commit 527e4f0).
+string's centroid lies at most 59 nm from Rtop's, which is 1.0 uV of UV trip
+for a sheet gradient of 1% per mm (scripts/divider_match.py on commit
+5d88d3c).
 Runs of 300 and 1500 repeated instances in ngspice at tt_mm gave 25.4 and
 13.17 Ohm for the unit and bit-0 strips of the first drawing against 26.3 and
 13.15 Ohm computed.
