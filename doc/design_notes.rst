@@ -823,7 +823,7 @@ then give at most 2.16 mV of UV trip at 3 sigma, and Rtop against the whole
 string 4.63 mV. The kit models no gradient, and with the drawn centroids the
 string's centroid lies at most 59 nm from Rtop's, which is 1.0 uV of UV trip
 for a sheet gradient of 1% per mm (scripts/divider_match.py on commit
-5d88d3c).
+ac3a15c).
 Runs of 300 and 1500 repeated instances in ngspice at tt_mm gave 25.4 and
 13.17 Ohm for the unit and bit-0 strips of the first drawing against 26.3 and
 13.15 Ohm computed.
@@ -971,6 +971,49 @@ count from enable to ready is unchanged. The bench reads no wrong reading
 at tt, ss_cold and ff_hot with enable at 3.0, 4.5 and 5.5 V (commit
 2eb8c68). At ff_hot 3.0 V lies below the UV rising trip (3.008 V), and
 fault stays high, as it should for a rail that has not yet crossed it.
+
+2.47 Trim span above the middle code at ss_cold
+-----------------------------------------------
+
+The model's span rows are read at tt alone, from the model. The span bench
+reads both spans on the extracted core with the bias, the hysteresis held in
+the window, at tt, ss_cold and ff_hot. It finds the lowest code with a
+window by bisection over codes 0 to 64, each code scanned up in 5 mV steps,
+so a narrower window that is missed reads the span short, never long. At
+ss_cold the trip against code lies about 175 mV above tt's, and the window
+shut against the OV trip (3.679 V) at code 42, 424 mV above code 64's
+3.2217 V. One unit moved from R_XU to R_UL, which leaves the total, the
+code's resistance, kX and kL as they were and moves code 64 by 9.05 codes.
+R_UL's odd unit sits beside the centre of the array against a dummy (section
+2.40). The table below gives the spans before and after (span bench, commits
+c6b7989 and ac3a15c).
+
+=========  ===============  ===========  ==============  ==============
+Corner     Code 64 trip V   Open from    Above 64, mV    Below 64, mV
+=========  ===============  ===========  ==============  ==============
+tt         3.0466 / 2.9102  30 / 21      673.7 / 810.9   733.3 / 671.8
+ss_cold    3.2217 / 3.0780  42 / 33      424.4 / 570.1   776.0 / 710.5
+ff_hot     3.0318 / 2.8912  23 / 14      890.0 / 1030.6  753.0 / 703.7
+=========  ===============  ===========  ==============  ==============
+
+Calibration now lands at codes 65, 76 and 64 without mismatch (trip bench),
+so tt and ff_hot sit on the 63/64 carry, the ladder's largest. Its step
+reads 16.76 mV at ff_hot on transistors and the model's trim_step 17.13 mV,
+against 14.63 mV at code 72 before. At sf, 27 C, high passives the search
+keeps code 22, where the steps of codes 19 to 25 read 15.0 to 19.5 mV by the
+method of section 2.44, against 19.3 mV at codes 29 to 33 before. The room
+under x at fs, 27 C, low passives reads 98.8 mV at code 111 against 95.3 mV
+at code 120 (room bench). A shift of about 5 codes would keep calibration off
+the carry but needs another unit length and leaves about 26 mV of span at
+ss_cold.
+
+The UV flag slowed from 150.2, 163.7 and 160.3 ns to 156.9, 171.3 and
+174.5 ns at tt, ss_cold and ff_hot, and the OV flag sped up from 186.4, 228.2
+and 139.5 ns to 176.4, 216.7 and 124.1 ns (delay bench, commits d2ebb7a and
+114bbe8). At code 64 six of the seven closed trim switches lie below u,
+against three at code 73, and their gates sit at the rail, so more of a rail
+step may reach l through their channels. That cause was not isolated by a
+run.
 
 3 Simulation Notes
 ==================
