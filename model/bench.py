@@ -3,7 +3,6 @@
 # bench.py  trip model against the mid-code transistor run
 # ------------------------------------------------------------------------------
 
-import math
 import sys
 
 import extract
@@ -38,20 +37,5 @@ def figures(folder):
     }
 
 
-def main():
-    try:
-        results = figures(extract.folder())
-    except (extract.SimulationError, ModelError, OSError, ValueError) as error:
-        print(f"model bench failed: {error}", file=sys.stderr)
-        return 1
-
-    for name, value in results.items():
-        if not math.isfinite(value):
-            print(f"model bench failed: {name} is not finite", file=sys.stderr)
-            return 1
-        print(f"{name} = {value:.6g}")
-    return 0
-
-
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(extract.run_bench("model", figures, (ModelError,)))

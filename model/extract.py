@@ -6,6 +6,7 @@ import math
 import os
 import re
 import subprocess
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -437,3 +438,20 @@ def folder():
     if not path.is_dir():
         raise SimulationError(f"{path} is missing")
     return path
+
+
+def run_bench(name, figures, errors=()):
+    """Prints a command bench's figures from the sign-off's run folder, or
+    its reason to fail; returns the exit status."""
+    try:
+        results = figures(folder())
+    except (SimulationError, OSError, ValueError, *errors) as error:
+        print(f"{name} bench failed: {error}", file=sys.stderr)
+        return 1
+
+    for key, value in results.items():
+        if not math.isfinite(value):
+            print(f"{name} bench failed: {key} is not finite", file=sys.stderr)
+            return 1
+        print(f"{key} = {value:.6g}")
+    return 0

@@ -118,20 +118,5 @@ def figures(folder):
     }
 
 
-def main():
-    try:
-        results = figures(extract.folder())
-    except (SpanError, extract.SimulationError, OSError, ValueError) as error:
-        print(f"span bench failed: {error}", file=sys.stderr)
-        return 1
-
-    for name, value in results.items():
-        if not math.isfinite(value):
-            print(f"span bench failed: {name} is not finite", file=sys.stderr)
-            return 1
-        print(f"{name} = {value:.6g}")
-    return 0
-
-
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(extract.run_bench("span", figures, (SpanError,)))

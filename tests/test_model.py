@@ -263,16 +263,17 @@ def test_failed_simulation_raises(tmp_path):
         extract.simulate(tmp_path, "broken", lines)
 
 
-def test_bench_exits_non_zero_without_its_inputs(tmp_path):
+@pytest.mark.parametrize("script, figure", [("bench.py", "error_mv"), ("span.py", "span_up_mv")])
+def test_bench_exits_non_zero_without_its_inputs(tmp_path, script, figure):
     environment = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF")}
-    done = subprocess.run([sys.executable, str(ROOT / "model" / "bench.py")], env=environment,
+    done = subprocess.run([sys.executable, str(ROOT / "model" / script)], env=environment,
                           capture_output=True, text=True, timeout=60)
     assert done.returncode != 0
-    assert "error_mv" not in done.stdout
+    assert figure not in done.stdout
 
     environment.update(SIGNOFF_DIR=str(tmp_path), SIGNOFF_HEADER=str(tmp_path / "absent.spice"),
                        SIGNOFF_NETLIST=str(tmp_path / "absent.spice"))
-    done = subprocess.run([sys.executable, str(ROOT / "model" / "bench.py")], env=environment,
+    done = subprocess.run([sys.executable, str(ROOT / "model" / script)], env=environment,
                           capture_output=True, text=True, timeout=60)
     assert done.returncode != 0
-    assert "error_mv" not in done.stdout
+    assert figure not in done.stdout

@@ -2,8 +2,6 @@
 # test_span.py  trim span bench on transistors
 # ------------------------------------------------------------------------------
 
-import os
-import subprocess
 import sys
 from pathlib import Path
 
@@ -135,18 +133,3 @@ def test_middle_code_without_a_window_fails(inputs, monkeypatch):
     printed("edge = 0\nedge_low_excess = 1.5\nedge_high_excess = 0\n", monkeypatch)
     with pytest.raises(span.SpanError):
         span.figures(inputs)
-
-
-def test_bench_exits_non_zero_without_its_inputs(tmp_path):
-    environment = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF")}
-    done = subprocess.run([sys.executable, str(ROOT / "model" / "span.py")], env=environment,
-                          capture_output=True, text=True, timeout=60)
-    assert done.returncode != 0
-    assert "span_up_mv" not in done.stdout
-
-    environment.update(SIGNOFF_DIR=str(tmp_path), SIGNOFF_HEADER=str(tmp_path / "absent.spice"),
-                       SIGNOFF_NETLIST=str(tmp_path / "absent.spice"))
-    done = subprocess.run([sys.executable, str(ROOT / "model" / "span.py")], env=environment,
-                          capture_output=True, text=True, timeout=60)
-    assert done.returncode != 0
-    assert "span_up_mv" not in done.stdout
