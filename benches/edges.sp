@@ -3,8 +3,8 @@ edges: fault edges at slow crossings of both trips in both directions
 * edges.sp  fault edges per slow trip crossing
 * ------------------------------------------------------------------------------
 * Coarse ramps at 10 mV/us find each of the four trips after calibration and
-* hold it. Fine ramps at 2 mV/us then cross each held trip again, from 12 mV
-* before it to 6 mV beyond it, on a 5 ns time grid, and the fault edges of
+* hold it. Fine ramps at 2 mV/us then cross each held trip again, from 8 mV
+* before it to 4 mV beyond it, on a 5 ns time grid, and the fault edges of
 * each fine crossing are counted. A coarse trip lags the slow one by the
 * flag delay, at most about 3 mV at 10 mV/us, so each fine ramp straddles it.
 
@@ -20,17 +20,17 @@ vschedule schedule 0 pwl(0 0  1u {vdd}  30u {vdd}  32u 3.00   50u 2.82   51u 2.8
 * Fine crossings
 * ------------------------------------------------------------------------------
 * Each weight moves the rail onto its held trip plus offset in 2 us, while
-* the offset waits 12 mV before the trip; the offset then runs 18 mV in 9 us
+* the offset waits 8 mV before the trip; the offset then runs 12 mV in 6 us
 * and holds 1 us. No move between fine ramps crosses a trip, since each
 * hysteresis is 60 mV or more.
-vw_uf w_uf 0 pwl(0 0  252u 0  254u 1  264u 1  266u 0)
-vw_ur w_ur 0 pwl(0 0  264u 0  266u 1  276u 1  278u 0)
-vw_or w_or 0 pwl(0 0  276u 0  278u 1  288u 1  290u 0)
-vw_of w_of 0 pwl(0 0  288u 0  290u 1  300u 1  302u 0)
-vo_uf o_uf 0 pwl(0  0.012  254u  0.012  263u -0.006)
-vo_ur o_ur 0 pwl(0 -0.012  266u -0.012  275u  0.006)
-vo_or o_or 0 pwl(0 -0.012  278u -0.012  287u  0.006)
-vo_of o_of 0 pwl(0  0.012  290u  0.012  299u -0.006)
+vw_uf w_uf 0 pwl(0 0  252u 0  254u 1  261u 1  263u 0)
+vw_ur w_ur 0 pwl(0 0  261u 0  263u 1  270u 1  272u 0)
+vw_or w_or 0 pwl(0 0  270u 0  272u 1  279u 1  281u 0)
+vw_of w_of 0 pwl(0 0  279u 0  281u 1)
+vo_uf o_uf 0 pwl(0  0.008  254u  0.008  260u -0.004)
+vo_ur o_ur 0 pwl(0 -0.008  263u -0.008  269u  0.004)
+vo_or o_or 0 pwl(0 -0.008  272u -0.008  278u  0.004)
+vo_of o_of 0 pwl(0  0.008  281u  0.008  287u -0.004)
 
 brail rail_src 0 v = (1 - v(w_uf) - v(w_ur) - v(w_or) - v(w_of))*v(schedule)
 +                    + v(w_uf)*(v(h_uf) + v(o_uf)) + v(w_ur)*(v(h_ur) + v(o_ur))
@@ -41,8 +41,14 @@ brail rail_src 0 v = (1 - v(w_uf) - v(w_ur) - v(w_or) - v(w_of))*v(schedule)
 * ------------------------------------------------------------------------------
 * A time point every 5 ns through each fine ramp and its hold, so a 20 ns
 * pulse of fault has three points or more.
-vgrid grid 0 pulse(0 1 253.9u 5n 5n 5n 20n 2400)
-rgrid grid 0 1meg
+vgrid_uf grid_uf 0 pulse(0 1 253.9u 5n 5n 5n 20n 355)
+vgrid_ur grid_ur 0 pulse(0 1 262.9u 5n 5n 5n 20n 355)
+vgrid_or grid_or 0 pulse(0 1 271.9u 5n 5n 5n 20n 355)
+vgrid_of grid_of 0 pulse(0 1 280.9u 5n 5n 5n 20n 355)
+rgrid_uf grid_uf 0 1meg
+rgrid_ur grid_ur 0 1meg
+rgrid_or grid_or 0 1meg
+rgrid_of grid_of 0 1meg
 
 ven en_b 0 pwl(0 {vlogic} {3.0/vdd*1u} {vlogic} {3.0/vdd*1u+10n} 0)
 
@@ -96,7 +102,7 @@ vone one 0 1
 
 .control
 save v(fault) v(vdd) v(vccd) v(h_uf) v(h_ur) v(h_or) v(h_of)
-tran 0.2u 302u
+tran 0.2u 288u
 
 * ------------------------------------------------------------------------------
 * Held trips
@@ -137,10 +143,10 @@ let high = v(fault) gt half
 let n = length(high)
 let change = abs(high[1,n-1] - high[0,n-2])
 let at = time[1,n-1]
-let edges_uf = mean(change*(at ge 254u)*(at lt 266u))*(n-1)
-let edges_ur = mean(change*(at ge 266u)*(at lt 278u))*(n-1)
-let edges_or = mean(change*(at ge 278u)*(at lt 290u))*(n-1)
-let edges_of = mean(change*(at ge 290u))*(n-1)
+let edges_uf = mean(change*(at ge 254u)*(at lt 263u))*(n-1)
+let edges_ur = mean(change*(at ge 263u)*(at lt 272u))*(n-1)
+let edges_or = mean(change*(at ge 272u)*(at lt 281u))*(n-1)
+let edges_of = mean(change*(at ge 281u))*(n-1)
 let edges_uf = floor(edges_uf + 0.5)
 let edges_ur = floor(edges_ur + 0.5)
 let edges_or = floor(edges_or + 0.5)
