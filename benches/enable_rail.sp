@@ -18,8 +18,8 @@ vrail rail_src 0 pwl(0 0  1u 3.3  30u 3.3  32u {vcal}  72.5u {vcal})
 ven   en_b     0 pwl(0 {vlogic}  0.91u {vlogic}  0.92u 0
 +                    28u 0  28.01u {vlogic}  44u {vlogic}  44.01u 0)
 
-* A time point every 5 ns from 1 us before each rise of ready (24.5 and
-* 68.5 us) to 2.5 us after it, so a 20 ns pulse of fault is seen.
+* A time point every 5 ns from 23.5 to 27 us and from 67.5 to 71 us, about
+* each rise of ready (25 and 68 us), so a 20 ns pulse of fault is seen.
 vgrid grid 0 pulse(0 1 23.5u 5n 5n 5n 20n 175)
 rgrid grid 0 1meg
 vgrid2 grid2 0 pulse(0 1 67.5u 5n 5n 5n 20n 175)

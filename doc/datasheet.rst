@@ -252,11 +252,6 @@ The figures in this section come from ``make records`` on commit d51785f,
 whose kX of 0.4124 the present 0.41265 replaced. The change lowers every
 calibrated UV trip by about 1.8 mV and moves no code, since the search runs
 with x forced. The calibration spread at tt was run again on commit 82f4d1b.
-The ladder has since moved one unit, 9.05 codes, from above u to below it
-(UV/OV Supervisor Design Notes, section 2.47), and the records were not run
-again. A code in this section therefore reads about 9 codes higher than the
-code with the same trip on the present ladder. The span bench gives the
-present spans about code 64 on transistors (section 4).
 
 5.1 Trim against code
 ---------------------
@@ -388,7 +383,7 @@ uvov_lsup       1.8 V to rail level shifter, both polarities
 ========
 
 The core (divider, follower, clamp and detector) is drawn by
-layout/uvov_core.py and measures 288.3 by 291.5 um, 84,051 um2 by the
+layout/uvov_core.py and measures 286.4 by 291.5 um, 83,500 um2 by the
 sign-off's LVS figure. The blocks outside it (bias, flag and level shifters)
 are schematics with estimated wire loads. The drawing has seven rows, listed
 below from the bottom.
@@ -412,11 +407,10 @@ PMOS            the two native catches in a guard ring of their own, then one
                 face down
 switches        the sixteen trim switches in ladder order and the reference
                 switch
-unit array      58 Rtop, 1 R_XU, 19 R_UL and 6 R_L units and the trim strips in
-                mirrored pairs of columns about one centre, R_XU's unit at the
-                centre and R_UL's odd unit beside it against a dummy, then the
-                clamp's 15 over 3 units about a centre dummy, dummies between
-                and at both ends
+unit array      58 Rtop, 2 R_XU, 18 R_UL and 6 R_L units and the trim strips in
+                mirrored pairs of columns about one centre, then the clamp's 15
+                over 3 units about a centre dummy, dummies between and at both
+                ends
 capacitors      the 1 pF at a over the detector's column, then the four divider
                 capacitors
 ==============  ===============================================================
@@ -501,12 +495,8 @@ codes from either end of the ladder, U lay at least 83 mV under x, and every
 UV trip after calibration lay within 2.870 to 2.910 V. The flag delays at the
 six crossings are 122.7 to 191.0 ns (UV) and 133.1 to 213.6 ns (OV). The
 bias step misses its 1% row at five of the six, as at the sign-off corners.
-The crossings were not run again after the flag's edges were repaired and
-the ladder moved by 9 codes (UV/OV Supervisor Design Notes, sections 2.45 and
-2.47). On the present ladder the search keeps code 22 at sf with high
-passives and code 111 at fs with low passives, the two ends of the record's
-range, where U lies 98.8 mV under x (trip and room benches, with the divider
-of commit ac3a15c).
+The crossings were not run again after the flag's edges were repaired
+(UV/OV Supervisor Design Notes, section 2.45).
 
 11 Open Items
 =============

@@ -788,15 +788,14 @@ of 5.8 mV over codes 69 to 78 (calibrate bench with 30 samples, commit
 2.39 Drawing the seven-bit divider
 ----------------------------------
 
-Rtop, R_XU, R_UL and R_L are 58, 1, 19 and 6 units of one res_high_po strip,
+Rtop, R_XU, R_UL and R_L are 58, 2, 18 and 6 units of one res_high_po strip,
 W 1.41 and L 20, so their ratios are set by count. Rtop's count sets the total
-at 482.3 kOhm. One code is sized at 539.9 Ohm so that the ladder takes what
-the units leave of kX, which is drawn as 0.41266. The rounding of R_UL places
-code 64 0.2 codes from the code for 2.94 V, and the rounding of R_L sets kL at
-0.0608. cells/gen_divider.py tries unit lengths from 20 to 45.76 um, of which
-those that hold the total and the code within 3%, kL within 2% and the mid
-code within four codes are ranked by the dummies they need, then by their
-margin to those freedoms, then by their units. The large bits cannot be whole
+at 482.1 kOhm. One code is sized at 538 Ohm so that the ladder takes what the
+units leave of kX, which is drawn as 0.41240. The rounding of R_UL places code
+64 2.2 codes from the code for 3.04 V, and the rounding of R_L sets kL at
+0.0608. cells/gen_divider.py tries unit lengths from 20 to 45.76 um and keeps
+the one with the fewest units that holds the total and the code within 3%, kL
+within 2% and the mid code within four codes. The large bits cannot be whole
 units, because every segment also carries its switch's 105 Ohm, so they are
 drawn as equal strips close to the unit's length. The first solution drawn had
 kX at 0.4148, and the second, with kX at 0.4119, had no unit length that met
@@ -811,19 +810,16 @@ line the logic drives.
 Every trim segment is split into an even number of equal strips, which sit in
 mirrored columns about the centre of the unit array. Every strip is centred on
 one line, so each segment, and each group of units, has its centroid at the
-array's centre. R_XU's one unit holds the centre, and R_UL's odd unit lies
-next to it against a dummy, which puts R_UL's centroid 0.1 um off the centre.
-The two bit-0 segments, which are too short to halve, lie two columns either
-side of the centre. The kit's res_high_po model gives a
+array's centre. Only the two bit-0 segments, which are too short to halve,
+lie one column either side of the centre. The kit's res_high_po model gives a
 body mismatch of 0.0206 over the square root of W L, and a head mismatch of
 0.063 over the square root of W on the heads' resistance (345.83 Ohm per
 square over W + 0.155 um). The UV trip moves by V_UV (1 - kX) times the
 relative error of the string against Rtop. Over every code, the trim segments
 then give at most 2.16 mV of UV trip at 3 sigma, and Rtop against the whole
 string 4.63 mV. The kit models no gradient, and with the drawn centroids the
-string's centroid lies at most 59 nm from Rtop's, which is 1.0 uV of UV trip
-for a sheet gradient of 1% per mm (scripts/divider_match.py on commit
-ac3a15c).
+string's centroid lies 3 nm from Rtop's, which is 0.05 uV of UV trip for a
+sheet gradient of 1% per mm (scripts/divider_match.py on commit 527e4f0).
 Runs of 300 and 1500 repeated instances in ngspice at tt_mm gave 25.4 and
 13.17 Ohm for the unit and bit-0 strips of the first drawing against 26.3 and
 13.15 Ohm computed.
@@ -981,39 +977,34 @@ the window, at tt, ss_cold and ff_hot. It finds the lowest code with a
 window by bisection over codes 0 to 64, each code scanned up in 5 mV steps,
 so a narrower window that is missed reads the span short, never long. At
 ss_cold the trip against code lies about 175 mV above tt's, and the window
-shut against the OV trip (3.679 V) at code 42, 424 mV above code 64's
-3.2217 V. One unit moved from R_XU to R_UL, which leaves the total, the
-code's resistance, kX and kL as they were and moves code 64 by 9.05 codes.
-R_UL's odd unit sits beside the centre of the array against a dummy (section
-2.40). The table below gives the spans before and after (span bench, commits
-c6b7989 and ac3a15c).
+shuts against the OV trip (3.679 V) at code 42, 424.4 mV above code 64's
+3.2217 V, against the 480 mV that the span needs. tt and ff_hot read 673.7
+and 890.0 mV above code 64, and the three corners 733.3 to 776.0 mV below it
+(span bench, divider of commit aacb74e).
 
-=========  ===============  ===========  ==============  ==============
-Corner     Code 64 trip V   Open from    Above 64, mV    Below 64, mV
-=========  ===============  ===========  ==============  ==============
-tt         3.0466 / 2.9102  30 / 21      673.7 / 810.9   733.3 / 671.8
-ss_cold    3.2217 / 3.0780  42 / 33      424.4 / 570.1   776.0 / 710.5
-ff_hot     3.0318 / 2.8912  23 / 14      890.0 / 1030.6  753.0 / 703.7
-=========  ===============  ===========  ==============  ==============
+One unit was moved from R_XU to R_UL, which kept the total, the code's
+resistance, kX and kL and moved code 64 down by 9.05 codes, with R_UL's odd
+unit beside the centre of the array against a dummy. The span bench then
+read 810.9, 570.1 and 1030.6 mV above code 64 and 671.8 to 710.5 mV below
+it, and calibration landed at codes 65, 76 and 64 without mismatch. With
+mismatch it failed the UV trip row: at ff_hot, sample 3, the search kept code
+64, whose trip is 2.8439 V (trip bench with ten samples, commit e04c3e8). The
+first bit is judged 2 us after cal rises, 6 us after the start of the trip
+bench's 1 us rail ramp. The bias was then still settling from its start:
+nbias lay 9 mV above its final 0.675 V when cal rose and 1 mV above it at
+the sample, a rose by 2.5 mV over the microsecond before the sample, and the
+detector, which had to turn on from its start-up state, read off at the
+sample and turned on within the next microsecond. On the old
+ladder every corner calibrates above code 64, where the first bit is kept
+whatever the detector reads, so the same settling did no harm. The move was
+taken back.
 
-Calibration now lands at codes 65, 76 and 64 without mismatch (trip bench),
-so tt and ff_hot sit on the 63/64 carry, the ladder's largest. Its step
-reads 16.76 mV at ff_hot on transistors and the model's trim_step 17.13 mV,
-against 14.63 mV at code 72 before. At sf, 27 C, high passives the search
-keeps code 22, where the steps of codes 19 to 25 read 15.0 to 19.5 mV by the
-method of section 2.44, against 19.3 mV at codes 29 to 33 before. The room
-under x at fs, 27 C, low passives reads 98.8 mV at code 111 against 95.3 mV
-at code 120 (room bench). A shift of about 5 codes would keep calibration off
-the carry but needs another unit length and leaves about 26 mV of span at
-ss_cold.
-
-The UV flag slowed from 150.2, 163.7 and 160.3 ns to 156.9, 171.3 and
-174.5 ns at tt, ss_cold and ff_hot, and the OV flag sped up from 186.4, 228.2
-and 139.5 ns to 176.4, 216.7 and 124.1 ns (delay bench, commits d2ebb7a and
-114bbe8). At code 64 six of the seven closed trim switches lie below u,
-against three at code 73, and their gates sit at the rail, so more of a rail
-step may reach l through their channels. That cause was not isolated by a
-run.
+A shift that leaves every corner's code at least three codes below 64 would
+make the first bit a clear decision, but needs three units, one more than
+R_XU has. A shift of any size between those puts a corner's codes across 64.
+A bias good output that waits for the bias to settle, or a longer first bit,
+adds cycles to the 25 that the UV search may take. The span above code 64 at
+ss_cold therefore stays open, listed with its figure.
 
 3 Simulation Notes
 ==================

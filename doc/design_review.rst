@@ -204,7 +204,8 @@ finding, its severity, the fix and the row that covers it.
 2   Enable above the OV trip: fault fell  high      Divider restored a cycle before       handover_flag row at 3.0, 4.5
     briefly after ready, while the taps             ready.                                and 5.5 V
     left the calibration point.
-3   ss_cold: the window shut 424 mV       low       One unit from R_XU to R_UL moves      span_up and span_down rows
-    above code 64's UV trip, short of               code 64 down by 9 codes.
-    the 480 mV span.
+3   ss_cold: the window shut 424 mV       low       Not fixed: a 9-code move put          span_up row, pending
+    above code 64's UV trip, short of               calibration at code 64, whose first
+    the 480 mV span.                                bit is judged before the bias
+                                                    settles.
 ==  ====================================  ========  ====================================  ==============================
