@@ -122,25 +122,25 @@ sign-off run named at the end of this section.
 ==================  ==============================  ==============  =========  ======  =================  ==============  ========
 Row                 Description                     Limit           Worst      Unit    Corner             Source          Status
 ==================  ==============================  ==============  =========  ======  =================  ==============  ========
-uv_trip             UV falling trip after           at least 2.86,  2.9154     V       ss_cold sample 8   extracted core  met
+uv_trip             UV falling trip after           at least 2.86,  2.8836     V       ff_hot sample 6    extracted core  met
                     calibration                     at most 2.94
-ov_trip             OV rising trip, untrimmed       at least 3.45,  4.0971     V       ff_hot sample 6    extracted core  met
+ov_trip             OV rising trip, untrimmed       at least 3.45,  3.538      V       ss_cold sample 4   extracted core  met
                                                     at most 4.15
-uv_hysteresis       hysteresis at the UV trip       at least 60,    72.607     mV      ss_cold sample 10  extracted core  met
+uv_hysteresis       hysteresis at the UV trip       at least 60,    71.858     mV      ss_cold sample 3   extracted core  met
                                                     at most 150
-ov_hysteresis       hysteresis at the OV trip       at least 60,    68.502     mV      ss_cold sample 10  extracted core  met
+ov_hysteresis       hysteresis at the OV trip       at least 60,    68.392     mV      ss_cold sample 3   extracted core  met
                                                     at most 150
 cal_cycles          clock cycles from enable to     at most 40      25         cycles  tt sample 1        extracted core  met
                     calibration done
-flag_delay_uv       fault flag after a step from    at most 250     162.8      ns      ss_cold            extracted core  met
+flag_delay_uv       fault flag after a step from    at most 250     163.7      ns      ss_cold            extracted core  met
                     100 mV above to 100 mV below
                     the UV trip
-flag_delay_ov       fault flag after a step from    at most 250     212.3      ns      ss_cold            extracted core  met
+flag_delay_ov       fault flag after a step from    at most 250     228.2      ns      ss_cold            extracted core  met
                     100 mV below to 100 mV above
                     the OV trip
-flag_delay_uv_fast  stretch goal for the UV flag    at most 100     162.8      ns      ss_cold            extracted core  stretch,
+flag_delay_uv_fast  stretch goal for the UV flag    at most 100     163.7      ns      ss_cold            extracted core  stretch,
                     delay                                                                                                 missed
-flag_delay_ov_fast  stretch goal for the OV flag    at most 100     212.3      ns      ss_cold            extracted core  stretch,
+flag_delay_ov_fast  stretch goal for the OV flag    at most 100     228.2      ns      ss_cold            extracted core  stretch,
                     delay                                                                                                 missed
 rail_current        rail current at 3.3 V after     at most 60      46.245     uA      tt                 extracted core  met
                     calibration
@@ -149,13 +149,13 @@ function_tt         wrong flag readings over a 0    at most 0       0           
                     corner
 function            wrong flag readings over a 0    at most 0       0                  tt                 extracted core  met
                     to 5.5 V rail sweep
-startup_fast        PTAT current 20 us after a 1    at least 0.98,  1                  tt                 extracted core  met
+startup_fast        PTAT current 20 us after a 1    at least 0.98,  1                  ss_cold            extracted core  met
                     us rail ramp, over its settled  at most 1.02
                     value
 startup_slow        PTAT current 20 us after a 1    at least 0.98,  1                  tt                 extracted core  met
                     ms rail ramp, over its settled  at most 1.02
                     value
-model_agreement     model against transistors, UV   at most 15      1.7636     mV      ff_hot             model against   met
+model_agreement     model against transistors, UV   at most 15      1.7648     mV      ff_hot             model against   met
                     falling trip at the middle                                                            extracted core
                     trim code
 trim_span_down      UV trip at the middle code      at least 480    736.83     mV      tt                 model           met
@@ -175,20 +175,23 @@ flow_violations     violations after detailed       at most 0       0           
                     routing of the logic
 flow_derate         on-chip variation derate        at least 5      5          %       tt                 routed logic    met
                     applied in timing
-setup_slack_slow    worst setup slack at the slow   at least 0      597.98     ns      tt                 routed logic    met
+setup_slack_slow    worst setup slack at the slow   at least 0      597.96     ns      tt                 routed logic    met
                     corner
-hold_slack_slow     worst hold slack at the slow    at least 0      0.6948     ns      tt                 routed logic    met
+hold_slack_slow     worst hold slack at the slow    at least 0      0.6861     ns      tt                 routed logic    met
                     corner
 setup_slack_fast    worst setup slack at the fast   at least 0      599.26     ns      tt                 routed logic    met
                     corner
-hold_slack_fast     worst hold slack at the fast    at least 0      0.2135     ns      tt                 routed logic    met
+hold_slack_fast     worst hold slack at the fast    at least 0      0.2106     ns      tt                 routed logic    met
                     corner
 ==================  ==============================  ==============  =========  ======  =================  ==============  ========
 
 The two stretch rows print the same delays against 100 ns and gate nothing.
-The project adds the rows below, for the logic's coverage, the calibration
-time of the UV search alone, the code at enable on a high rail, the bias,
-the re-power and dip cases, the trim settling and the flag's low-rail guard.
+The flag delays are read at fault's last rise while the rail stays beyond the
+trip. The project adds the rows below, for the logic's coverage, the trim
+span on transistors, the calibration time of the UV search alone, the code
+and the flag at enable on a high rail, the flag's edges at slow crossings,
+the bias, the re-power and dip cases, the trim settling and the flag's
+low-rail guard.
 
 ==================  ==============================  ==============  =========  ======  =================  ==============  ========
 Row                 Description                     Limit           Worst      Unit    Corner             Source          Status
@@ -196,13 +199,26 @@ Row                 Description                     Limit           Worst      U
 logic_checks        checks made by the logic        at least 128    15393              tt                 RTL, Verilator  met
                     bench, at least one for every
                     one of the 128 trim codes
+span_up             UV trip at the lowest code      at least 480    424.37     mV      ss_cold            extracted core  missed,
+                    with a window less the trip at                                                                        pending
+                    the middle code, on
+                    transistors
+span_down           UV trip at the middle code      at least 480    733.29     mV      tt                 extracted core  met
+                    less the trip at the highest
+                    code, on transistors
 uv_cal_cycles       clock cycles from enable to     at most 25      25         cycles  tt sample 1        extracted core  met
                     calibration done, UV search
                     alone
 enable_code         calibrated code with enable     at most 1       0          codes   tt vcal=3.0        extracted core  met
                     raised at a 3.0 to 5.5 V rail,
                     against enable at 3.3 V
-bias_step           worst PTAT current change       at most 1       2.5904     %       ff_hot             extracted core  missed,
+handover_flag       wrong fault readings from       at most 0       0                  tt vcal=3.0        extracted core  met
+                    ready on, with enable raised
+                    at a 3.0 to 5.5 V rail
+flag_edges          fault edges in one 2 mV/us      at most 1       1                  tt                 extracted core  met
+                    crossing of a trip, worst of
+                    the four crossings
+bias_step           worst PTAT current change       at most 1       1.8426     %       ff_hot             extracted core  missed,
                     through 200 mV, 10 ns rail                                                                            pending
                     steps at 2.9 and 3.8 V
 repower_code        calibrated code after a rail-   at most 1       0          codes   tt t_off=5u        extracted core  met
@@ -211,7 +227,7 @@ dip_code            calibrated code after the rail  at most 1       0          c
                     falls to 0 V or 2.75 V during
                     the search, against a cold
                     start
-settle_codes        tap U error 2 us after the      at most 0.1     0.0035484          ss_cold            extracted core  met
+settle_codes        tap U error 2 us after the      at most 0.1     0.0018134          tt                 extracted core  met
                     63/64 trim step, in codes
 guard_release       rising rail at which the low-   at least 1, at  2.626      V       ff_hot             schematic       met
                     rail guard releases the fault   most 2.75                          vlogic=1.98
@@ -223,12 +239,13 @@ guard_hold          wrong fault or rail_ok          at most 0       0           
 
 The figures above come from ``bash .ci/run`` (``make test``, the signoff
 runs of signoff/core.toml and signoff/uvov.toml) on a clean clone of commit
-527e4f0, 2026-12-26. signoff/core.toml ended SIGNOFF PASS, and
-signoff/uvov.toml SIGNOFF OPEN, with the bias step and its planted fault on
-the pending list (section 11). Trip rows take ten fixed-seed mismatch samples
-at each of tt, ss_cold and ff_hot, and the guard rows run at vccd 1.62 and
-1.98 V. The same run gave the drawn core's own row, the UV trip at code 64,
-as 3.0311 to 3.2203 V over tt, ss_cold and ff_hot.
+24709bb, 2026-12-26. signoff/core.toml ended SIGNOFF PASS, and
+signoff/uvov.toml SIGNOFF OPEN, with the span above code 64 at ss_cold, the
+bias step and its planted fault on the pending list (section 11). Trip rows
+take ten fixed-seed mismatch samples at each of tt, ss_cold and ff_hot, and
+the guard rows run at vccd 1.62 and 1.98 V. The same run gave the drawn
+core's own row, the UV trip at code 64, as 3.031 to 3.2202 V over tt,
+ss_cold and ff_hot.
 
 The figure below shows the rail stepped by 200 mV across each trip at tt,
 from 100 mV inside to 100 mV beyond it with a 10 ns edge, and the fault flag
@@ -420,8 +437,8 @@ track on met1 from below and on met3 from above. Nets that span channels climb
 met4 spines, beside the detector for its own nets, a, pcas, hyst and hyst_n.
 hyst and hyst_n run under the array between trim gate lines, which hold still
 in operation, away from the ladder's nodes. DRC is clean in
-the kit's KLayout deck and in Magic, and LVS matches 213 devices and 26 ports
-(signoff/core.toml, run on commit 527e4f0). The trim segments' share of the
+the kit's KLayout deck and in Magic, and LVS matches 214 devices and 26 ports
+(signoff/core.toml, run on commit 24709bb). The trim segments' share of the
 Rtop-to-string mismatch is 2.16 mV of UV trip at 3 sigma, computed by
 scripts/divider_match.py. The benches of the supervisor simulate the core
 as extracted, capacitance only.
@@ -506,8 +523,8 @@ gives it. They do not gate CI.
 
 * trim_window: the seven-bit trim calibrates with 7 codes to spare or more
   at every crossing of the trim grid (codes 31 to 120, crossings record on
-  d51785f) and 68 to 86 at the sign-off corners with ten samples (clean-
-  clone CI run on 527e4f0), and U stays 83 mV or more under x, but the step
+  d51785f) and 65 to 90 at the sign-off corners with ten samples (clean-
+  clone CI run on 24709bb), and U stays 83 mV or more under x, but the step
   at the calibrated code is not under 18 mV everywhere: at sf, 27 C, high
   passives the UV trips in operation at codes 29 to 33 read 2.9385, 2.9205,
   2.9013, 2.8884 and 2.8697 V, steps of 18.0, 19.3, 12.8 and 18.8 mV, so the
@@ -515,25 +532,34 @@ gives it. They do not gate CI.
   operating points of the schematic core with the trim gates at 2.9 V,
   commit d51785f); the code needs to shrink by about 11% (UV/OV Supervisor
   Design Notes, section 2.44)
+* uvov:spec:span_up: the span above code 64 reads 424.4 mV at ss_cold
+  against its 480 mV row, where the window shuts against the OV trip at code
+  42 (clean-clone CI run on 24709bb, extracted core); tt and ff_hot read
+  673.7 and 890.0 mV. Moving one unit from R_XU to R_UL met the span (570.1
+  mV) but put the codes of tt and ff_hot across 64, and the first bit,
+  judged while the bias still settles from its start, kept code 64 at
+  ff_hot, sample 3, for a UV trip of 2.8439 V, so the move was taken back
+  (UV/OV Supervisor Design Notes, section 2.47)
 * uvov:spec:bias_step: with out on the flag's Schmitt inverter and the
-  core's hysteresis state from the flag, as the bench now loads them, the
-  bias step reads 1.06, 1.00 and 2.59% at tt, ss_cold and ff_hot against its
-  1% row (clean-clone CI run on 527e4f0, extracted core); the schematic
-  reads 0.80% at tt and 1.94% at ff_hot, the worst deviation is the nbias
-  copy within 3 us of the step down to 2.8 V where the detector turns off,
-  and four changes tried (the first bias, no catches, no detector cascodes,
-  weaker hysteresis inverters) and four times the nbias capacitance (1.51%)
-  did not find its path (UV/OV Supervisor Design Notes, section 2.36)
+  core's hysteresis state from the flag, the bias step reads 0.906, 1.0038
+  and 1.8426% at tt, ss_cold and ff_hot against its 1% row (clean-clone CI
+  run on 24709bb, extracted core); the worst deviation is the nbias copy
+  within 3 us of the step down to 2.8 V where the detector turns off, and
+  four changes tried (the first bias, no catches, no detector cascodes,
+  weaker hysteresis inverters) and four times the nbias capacitance did not
+  find its path (UV/OV Supervisor Design Notes, sections 2.36 and 2.45)
 * uvov:faults:detector_reference_on_nbias: the planted fault's row,
   bias_step, fails without the fault too (above), so the fault can catch
-  nothing until bias_step is met
+  nothing until bias_step is met; at tt alone, where the row is met, the
+  fault lifts the step from 0.906 to 1.75% (biasstep bench, commit 2eb8c68)
 * bias_step_crossing: the bias step at the ff_cold crossing (-40 C, 3.4 V,
-  low passives) is open with the row above; it reads 1.26% with the flag
-  loading the core (crossings record, run on d51785f), against 1.015% with
-  out unloaded on the six-bit design
+  low passives) is open with the row above; it read 1.26% with the flag
+  loading the core in the crossings record, run on d51785f, and was not run
+  again since
 * flag_delay_stretch: the 100 ns stretch rows flag_delay_uv_fast and
-  flag_delay_ov_fast, which gate nothing, read 162.8 and 212.3 ns at ss_cold
-  in the clean-clone CI run on 527e4f0; the schematic core reads 126 to 133
-  ns (UV) and 76 to 128 ns (OV), and the smaller kL of the seven-bit trim
+  flag_delay_ov_fast, which gate nothing, read 163.7 and 228.2 ns at
+  ss_cold, each at fault's last rise (clean-clone CI run on 24709bb,
+  extracted core); the schematic core read 126 to 133 ns (UV) and 76 to 128
+  ns (OV) on an earlier design, and the smaller kL of the seven-bit trim
   left the OV step less overdrive (UV/OV Supervisor Design Notes, sections
-  2.28 and 2.41)
+  2.28, 2.41 and 2.45)

@@ -996,7 +996,9 @@ the sample, a rose by 2.5 mV over the microsecond before the sample, and the
 detector, which had to turn on from its start-up state, read off at the
 sample and turned on within the next microsecond. On the old
 ladder every corner calibrates above code 64, where the first bit is kept
-whatever the detector reads, so the same settling did no harm. The move was
+whatever the detector reads, so the same settling does no harm there. The
+sign-off corners with ten samples keep codes 65 to 90 (CI run on 24709bb),
+so ff_hot's least code lies one code above the first trial. The move was
 taken back.
 
 A shift that leaves every corner's code at least three codes below 64 would

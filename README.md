@@ -37,21 +37,21 @@ and the routed netlist. The two stretch rows print the flag delays against
 
 | Row | Limit | Worst | Unit | Corner | Source | Status |
 |---|---|---|---|---|---|---|
-| UV falling trip after calibration | at least 2.86, at most 2.94 | 2.9154 | V | ss_cold sample 8 | extracted core | met |
-| OV rising trip, untrimmed | at least 3.45, at most 4.15 | 4.0971 | V | ff_hot sample 6 | extracted core | met |
-| hysteresis at the UV trip | at least 60, at most 150 | 72.607 | mV | ss_cold sample 10 | extracted core | met |
-| hysteresis at the OV trip | at least 60, at most 150 | 68.502 | mV | ss_cold sample 10 | extracted core | met |
+| UV falling trip after calibration | at least 2.86, at most 2.94 | 2.8836 | V | ff_hot sample 6 | extracted core | met |
+| OV rising trip, untrimmed | at least 3.45, at most 4.15 | 3.538 | V | ss_cold sample 4 | extracted core | met |
+| hysteresis at the UV trip | at least 60, at most 150 | 71.858 | mV | ss_cold sample 3 | extracted core | met |
+| hysteresis at the OV trip | at least 60, at most 150 | 68.392 | mV | ss_cold sample 3 | extracted core | met |
 | clock cycles from enable to calibration done | at most 40 | 25 | cycles | tt sample 1 | extracted core | met |
-| fault flag after a step from 100 mV above to 100 mV below the UV trip | at most 250 | 162.8 | ns | ss_cold | extracted core | met |
-| fault flag after a step from 100 mV below to 100 mV above the OV trip | at most 250 | 212.3 | ns | ss_cold | extracted core | met |
-| stretch goal for the UV flag delay | at most 100 | 162.8 | ns | ss_cold | extracted core | stretch, missed |
-| stretch goal for the OV flag delay | at most 100 | 212.3 | ns | ss_cold | extracted core | stretch, missed |
+| fault flag after a step from 100 mV above to 100 mV below the UV trip | at most 250 | 163.7 | ns | ss_cold | extracted core | met |
+| fault flag after a step from 100 mV below to 100 mV above the OV trip | at most 250 | 228.2 | ns | ss_cold | extracted core | met |
+| stretch goal for the UV flag delay | at most 100 | 163.7 | ns | ss_cold | extracted core | stretch, missed |
+| stretch goal for the OV flag delay | at most 100 | 228.2 | ns | ss_cold | extracted core | stretch, missed |
 | rail current at 3.3 V after calibration | at most 60 | 46.245 | uA | tt | extracted core | met |
 | wrong flag readings over a 0 to 5.5 V rail sweep, typical corner | at most 0 | 0 |  | tt | extracted core | met |
 | wrong flag readings over a 0 to 5.5 V rail sweep | at most 0 | 0 |  | tt | extracted core | met |
-| PTAT current 20 us after a 1 us rail ramp, over its settled value | at least 0.98, at most 1.02 | 1 |  | tt | extracted core | met |
+| PTAT current 20 us after a 1 us rail ramp, over its settled value | at least 0.98, at most 1.02 | 1 |  | ss_cold | extracted core | met |
 | PTAT current 20 us after a 1 ms rail ramp, over its settled value | at least 0.98, at most 1.02 | 1 |  | tt | extracted core | met |
-| model against transistors, UV falling trip at the middle trim code | at most 15 | 1.7636 | mV | ff_hot | model against extracted core | met |
+| model against transistors, UV falling trip at the middle trim code | at most 15 | 1.7648 | mV | ff_hot | model against extracted core | met |
 | UV trip at the middle code less the trip at the highest code | at least 480 | 736.83 | mV | tt | model | met |
 | UV trip at the lowest code less the trip at the middle code | at least 480 | 1611.2 | mV | tt | model | met |
 | UV trip step between the two trim codes around the calibrated point | at most 18 | 14.633 | mV | ff_hot | model | met |
@@ -59,22 +59,26 @@ and the routed netlist. The two stretch rows print the flag delays against
 | outputs unknown after reset in Icarus | at most 0 | 0 |  | tt | RTL, Icarus | met |
 | violations after detailed routing of the logic | at most 0 | 0 |  | tt | routed logic | met |
 | on-chip variation derate applied in timing | at least 5 | 5 | % | tt | routed logic | met |
-| worst setup slack at the slow corner | at least 0 | 597.98 | ns | tt | routed logic | met |
-| worst hold slack at the slow corner | at least 0 | 0.6948 | ns | tt | routed logic | met |
+| worst setup slack at the slow corner | at least 0 | 597.96 | ns | tt | routed logic | met |
+| worst hold slack at the slow corner | at least 0 | 0.6861 | ns | tt | routed logic | met |
 | worst setup slack at the fast corner | at least 0 | 599.26 | ns | tt | routed logic | met |
-| worst hold slack at the fast corner | at least 0 | 0.2135 | ns | tt | routed logic | met |
+| worst hold slack at the fast corner | at least 0 | 0.2106 | ns | tt | routed logic | met |
 | checks made by the logic bench, at least one for every one of the 128 trim codes | at least 128 | 15393 |  | tt | RTL, Verilator | met |
+| UV trip at the lowest code with a window less the trip at the middle code, on transistors | at least 480 | 424.37 | mV | ss_cold | extracted core | missed, pending |
+| UV trip at the middle code less the trip at the highest code, on transistors | at least 480 | 733.29 | mV | tt | extracted core | met |
 | clock cycles from enable to calibration done, UV search alone | at most 25 | 25 | cycles | tt sample 1 | extracted core | met |
 | calibrated code with enable raised at a 3.0 to 5.5 V rail, against enable at 3.3 V | at most 1 | 0 | codes | tt vcal=3.0 | extracted core | met |
-| worst PTAT current change through 200 mV, 10 ns rail steps at 2.9 and 3.8 V | at most 1 | 2.5904 | % | ff_hot | extracted core | missed, pending |
+| wrong fault readings from ready on, with enable raised at a 3.0 to 5.5 V rail | at most 0 | 0 |  | tt vcal=3.0 | extracted core | met |
+| fault edges in one 2 mV/us crossing of a trip, worst of the four crossings | at most 1 | 1 |  | tt | extracted core | met |
+| worst PTAT current change through 200 mV, 10 ns rail steps at 2.9 and 3.8 V | at most 1 | 1.8426 | % | ff_hot | extracted core | missed, pending |
 | calibrated code after a rail-off, against a cold start | at most 1 | 0 | codes | tt t_off=5u | extracted core | met |
 | calibrated code after the rail falls to 0 V or 2.75 V during the search, against a cold start | at most 1 | 0 | codes | tt | extracted core | met |
-| tap U error 2 us after the 63/64 trim step, in codes | at most 0.1 | 0.0035484 |  | ss_cold | extracted core | met |
+| tap U error 2 us after the 63/64 trim step, in codes | at most 0.1 | 0.0018134 |  | tt | extracted core | met |
 | rising rail at which the low-rail guard releases the fault | at least 1, at most 2.75 | 2.626 | V | ff_hot vlogic=1.98 | schematic | met |
 | falling rail at which the low-rail guard asserts the fault | at least 1, at most 2.75 | 2.5623 | V | ff_hot vlogic=1.98 | schematic | met |
 | wrong fault or rail_ok readings at a 1.0 V rail | at most 0 | 0 |  | tt vlogic=1.62 | schematic | met |
 
-Run: `time HOME=$(mktemp -d) CI=true bash .ci/run` (`make test`, the signoff runs of signoff/core.toml and signoff/uvov.toml) on a clean clone of commit 527e4f0, 2026-12-26, in 13 min 56 s on 8 cores and 70.0 CPU-minutes (user plus system), with 131 tests passed. signoff/core.toml ended SIGNOFF PASS: the drawn core's own row, core_trip64, read 3.0311 to 3.2203 V (at least 2.45, at most 3.35) at tt, ss_cold and ff_hot, and its DRC, LVS (213 devices, 26 ports) and planted layout fault passed. signoff/uvov.toml ended SIGNOFF OPEN, with spec 33 of 34 and faults 5 of 6: the bias step, now read with the flag loading the core, and the planted fault on its row are on `signoff/pending` with their reasons, beside the trim window's step at sf with high passives, the bias step at the ff_cold crossing and the two missed stretch rows. Trip rows take ten fixed-seed mismatch samples at each of tt, ss_cold and ff_hot. The crossings in `doc/crossings.rst` and the records in `doc/records.rst` were run on commit d51785f, whose kX of 0.4124 the present 0.41265 replaced (about 1.8 mV lower UV trips, no code moved).
+Run: `time HOME=$(mktemp -d) CI=true bash .ci/run` (`make test`, the signoff runs of signoff/core.toml and signoff/uvov.toml) on a clean clone of commit 24709bb, 2026-12-26, in 21 min 15 s on 8 cores and 107.9 CPU-minutes (user plus system), with 142 tests passed. signoff/core.toml ended SIGNOFF PASS: the drawn core's own row, core_trip64, read 3.031 to 3.2202 V (at least 2.45, at most 3.35) at tt, ss_cold and ff_hot, and its DRC, LVS (214 devices, 26 ports) and planted layout fault passed. signoff/uvov.toml ended SIGNOFF OPEN, with spec 36 of 38 and faults 5 of 6: the span above code 64 at ss_cold, the bias step and the planted fault on its row are on `signoff/pending` with their reasons, beside the trim window's step at sf with high passives, the bias step at the ff_cold crossing and the two missed stretch rows. Trip rows take ten fixed-seed mismatch samples at each of tt, ss_cold and ff_hot. The flag delays are read at fault's last rise. The crossings in `doc/crossings.rst` and the records in `doc/records.rst` were run on commit d51785f, whose kX of 0.4124 the present 0.41265 replaced (about 1.8 mV lower UV trips, no code moved).
 
 The records of `make records` (`doc/records.rst`, run on commit d51785f) add
 what CI is too short to make. The model's UV trip falls at every one of the
