@@ -13,13 +13,13 @@ K_X      = 0.41265        # sets the calibrated point
 K_L      = 0.060          # OV trip VM / kL
 S_TRIP   = 0.4153         # fitted at tt, V_UV = S / (g kU - kL)
 GAIN     = 0.6121         # trip gain g, follower with the detector's body effect
-V_MID    = 3.04           # UV trip at the mid code, hysteresis on
+V_MID    = 2.94           # UV trip at the mid code, hysteresis on
 R_LSB    = 530.0          # one code
 R_HYST   = 1785.0         # UV hysteresis, one segment each side of u
 R_TOTAL  = 480e3          # rail to vss, every code
 R_ON     = 105.0          # trim switch, W 40, between 88 Ohm (3.3 V gate)
                           # and 120 Ohm (2.9 V gate) at tt
-CAL_CODE = 72             # where calibration lands at tt
+CAL_CODE = 64             # where calibration lands at tt
 
 # How far the drawn divider may miss the ratios above. kX has no freedom to
 # speak of, so one code takes up what the whole units leave over.
@@ -80,9 +80,11 @@ def unit_plan():
     Rtop's count fixes the total, the counts below x then leave the ladder a
     remainder, and the code is sized so that the ladder takes it exactly,
     which holds kX. The mid code's trip and kL move by the rounding of R_UL
-    and R_L. Of the unit lengths that meet every freedom, those with the
-    fewest units are taken, so the array stays short, and of these the one
-    furthest inside its freedoms.
+    and R_L. Of the unit lengths that meet every freedom, those that need
+    the fewest dummies are taken, then the one furthest inside its
+    freedoms, then the one with the fewest units, so the array stays short.
+    A plan at the edge of its kL freedom moves the OV trip by 2%, which is
+    more than the OV row leaves at ff_hot.
     """
     best = None
     for step in range(round(UNIT_MIN * 100), round(STRIP_MAX * 100) + 1):
@@ -101,9 +103,11 @@ def unit_plan():
         used = max(abs(r_total / R_TOTAL - 1) / TOTAL_FREEDOM, abs(lsb / R_LSB - 1) / LSB_FREEDOM,
                    abs(code) / CODE_FREEDOM, abs(k_l / K_L - 1) / KL_FREEDOM)
 
-        # One odd count at most, since only one group can hold the centre.
-        fits = min(counts) >= 1 and sum(n % 2 for n in counts) <= 1 and used <= 1
-        rank = (sum(counts), used)
+        # One group with an odd count holds the array's centre, and each
+        # further one puts its odd unit beside the centre against a dummy.
+        dummies = max(sum(n % 2 for n in counts) - 1, 0)
+        fits = min(counts) >= 1 and used <= 1
+        rank = (dummies, used, sum(counts))
         if fits and (best is None or rank < best[0]):
             best = (rank, dict(unit_l=unit_l, r_unit=r_unit, n_top=n_top, n_xu=n_xu,
                                n_ul=n_ul, n_l=n_l, lsb=lsb, r_total=r_total, k_l=k_l,

@@ -563,21 +563,24 @@ def divider_row():
     """Unit array. Rtop, R_XU, R_UL and R_L units and the trim segments are
     placed in mirrored pairs of columns about one centre, since Rtop's ratio
     to the string is not trimmed out and goes straight into the UV trip, and
-    so each group and each segment has its centroid there. The group with an
-    odd count holds the centre. A segment of one strip pairs with the other
-    of its length, or with a dummy, next to the centre."""
+    so each group and each segment has its centroid there. The smallest
+    group with an odd count holds the centre. Any other odd group puts its
+    odd unit next to the centre against a dummy, which moves that group's
+    centroid by one column over its count. A segment of one strip pairs
+    with the other of its length, or with a dummy, beside those."""
     units = {"T": TOP, "X": XU, "U": UL, "L": LOW}
-    odd = [g for g, names in units.items() if len(names) % 2]
-    assert len(odd) <= 1, f"more than one odd unit group: {odd}"
+    odd = sorted((g for g, names in units.items() if len(names) % 2), key=lambda g: len(units[g]))
+    middle, beside = odd[:1], odd[1:]
     split = [names for names in segments().values() if len(names) > 1]
     singles = sorted((names[0] for names in segments().values() if len(names) == 1),
                      key=lambda k: DEV[k][3])
     lone = [singles[k:k + 2] for k in range(0, len(singles), 2)]
 
     # Half of the row, from the centre outward
-    half = ["S"] * len(lone) + spread({**{g: len(n) // 2 for g, n in units.items()},
-                                       "R": sum(len(n) for n in split) // 2})
-    width = 2 * len(half) + len(odd)
+    half = (beside + ["S"] * len(lone)
+            + spread({**{g: len(n) // 2 for g, n in units.items()},
+                      "R": sum(len(n) for n in split) // 2}))
+    width = 2 * len(half) + len(middle)
     columns = {}
     for k, group in enumerate(half):
         columns.setdefault(group, []).append(k)
@@ -585,23 +588,30 @@ def divider_row():
     # Column of every strip; centre at len(half)
     where = {}
     centre = len(half)
+    dummies = []
     for group, names in units.items():
-        cols = sorted([centre - 1 - k for k in columns.get(group, [])]
-                      + [centre + len(odd) + k for k in columns.get(group, [])])
-        if group in odd:
-            cols = sorted(cols + [centre])
+        paired = [k for k in columns.get(group, []) if group not in beside or k != columns[group][0]]
+        cols = ([centre - 1 - k for k in paired] + [centre + len(middle) + k for k in paired])
+        if group in middle:
+            cols.append(centre)
+        if group in beside:
+            cols.append(centre - 1 - columns[group][0])
+            dummies.append(centre + len(middle) + columns[group][0])
         assert len(cols) == len(names), group
-        where.update(zip(names, cols))
+        where.update(zip(names, sorted(cols)))
     slots = iter(columns.get("R", []))
     for names in split:
         mine = [next(slots) for _ in range(len(names) // 2)]
-        cols = sorted([centre - 1 - k for k in mine] + [centre + len(odd) + k for k in mine])
+        cols = sorted([centre - 1 - k for k in mine] + [centre + len(middle) + k for k in mine])
         where.update(zip(names, cols))
     row = [None] * width
     for name, col in where.items():
         row[col] = oriented(name, UPWARD[name])
+    unit = DEV[TOP[0]][3]
+    for col in dummies:
+        row[col] = (unit, "vss", "vss", None)
     for k, pair in enumerate(lone):
-        left, right = centre - 1 - columns["S"][k], centre + len(odd) + columns["S"][k]
+        left, right = centre - 1 - columns["S"][k], centre + len(middle) + columns["S"][k]
         row[left] = oriented(pair[0], UPWARD[pair[0]])
         row[right] = (oriented(pair[1], UPWARD[pair[1]]) if len(pair) > 1
                       else (DEV[pair[0]][3], "vss", "vss", None))
@@ -670,8 +680,8 @@ ROWS = [
     ("cap",),
 ]
 
-# Jumper tracks of the array. R_XU's one joint spans R_L's, so it has a
-# track of its own.
+# Jumper tracks of the array. R_XU's joints span R_L's, so it has a track of
+# its own, which stays empty while R_XU is a single unit.
 UNIT_GROUPS = [TOP + CLAMP_UNITS["A"], UL + CLAMP_UNITS["B"], LOW, XU]
 
 # The switch gates under the array. hyst and hyst_n swing the rail whenever

@@ -15,8 +15,11 @@ module uvov_ctrl (
   output logic       ready
 );
 
-  localparam logic [6:0] RESET_CODE = 7'd64;
-  localparam logic [6:0] FIRST_BIT  = 7'b1000000;
+  localparam logic [6:0] RESET_CODE  = 7'd64;
+  localparam logic [6:0] FIRST_TRIAL = 7'd72;
+  localparam logic [6:0] UPPER_BASE  = 7'd64;
+  localparam logic [6:0] LOWER_BASE  = 7'd8;
+  localparam logic [5:0] SECOND_BIT  = 6'b100000;
 
   localparam logic [1:0] WAIT   = 2'd0;
   localparam logic [1:0] SEARCH = 2'd1;
@@ -27,9 +30,17 @@ module uvov_ctrl (
   logic       detect_sample;
   logic [1:0] state;
   logic [1:0] phase;
-  logic [6:0] trial_bit;
+  logic       first_trial;
+  logic [6:0] base;
+  logic [5:0] offset;
+  logic [5:0] trial_bit;
   logic [6:0] trim_reg;
-  logic [6:0] judged_code;
+  logic [5:0] kept_offset;
+  logic [6:0] next_base;
+  logic [5:0] next_offset;
+  logic [5:0] next_bit;
+  logic [6:0] next_code;
+  logic       last_bit;
   logic       cal_reg;
   logic       ready_reg;
 
@@ -59,17 +70,33 @@ module uvov_ctrl (
   // ---------------------------------------------------------------------------
   // Bit decision
   // ---------------------------------------------------------------------------
+  // A conducting detector means the trial code is too high. The first trial
+  // is code 72. Conducting there leaves codes 8 to 71 and not conducting
+  // leaves 64 to 127, each searched on six bits above its base, so the
+  // search reaches codes 8 to 127.
+  //
+  // The two halves overlap by eight codes. After a 1 us rail ramp the first
+  // bit is sampled about 5 us into the bias's start, while its currents
+  // still run a few percent high. That lowers a and raises the detector's
+  // reference, so the detector can read off where it should conduct, about
+  // three codes early, but never the other way. A first trial read off
+  // that way is still followed by a search from code 64.
 
-  // A conducting detector means the trial code is too high.
-  assign judged_code = detect_sample ? trim_reg & ~trial_bit : trim_reg;
+  assign kept_offset = detect_sample ? offset : offset | trial_bit;
+  assign next_base   = !first_trial   ? base
+                     : detect_sample ? LOWER_BASE : UPPER_BASE;
+  assign next_offset = first_trial ? 6'd0 : kept_offset;
+  assign next_bit    = first_trial ? SECOND_BIT : trial_bit >> 1;
+  assign next_code   = next_base + {1'b0, next_offset | next_bit};
+  assign last_bit    = !first_trial && trial_bit[0];
 
   // ---------------------------------------------------------------------------
   // Sequencer
   // ---------------------------------------------------------------------------
   // Each bit takes three cycles. Its trial code is set on one edge, det is
   // sampled two edges later, and the decision is applied on the next edge
-  // together with the next trial code. The reset code is also the first
-  // trial code, so the search starts on the edge that raises cal. The search
+  // together with the next trial code. The first trial code is set on the
+  // edge that raises cal, so the search starts there. The search
   // waits for search_ok, the rail guard and the bias good together, and
   // starts again from the reset code whenever it falls before ready, since a
   // decision on a dying rail is not trusted.
@@ -81,35 +108,44 @@ module uvov_ctrl (
 
   always_ff @(posedge clk or negedge en)
     if (!en) begin
-      state     <= WAIT;
-      phase     <= 2'd0;
-      trial_bit <= FIRST_BIT;
-      trim_reg  <= RESET_CODE;
-      cal_reg   <= 1'b0;
-      ready_reg <= 1'b0;
+      state       <= WAIT;
+      phase       <= 2'd0;
+      first_trial <= 1'b1;
+      base        <= UPPER_BASE;
+      offset      <= 6'd0;
+      trial_bit   <= SECOND_BIT;
+      trim_reg    <= RESET_CODE;
+      cal_reg     <= 1'b0;
+      ready_reg   <= 1'b0;
     end else if (!permit_sync[1] && state != DONE) begin
       state   <= WAIT;
       cal_reg <= 1'b0;
     end else begin
       case (state)
         WAIT: begin
-          phase     <= 2'd0;
-          trial_bit <= FIRST_BIT;
-          trim_reg  <= RESET_CODE;
-          cal_reg   <= enable_sync[1];
+          phase       <= 2'd0;
+          first_trial <= 1'b1;
+          base        <= UPPER_BASE;
+          offset      <= 6'd0;
+          trial_bit   <= SECOND_BIT;
+          trim_reg    <= enable_sync[1] ? FIRST_TRIAL : RESET_CODE;
+          cal_reg     <= enable_sync[1];
           if (enable_sync[1])
             state <= SEARCH;
         end
 
         SEARCH: begin
           phase <= phase + 2'd1;
-          if (phase == 2'd1 && trial_bit[0])
+          if (phase == 2'd1 && last_bit)
             cal_reg <= 1'b0;
           if (phase == 2'd2) begin
-            phase     <= 2'd0;
-            trim_reg  <= judged_code | (trial_bit >> 1);
-            trial_bit <= trial_bit >> 1;
-            if (trial_bit[0]) begin
+            phase       <= 2'd0;
+            first_trial <= 1'b0;
+            base        <= next_base;
+            offset      <= next_offset;
+            trial_bit   <= next_bit;
+            trim_reg    <= next_code;
+            if (last_bit) begin
               state     <= DONE;
               ready_reg <= 1'b1;
             end

@@ -15,10 +15,14 @@ module uvov_ctrl_tb;
   localparam int         READY_EDGE = 24;
   localparam int         HELD       = 5;
   localparam logic [6:0] RESET_CODE = 7'd64;
+  localparam int         FIRST      = 72;
+  localparam int         UPPER      = 64;
+  localparam int         LOWER      = 8;
 
   logic       clk;
   logic       en;
   int         edge_code;
+  bit         first_off;
   logic       det;
   logic       search_ok;
   logic [6:0] trim;
@@ -47,6 +51,8 @@ module uvov_ctrl_tb;
     en        = 1'b0;
     search_ok = 1'b1;
     edge_code = 0;
+    first_off = 1'b0;
+    since_cal = 0;
     foreach (found[code]) found[code] = 1'b0;
   end
 
@@ -58,31 +64,45 @@ module uvov_ctrl_tb;
   // The detector conducts once the code reaches the edge code. It answers
   // 1.9 us after the code changes, just inside the 2 us that a bit leaves it,
   // so a search that samples det before the second edge of a bit reads the
-  // previous trial.
+  // previous trial. With first_off set it reads off at the first trial code,
+  // as a detector does while the bias still settles from its start.
 
-  assign #RESPONSE det = cal && (int'(trim) >= edge_code);
+  int since_cal;
+
+  always @(posedge clk) since_cal <= cal ? since_cal + 1 : 0;
+
+  assign #RESPONSE det = cal && (int'(trim) >= edge_code)
+                         && !(first_off && since_cal < BIT_CYCLES);
 
   // ---------------------------------------------------------------------------
   // Expected codes
   // ---------------------------------------------------------------------------
-  // The code on the divider after the given number of decisions, with the
-  // next bit set on trial until all seven are decided.
+  // The code on the divider after the given number of decisions. The first
+  // trial is code 72. Its decision picks the base, 64 or 8, and six bits are
+  // then searched above it, with the next bit set on trial until all are
+  // decided.
 
-  function automatic logic [6:0] search_code(input int edge_value, input int decided);
-    logic [6:0] code;
-    logic [6:0] trial;
-
-    code = 7'd0;
-    for (int bit_index = BITS - 1; bit_index >= BITS - decided; bit_index--) begin
-      trial = code | (7'd1 << bit_index);
-      if (int'(trial) < edge_value) code = trial;
-    end
-    if (decided < BITS) code = code | (7'd1 << (BITS - 1 - decided));
-    return code;
+  function automatic int first_base(input int edge_value, input bit reads_off);
+    return (reads_off || FIRST < edge_value) ? UPPER : LOWER;
   endfunction
 
+  function automatic logic [6:0] search_code(input int edge_value, input int decided,
+                                             input bit reads_off);
+    int base;
+    int offset;
+
+    if (decided == 0) return 7'(FIRST);
+    base   = first_base(edge_value, reads_off);
+    offset = 0;
+    for (int bit_index = BITS - 2; bit_index > BITS - 1 - decided; bit_index--)
+      if (base + (offset | (1 << bit_index)) < edge_value) offset = offset | (1 << bit_index);
+    if (decided < BITS) offset = offset | (1 << (BITS - 1 - decided));
+    return 7'(base + offset);
+  endfunction
+
+  // The codes the search reaches are 8 to 127.
   function automatic logic [6:0] final_code(input int edge_value);
-    return (edge_value == 0) ? 7'd0 : 7'(edge_value - 1);
+    return 7'((edge_value <= LOWER) ? LOWER : edge_value - 1);
   endfunction
 
   // ---------------------------------------------------------------------------
@@ -130,9 +150,11 @@ module uvov_ctrl_tb;
 
   task automatic follow(input int edge_value, input bit from_reset);
     logic [6:0] expected;
+    bit         reads_off;
 
     edge_code = edge_value;
     expected  = final_code(edge_value);
+    reads_off = first_off;
 
     for (int edge_count = 1; edge_count < READY_EDGE + HELD; edge_count++) begin
       @(posedge clk);
@@ -145,19 +167,21 @@ module uvov_ctrl_tb;
           check(trim == RESET_CODE, "reset code until cal rises");
       end else if (edge_count < READY_EDGE - 1) begin
         check(cal && !ready, "cal high and ready low through the search");
-        check(trim == search_code(edge_value, (edge_count - CAL_EDGE) / BIT_CYCLES),
+        check(trim == search_code(edge_value, (edge_count - CAL_EDGE) / BIT_CYCLES, reads_off),
               "trial code of the bit, three cycles each");
       end else if (edge_count < READY_EDGE) begin
         check(!cal && !ready, "divider restored on the last sample, a cycle before ready");
-        check(trim == search_code(edge_value, BITS - 1), "last trial code kept to its decision");
+        check(trim == search_code(edge_value, BITS - 1, reads_off),
+              "last trial code kept to its decision");
       end else begin
         check(ready && !cal, "ready on the last decision");
-        check(trim == search_code(edge_value, BITS), "code kept after the last decision");
+        check(trim == search_code(edge_value, BITS, reads_off),
+              "code kept after the last decision");
       end
     end
 
     check(trim == expected, "final code");
-    if (trim == expected && search_code(edge_value, BITS) == expected)
+    if (trim == expected && search_code(edge_value, BITS, reads_off) == expected)
       found[expected] = 1'b1;
   endtask
 
@@ -243,8 +267,10 @@ module uvov_ctrl_tb;
   // ---------------------------------------------------------------------------
   // Sequence
   // ---------------------------------------------------------------------------
-  // Edge codes 1 to 128 make every code the result of one search, and edge
-  // code 0 keeps det high throughout.
+  // Edge codes 9 to 128 make every code from 8 up the result of one search,
+  // and edge code 0 keeps det high throughout. The first trial then reads
+  // off for every edge from 65 to 72, where a correct search keeps the lower
+  // base, and the code must come out the same.
 
   localparam int BREAKS = 12;
   localparam int BREAK_CYCLES  [BREAKS] = '{1, 2, 3, 4, 5, 6, 9, 13, 17, 21, 23, 24};
@@ -258,6 +284,13 @@ module uvov_ctrl_tb;
       calibrate(edge_value, 100 + (edge_value * 37) % 800);
       drop_enable(200 + (edge_value * 53) % 600);
     end
+
+    first_off = 1'b1;
+    for (int edge_value = UPPER + 1; edge_value <= FIRST; edge_value++) begin
+      calibrate(edge_value, 150 + (edge_value * 41) % 700);
+      drop_enable(250);
+    end
+    first_off = 1'b0;
 
     for (int index = 0; index < BREAKS; index++) begin
       interrupt((17 + 23 * index) % (CODES + 1), BREAK_CYCLES[index], 150 + 61 * index);
@@ -279,7 +312,7 @@ module uvov_ctrl_tb;
     end
 
     foreach (found[code])
-      check(found[code], $sformatf("code %0d found by a search", code));
+      check(found[code] == (code >= LOWER), $sformatf("code %0d found by a search from 8 up", code));
 
     complete = 1'b1;
     $finish;

@@ -93,10 +93,15 @@ def test_divider_groups_and_segments_sit_on_the_array_centre(drawn):
     at = {device: (x, y) for device, x, y, l in module.STRIPS if device}
     divider = [k for k in module.SERIES]
     centre = (min(at[k][0] for k in divider) + max(at[k][0] for k in divider)) / 2
-    groups = [module.TOP, module.XU, module.UL, module.LOW]
-    groups += [names for names in module.segments().values() if len(names) > 1]
-    for names in groups:
-        assert sum(at[k][0] for k in names) / len(names) == pytest.approx(centre, abs=0.01), names
+    units = [module.TOP, module.XU, module.UL, module.LOW]
+    segments = [names for names in module.segments().values() if len(names) > 1]
+    pitch = module.RES_W + module.RES_GAP
+
+    # odd groups past the smallest keep one unit a column left of the centre
+    beside = sorted((names for names in units if len(names) % 2), key=len)[1:]
+    for names in units + segments:
+        shift = -pitch / len(names) if names in beside else 0
+        assert sum(at[k][0] for k in names) / len(names) == pytest.approx(centre + shift, abs=0.01), names
     assert len({round(at[k][1], 3) for k in divider}) == 1
 
 
@@ -112,7 +117,8 @@ def test_trim_share_of_rtop_mismatch_is_within_4_mv():
     spec.loader.exec_module(match)
     kit, worst = match.figures()
     assert worst["trim_mv"][0] <= 4.0
-    assert worst["dx_um"][0] < 0.05 and worst["dy_um"][0] < 0.05
+    # R_UL's odd unit beside the centre moves the string's centroid by 0.05 um
+    assert worst["dx_um"][0] < 0.1 and worst["dy_um"][0] < 0.05
 
 
 def test_unit_row_alternates_limit_and_sink_units():

@@ -59,8 +59,9 @@ SMOKE_FIGURES = ("reset_code", "ready_cycles", "final_code", "final_cal", "final
 # d_cosim smoke test
 # ------------------------------------------------------------------------------
 
-# Edge code 128 is above every code, so det stays 0.
-@pytest.mark.parametrize("edge, expected", [(44, 43), (128, 127), (0, 0)])
+# Edge code 128 is above every code, so det stays 0. Edge code 0 keeps det
+# high, and the search ends at code 8, the lowest it reaches.
+@pytest.mark.parametrize("edge, expected", [(44, 43), (128, 127), (0, 8)])
 def test_cosim_smoke(edge, expected, tmp_path):
     build_library()
     text = SMOKE.read_text()
