@@ -16,9 +16,9 @@ module uvov_ctrl (
 );
 
   localparam logic [6:0] RESET_CODE  = 7'd64;
-  localparam logic [6:0] FIRST_TRIAL = 7'd72;
-  localparam logic [6:0] UPPER_BASE  = 7'd64;
-  localparam logic [6:0] LOWER_BASE  = 7'd8;
+  localparam logic [6:0] FIRST_TRIAL = 7'd79;
+  localparam logic [6:0] UPPER_BASE  = 7'd55;
+  localparam logic [6:0] LOWER_BASE  = 7'd15;
   localparam logic [5:0] SECOND_BIT  = 6'b100000;
 
   localparam logic [1:0] WAIT   = 2'd0;
@@ -71,16 +71,16 @@ module uvov_ctrl (
   // Bit decision
   // ---------------------------------------------------------------------------
   // A conducting detector means the trial code is too high. The first trial
-  // is code 72. Conducting there leaves codes 8 to 71 and not conducting
-  // leaves 64 to 127, each searched on six bits above its base, so the
-  // search reaches codes 8 to 127.
+  // is code 79. Conducting there leaves codes 15 to 78 and not conducting
+  // leaves 55 to 118, each searched on six bits above its base, so the
+  // search reaches codes 15 to 118.
   //
-  // The two halves overlap by eight codes. After a 1 us rail ramp the first
+  // The two halves overlap by 24 codes. After a 1 us rail ramp the first
   // bit is sampled about 5 us into the bias's start, while its currents
-  // still run a few percent high. That lowers a and raises the detector's
-  // reference, so the detector can read off where it should conduct, about
-  // three codes early, but never the other way. A first trial read off
-  // that way is still followed by a search from code 64.
+  // still run high. That lowers a and raises the detector's reference, so
+  // the detector can read off where it should conduct, up to about 20 codes
+  // early at ss, 125 C, but never the other way. A first trial read off
+  // that way is still followed by a search from code 55.
 
   assign kept_offset = detect_sample ? offset : offset | trial_bit;
   assign next_base   = !first_trial   ? base

@@ -15,9 +15,10 @@ module uvov_ctrl_tb;
   localparam int         READY_EDGE = 24;
   localparam int         HELD       = 5;
   localparam logic [6:0] RESET_CODE = 7'd64;
-  localparam int         FIRST      = 72;
-  localparam int         UPPER      = 64;
-  localparam int         LOWER      = 8;
+  localparam int         FIRST      = 79;
+  localparam int         UPPER      = 55;
+  localparam int         LOWER      = 15;
+  localparam int         HIGHEST    = UPPER + 63;
 
   logic       clk;
   logic       en;
@@ -78,7 +79,7 @@ module uvov_ctrl_tb;
   // Expected codes
   // ---------------------------------------------------------------------------
   // The code on the divider after the given number of decisions. The first
-  // trial is code 72. Its decision picks the base, 64 or 8, and six bits are
+  // trial is code 79. Its decision picks the base, 55 or 15, and six bits are
   // then searched above it, with the next bit set on trial until all are
   // decided.
 
@@ -100,9 +101,11 @@ module uvov_ctrl_tb;
     return 7'(base + offset);
   endfunction
 
-  // The codes the search reaches are 8 to 127.
+  // The codes the search reaches are 15 to 118.
   function automatic logic [6:0] final_code(input int edge_value);
-    return 7'((edge_value <= LOWER) ? LOWER : edge_value - 1);
+    if (edge_value <= LOWER)   return 7'(LOWER);
+    if (edge_value > HIGHEST)  return 7'(HIGHEST);
+    return 7'(edge_value - 1);
   endfunction
 
   // ---------------------------------------------------------------------------
@@ -267,10 +270,10 @@ module uvov_ctrl_tb;
   // ---------------------------------------------------------------------------
   // Sequence
   // ---------------------------------------------------------------------------
-  // Edge codes 9 to 128 make every code from 8 up the result of one search,
-  // and edge code 0 keeps det high throughout. The first trial then reads
-  // off for every edge from 65 to 72, where a correct search keeps the lower
-  // base, and the code must come out the same.
+  // Edge codes 16 to 119 make every code from 15 to 118 the result of one
+  // search, and edge code 0 keeps det high throughout. The first trial then
+  // reads off for every edge from 56 to 79, where a correct search keeps the
+  // lower base, and the code must come out the same.
 
   localparam int BREAKS = 12;
   localparam int BREAK_CYCLES  [BREAKS] = '{1, 2, 3, 4, 5, 6, 9, 13, 17, 21, 23, 24};
@@ -312,7 +315,8 @@ module uvov_ctrl_tb;
     end
 
     foreach (found[code])
-      check(found[code] == (code >= LOWER), $sformatf("code %0d found by a search from 8 up", code));
+      check(found[code] == (code >= LOWER && code <= HIGHEST),
+            $sformatf("code %0d found by a search only from 15 to 118", code));
 
     complete = 1'b1;
     $finish;

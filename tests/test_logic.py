@@ -59,9 +59,10 @@ SMOKE_FIGURES = ("reset_code", "ready_cycles", "final_code", "final_cal", "final
 # d_cosim smoke test
 # ------------------------------------------------------------------------------
 
-# Edge code 128 is above every code, so det stays 0. Edge code 0 keeps det
-# high, and the search ends at code 8, the lowest it reaches.
-@pytest.mark.parametrize("edge, expected", [(44, 43), (128, 127), (0, 8)])
+# Edge code 128 is above every code, so det stays 0 and the search ends at
+# code 118, the highest it reaches. Edge code 0 keeps det high, and the
+# search ends at code 15, the lowest.
+@pytest.mark.parametrize("edge, expected", [(44, 43), (128, 118), (0, 15)])
 def test_cosim_smoke(edge, expected, tmp_path):
     build_library()
     text = SMOKE.read_text()
