@@ -29,9 +29,10 @@ LEVELS        = tuple(round(0.17 + 0.01 * k, 2) for k in range(12))    # L sourc
 U_START       = 0.7                   # U search, V
 U_STEP        = 0.02
 U_STEPS       = 20
-RAIL_START    = 2.6                   # rail search at the mid code, V
+# The mid code trips near 2.2 V at ff with high passives.
+RAIL_START    = 2.0                   # rail search at the mid code, V
 RAIL_STEP     = 0.02
-RAIL_STEPS    = 60
+RAIL_STEPS    = 90
 OV_RAILS      = (3.4, 4.2)            # follower and detector rail at the OV edge, V
 OV_UPPER      = tuple(round(1.10 + 0.05 * k, 2) for k in range(17))    # U source, V
 OV_START      = 0.50                  # L search, downwards from a shut window, V

@@ -13,6 +13,7 @@ from uvov_model import CODES, MID_CODE
 # Rail scans
 # ------------------------------------------------------------------------------
 
+MID_START   = 2.6                  # middle code's UV trip, searched up, V
 EDGE_STEP   = extract.RAIL_STEP    # edges of a wide open window, V
 EDGE_STEPS  = 80
 # A window is looked for in 5 mV steps, so one 5 mV wide or more always has
@@ -83,9 +84,9 @@ def figures(folder):
     top = CODES - 1
 
     # Middle code up from below its UV trip, then on up to its OV trip
-    mid_trip = edge(folder, MID_CODE, extract.RAIL_START, EDGE_STEP, EDGE_STEPS, 1, "uv_mid")
+    mid_trip = edge(folder, MID_CODE, MID_START, EDGE_STEP, EDGE_STEPS, 1, "uv_mid")
     if mid_trip is None:
-        raise SpanError(f"code {MID_CODE} has no window from {extract.RAIL_START} V up")
+        raise SpanError(f"code {MID_CODE} has no window from {MID_START} V up")
     mid_ov = edge(folder, MID_CODE, mid_trip + EDGE_STEP, EDGE_STEP, EDGE_STEPS, -1, "ov_mid")
     if mid_ov is None:
         raise SpanError(f"code {MID_CODE}: no OV trip within {EDGE_STEP * EDGE_STEPS:.1f} V")
