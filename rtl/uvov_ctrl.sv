@@ -93,7 +93,7 @@ module uvov_ctrl (
   // ---------------------------------------------------------------------------
   // Sequencer
   // ---------------------------------------------------------------------------
-  // Each bit takes three cycles. Its trial code is set on one edge, det is
+  // Each trial takes three cycles. Its code is set on one edge, det is
   // sampled two edges later, and the decision is applied on the next edge
   // together with the next trial code. The first trial code is set on the
   // edge that raises cal, so the search starts there. The search

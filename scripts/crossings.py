@@ -22,7 +22,10 @@ RECORD  = ROOT / "doc/crossings.rst"
 PARTIAL = ROOT / OUT / "crossings.rst"
 
 sys.path.insert(0, str(ROOT / "model"))
-from uvov_model import BITS, CODES   # noqa: E402
+from uvov_model import BITS   # noqa: E402
+
+# Lowest and highest codes the search reaches (rtl/uvov_ctrl.sv)
+SEARCH_CODES = (15, 118)
 
 # ------------------------------------------------------------------------------
 # Benches and main figures
@@ -367,7 +370,7 @@ def trim(runs):
     code = row.get("code")
     if isinstance(code, float):
         row["code"] = code = int(code)
-        row["spare_low"], row["spare_high"] = code, CODES - 1 - code
+        row["spare_low"], row["spare_high"] = code - SEARCH_CODES[0], SEARCH_CODES[1] - code
     if trip is not None and not trip.failures:
         row["trip_code"], why = trip_code(trip.figures)
         if why:
@@ -393,7 +396,8 @@ def trim_section(by_corner, names):
         *paragraph(f"The table below gives the trim at each crossing. The code "
                    f"is read from all {BITS} trim lines by the room bench after "
                    f"the search, and the spare codes are those left below it and "
-                   f"above it, up to {CODES - 1}. The trips and hystereses come "
+                   f"above it within the {SEARCH_CODES[0]} to {SEARCH_CODES[1]} "
+                   f"that the search reaches. The trips and hystereses come "
                    f"from the trip bench, whose own reading of the code is in "
                    f"the last column. The room is X less U at the detector's "
                    f"edge in calibration, read 0.3 us before ready rises, in the "

@@ -271,7 +271,7 @@ def test_trim_row():
     assert room.failures == []
     row, problems = crossings.trim({"trip": trip, "room": room})
     assert problems == []
-    assert (row["code"], row["spare_low"], row["spare_high"]) == (81, 81, 46)
+    assert (row["code"], row["spare_low"], row["spare_high"]) == (81, 66, 37)
     assert row["room_mv"] == 213.25
     assert row["trip_code"] == 81
     assert (row["uv_fall"], row["uv_hyst_mv"], row["ov_rise"], row["ov_hyst_mv"]) == (
@@ -293,7 +293,7 @@ def test_trim_of_failed_and_disagreeing_runs():
     room.figures["code"] = "82"
     row, problems = crossings.trim({"trip": trip, "room": room})
     assert problems == ["trip calibrated to 81, room to 82"]
-    assert row["spare_high"] == 45
+    assert row["spare_high"] == 36
 
     failed = parse("current_failed.txt", "trip", "ss_hot", 1)
     row, problems = crossings.trim({"trip": failed, "room": room})
@@ -309,6 +309,6 @@ def test_record_of_the_trim():
     assert "(``--schematic``)" in text
     trim = text.split("2 Trim")[1].split("3 Summary")[0]
     rows = [re.split(r"\s{2,}", line) for line in trim.splitlines()]
-    assert ["tt", "81", "81", "46", "2.8798", "91.4", "3.8011", "90.8", "213.2 (81)", "81"] in rows
+    assert ["tt", "81", "66", "37", "2.8798", "91.4", "3.8011", "90.8", "213.2 (81)", "81"] in rows
     assert ["tt", "27 C", "not run", "81 (213)", "not run"] in rows
     assert "No crossing of this run ran every bench." in text
