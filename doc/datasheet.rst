@@ -66,8 +66,8 @@ together on vccd.
 Step                                                    Cycles
 =====================================================  ======
 enable and permit through two-stage synchronisers       2
-cal, hold and trial code 64 asserted                    1
-seven bits, each set and judged three cycles later      21
+cal, hold and trial code 79 asserted                    1
+seven trials, each set and judged three cycles later    21
 from a one-flop sample of det
 =====================================================  ======
 
@@ -78,10 +78,20 @@ they have settled before fault follows the detector. The sequence takes 24
 cycles from en to ready when the permit is already high at en, and one more
 when the bias good output rises in the cycle after en, as on a 1 us rail
 ramp with en raised at 3.0 V. Each trial code holds for two cycles before
-det is sampled. A bit is cleared when det
-shows the detector conducting, because the code is then too high. A falling
-en returns every output to its reset value, and the clock may stop once
-ready is high, since the logic is then static.
+det is sampled. A trial is judged too high when det shows the detector
+conducting.
+
+The first trial is code 79. A conducting detector there leaves codes 15 to
+78, and one that does not leaves codes 55 to 118. The other six trials then
+search six bits above the base of that half, so the search reaches codes 15
+to 118. The halves overlap by 24 codes because the first trial is judged
+about 5 us after a 1 us rail ramp starts, while the bias currents still run
+high from the start-up. The detector can then read off up to about 20 codes
+early at ss, 125 C, never the other way, and a code in the overlap is still
+found from the upper half (UV/OV Supervisor Design Notes, section 2.47).
+
+A falling en returns every output to its reset value, and the clock may stop
+once ready is high, since the logic is then static.
 
 3.2 Fault flag
 --------------
@@ -99,13 +109,13 @@ to 2.63 V over the corners, the crossings and vccd from 1.62 to 1.98 V.
 3.3 Lost rail during calibration
 --------------------------------
 
-When the permit falls before the divider is restored, the logic drops cal
-and hold at once and starts the search again from code 64 when the permit
+When the permit falls before the divider is restored, the logic drops cal and
+hold at once and starts the search again from its first trial when the permit
 returns. The bias good output falls when the bias stops, and the guard when
 the rail falls below about 2.5 V. A dip that stays above the guard lets the
-search run on, and it still ends at the cold-start code (re-power bench,
-2.75 V dip). After calibration a lost permit leaves the code as it is, and
-fault is held high by the flag while the bias or the rail is low.
+search run on, and it still ends at the cold-start code (re-power bench, 2.75
+V dip). After calibration a lost permit leaves the code as it is, and fault
+is held high by the flag while the bias or the rail is low.
 
 4 Characteristics
 =================
@@ -122,49 +132,49 @@ sign-off run named at the end of this section.
 ==================  ==============================  ==============  =========  ======  =================  ==============  ========
 Row                 Description                     Limit           Worst      Unit    Corner             Source          Status
 ==================  ==============================  ==============  =========  ======  =================  ==============  ========
-uv_trip             UV falling trip after           at least 2.86,  2.8836     V       ff_hot sample 6    extracted core  met
+uv_trip             UV falling trip after           at least 2.86,  2.8832     V       ff_hot sample 7    extracted core  met
                     calibration                     at most 2.94
-ov_trip             OV rising trip, untrimmed       at least 3.45,  3.538      V       ss_cold sample 4   extracted core  met
+ov_trip             OV rising trip, untrimmed       at least 3.45,  3.5209     V       ss_cold sample 5   extracted core  met
                                                     at most 4.15
-uv_hysteresis       hysteresis at the UV trip       at least 60,    71.858     mV      ss_cold sample 3   extracted core  met
+uv_hysteresis       hysteresis at the UV trip       at least 60,    72.34      mV      ss_cold sample 2   extracted core  met
                                                     at most 150
-ov_hysteresis       hysteresis at the OV trip       at least 60,    68.392     mV      ss_cold sample 3   extracted core  met
+ov_hysteresis       hysteresis at the OV trip       at least 60,    69.405     mV      ss_cold sample 4   extracted core  met
                                                     at most 150
 cal_cycles          clock cycles from enable to     at most 40      25         cycles  tt sample 1        extracted core  met
                     calibration done
-flag_delay_uv       fault flag after a step from    at most 250     163.7      ns      ss_cold            extracted core  met
+flag_delay_uv       fault flag after a step from    at most 250     174.5      ns      ff_hot             extracted core  met
                     100 mV above to 100 mV below
                     the UV trip
-flag_delay_ov       fault flag after a step from    at most 250     228.2      ns      ss_cold            extracted core  met
+flag_delay_ov       fault flag after a step from    at most 250     216.7      ns      ss_cold            extracted core  met
                     100 mV below to 100 mV above
                     the OV trip
-flag_delay_uv_fast  stretch goal for the UV flag    at most 100     163.7      ns      ss_cold            extracted core  stretch,
+flag_delay_uv_fast  stretch goal for the UV flag    at most 100     174.5      ns      ff_hot             extracted core  stretch,
                     delay                                                                                                 missed
-flag_delay_ov_fast  stretch goal for the OV flag    at most 100     228.2      ns      ss_cold            extracted core  stretch,
+flag_delay_ov_fast  stretch goal for the OV flag    at most 100     216.7      ns      ss_cold            extracted core  stretch,
                     delay                                                                                                 missed
-rail_current        rail current at 3.3 V after     at most 60      46.245     uA      tt                 extracted core  met
+rail_current        rail current at 3.3 V after     at most 60      46.244     uA      tt                 extracted core  met
                     calibration
 function_tt         wrong flag readings over a 0    at most 0       0                  tt                 extracted core  met
                     to 5.5 V rail sweep, typical
                     corner
 function            wrong flag readings over a 0    at most 0       0                  tt                 extracted core  met
                     to 5.5 V rail sweep
-startup_fast        PTAT current 20 us after a 1    at least 0.98,  1                  ss_cold            extracted core  met
+startup_fast        PTAT current 20 us after a 1    at least 0.98,  1                  tt                 extracted core  met
                     us rail ramp, over its settled  at most 1.02
                     value
 startup_slow        PTAT current 20 us after a 1    at least 0.98,  1                  tt                 extracted core  met
                     ms rail ramp, over its settled  at most 1.02
                     value
-model_agreement     model against transistors, UV   at most 15      1.7648     mV      ff_hot             model against   met
+model_agreement     model against transistors, UV   at most 15      1.6084     mV      ff_hot             model against   met
                     falling trip at the middle                                                            extracted core
                     trim code
-trim_span_down      UV trip at the middle code      at least 480    736.83     mV      tt                 model           met
+trim_span_down      UV trip at the middle code      at least 480    676.43     mV      tt                 model           met
                     less the trip at the highest
                     code
-trim_span_up        UV trip at the lowest code      at least 480    1611.2     mV      tt                 model           met
+trim_span_up        UV trip at the lowest code      at least 480    1419.6     mV      tt                 model           met
                     less the trip at the middle
                     code
-trim_step           UV trip step between the two    at most 18      14.633     mV      ff_hot             model           met
+trim_step           UV trip step between the two    at most 18      17.132     mV      ff_hot             model           met
                     trim codes around the
                     calibrated point
 logic_bench         self-checking logic bench       at most 0       0                  tt                 RTL, Verilator  met
@@ -175,35 +185,37 @@ flow_violations     violations after detailed       at most 0       0           
                     routing of the logic
 flow_derate         on-chip variation derate        at least 5      5          %       tt                 routed logic    met
                     applied in timing
-setup_slack_slow    worst setup slack at the slow   at least 0      597.96     ns      tt                 routed logic    met
+setup_slack_slow    worst setup slack at the slow   at least 0      598.68     ns      tt                 routed logic    met
                     corner
-hold_slack_slow     worst hold slack at the slow    at least 0      0.6861     ns      tt                 routed logic    met
+hold_slack_slow     worst hold slack at the slow    at least 0      0.6782     ns      tt                 routed logic    met
                     corner
-setup_slack_fast    worst setup slack at the fast   at least 0      599.26     ns      tt                 routed logic    met
+setup_slack_fast    worst setup slack at the fast   at least 0      599.53     ns      tt                 routed logic    met
                     corner
-hold_slack_fast     worst hold slack at the fast    at least 0      0.2106     ns      tt                 routed logic    met
+hold_slack_fast     worst hold slack at the fast    at least 0      0.2068     ns      tt                 routed logic    met
                     corner
 ==================  ==============================  ==============  =========  ======  =================  ==============  ========
 
 The two stretch rows print the same delays against 100 ns and gate nothing.
 The flag delays are read at fault's last rise while the rail stays beyond the
-trip. The project adds the rows below, for the logic's coverage, the trim
-span on transistors, the calibration time of the UV search alone, the code
-and the flag at enable on a high rail, the flag's edges at slow crossings,
-the bias, the re-power and dip cases, the trim settling and the flag's
-low-rail guard.
+trip. The model's trim_span_up is its trip at code 0, where the transistors
+have no window at any of the three corners. Their own span above code 64 is
+the span_up row below, taken at the lowest code that still has a window. The
+project adds the rows below, for the logic's coverage, the trim span on
+transistors, the calibration time of the UV search alone, the code and the
+flag at enable on a high rail, the flag's edges at slow crossings, the bias,
+the re-power and dip cases, the trim settling and the flag's low-rail guard.
 
 ==================  ==============================  ==============  =========  ======  =================  ==============  ========
 Row                 Description                     Limit           Worst      Unit    Corner             Source          Status
 ==================  ==============================  ==============  =========  ======  =================  ==============  ========
-logic_checks        checks made by the logic        at least 128    15393              tt                 RTL, Verilator  met
+logic_checks        checks made by the logic        at least 128    17529              tt                 RTL, Verilator  met
                     bench, at least one for every
                     one of the 128 trim codes
-span_up             UV trip at the lowest code      at least 480    424.37     mV      ss_cold            extracted core  missed,
-                    with a window less the trip at                                                                        pending
+span_up             UV trip at the lowest code      at least 480    570.14     mV      ss_cold            extracted core  met
+                    with a window less the trip at
                     the middle code, on
                     transistors
-span_down           UV trip at the middle code      at least 480    733.29     mV      tt                 extracted core  met
+span_down           UV trip at the middle code      at least 480    671.84     mV      tt                 extracted core  met
                     less the trip at the highest
                     code, on transistors
 uv_cal_cycles       clock cycles from enable to     at most 25      25         cycles  tt sample 1        extracted core  met
@@ -218,7 +230,7 @@ handover_flag       wrong fault readings from       at most 0       0           
 flag_edges          fault edges in one 2 mV/us      at most 1       1                  tt                 extracted core  met
                     crossing of a trip, worst of
                     the four crossings
-bias_step           worst PTAT current change       at most 1       1.8426     %       ff_hot             extracted core  missed,
+bias_step           worst PTAT current change       at most 1       1.6049     %       ff_hot             extracted core  missed,
                     through 200 mV, 10 ns rail                                                                            pending
                     steps at 2.9 and 3.8 V
 repower_code        calibrated code after a rail-   at most 1       0          codes   tt t_off=5u        extracted core  met
@@ -227,7 +239,7 @@ dip_code            calibrated code after the rail  at most 1       0          c
                     falls to 0 V or 2.75 V during
                     the search, against a cold
                     start
-settle_codes        tap U error 2 us after the      at most 0.1     0.0018134          tt                 extracted core  met
+settle_codes        tap U error 2 us after the      at most 0.1     0.0047975          ss_cold            extracted core  met
                     63/64 trim step, in codes
 guard_release       rising rail at which the low-   at least 1, at  2.626      V       ff_hot             schematic       met
                     rail guard releases the fault   most 2.75                          vlogic=1.98
@@ -239,13 +251,14 @@ guard_hold          wrong fault or rail_ok          at most 0       0           
 
 The figures above come from ``bash .ci/run`` (``make test``, the signoff
 runs of signoff/core.toml and signoff/uvov.toml) on a clean clone of commit
-24709bb, 2026-12-26. signoff/core.toml ended SIGNOFF PASS, and
-signoff/uvov.toml SIGNOFF OPEN, with the span above code 64 at ss_cold, the
-bias step and its planted fault on the pending list (section 11). Trip rows
-take ten fixed-seed mismatch samples at each of tt, ss_cold and ff_hot, and
-the guard rows run at vccd 1.62 and 1.98 V. The same run gave the drawn
-core's own row, the UV trip at code 64, as 3.031 to 3.2202 V over tt,
-ss_cold and ff_hot.
+680a095, 2026-12-26. signoff/core.toml ended SIGNOFF PASS. In
+signoff/uvov.toml every row above was judged as the tables give it, the bias
+step missed with its planted fault on the pending list (section 11), and the
+pending list of that commit still held the span above code 64, which the run
+met and which the list no longer holds. Trip rows take ten fixed-seed
+mismatch samples at each of tt, ss_cold and ff_hot, and the guard rows run
+at vccd 1.62 and 1.98 V. The same run gave the drawn core's own row, the UV
+trip at code 64, as 2.8903 to 3.0765 V over tt, ss_cold and ff_hot.
 
 The figure below shows the rail stepped by 200 mV across each trip at tt,
 from 100 mV inside to 100 mV beyond it with a 10 ns edge, and the fault flag
@@ -269,6 +282,10 @@ The figures in this section come from ``make records`` on commit d51785f,
 whose kX of 0.4124 the present 0.41265 replaced. The change lowers every
 calibrated UV trip by about 1.8 mV and moves no code, since the search runs
 with x forced. The calibration spread at tt was run again on commit 82f4d1b.
+The ladder has since moved one unit, 9.05 codes, from above u to below it
+(UV/OV Supervisor Design Notes, section 2.47), and the records were not run
+again. A code in this section therefore reads about 9 codes higher than the
+code with the same trip on the present ladder.
 
 5.1 Trim against code
 ---------------------
@@ -400,7 +417,7 @@ uvov_lsup       1.8 V to rail level shifter, both polarities
 ========
 
 The core (divider, follower, clamp and detector) is drawn by
-layout/uvov_core.py and measures 286.4 by 291.5 um, 83,500 um2 by the
+layout/uvov_core.py and measures 288.3 by 291.5 um, 84,051 um2 by the
 sign-off's LVS figure. The blocks outside it (bias, flag and level shifters)
 are schematics with estimated wire loads. The drawing has seven rows, listed
 below from the bottom.
@@ -424,10 +441,11 @@ PMOS            the two native catches in a guard ring of their own, then one
                 face down
 switches        the sixteen trim switches in ladder order and the reference
                 switch
-unit array      58 Rtop, 2 R_XU, 18 R_UL and 6 R_L units and the trim strips in
-                mirrored pairs of columns about one centre, then the clamp's 15
-                over 3 units about a centre dummy, dummies between and at both
-                ends
+unit array      58 Rtop, 1 R_XU, 19 R_UL and 6 R_L units and the trim strips in
+                mirrored pairs of columns about one centre, R_XU's unit at the
+                centre and R_UL's odd unit beside it against a dummy, then the
+                clamp's 15 over 3 units about a centre dummy, dummies between
+                and at both ends
 capacitors      the 1 pF at a over the detector's column, then the four divider
                 capacitors
 ==============  ===============================================================
@@ -438,7 +456,7 @@ met4 spines, beside the detector for its own nets, a, pcas, hyst and hyst_n.
 hyst and hyst_n run under the array between trim gate lines, which hold still
 in operation, away from the ladder's nodes. DRC is clean in
 the kit's KLayout deck and in Magic, and LVS matches 214 devices and 26 ports
-(signoff/core.toml, run on commit 24709bb). The trim segments' share of the
+(signoff/core.toml, run on commit 680a095). The trim segments' share of the
 Rtop-to-string mismatch is 2.16 mV of UV trip at 3 sigma, computed by
 scripts/divider_match.py. The benches of the supervisor simulate the core
 as extracted, capacitance only.
@@ -503,17 +521,18 @@ noise       .noise with the operating point on the UV trip, referred to the
 branches    rail current through a 0 V source for each block
 ==========  ====================================================================
 
-``make crossings`` ran the trip and room benches at each of the 27 points of
-the trim grid (tt, ss, ff, sf and fs with low, typical and high passives at
-27 C, ss and ff at -40 and 125 C with each), and every bench at six further
-crossings of process, temperature, rail, vccd and passives, on commit
-d51785f (doc/crossings.rst). The search kept codes 31 to 120, at least 7
-codes from either end of the ladder, U lay at least 83 mV under x, and every
-UV trip after calibration lay within 2.870 to 2.910 V. The flag delays at the
-six crossings are 122.7 to 191.0 ns (UV) and 133.1 to 213.6 ns (OV). The
-bias step misses its 1% row at five of the six, as at the sign-off corners.
-The crossings were not run again after the flag's edges were repaired
-(UV/OV Supervisor Design Notes, section 2.45).
+``make crossings`` ran the trip and room benches at each of the 27 points
+of the trim grid (tt, ss, ff, sf and fs with low, typical and high passives
+at 27 C, ss and ff at -40 and 125 C with each), and every bench at six
+further crossings of process, temperature, rail, vccd and passives, on
+commit 46135be (doc/crossings.rst). The search kept codes 22 to 111, at
+least 7 codes from either end of the 15 to 118 that it reaches, U lay at
+least 95 mV under x, and every UV trip after calibration lay within 2.888
+to 2.908 V. The flag delays at the six crossings are 135.1 to 176.6 ns (UV)
+and 124.8 to 220.0 ns (OV). The bias step misses its 1% row at four of the
+six, as at the sign-off corners. The rail current reads 61.9 uA at
+ff_hot_low_rail (ff, 125 C, 3.1 V), above the 60 uA that the specification
+sets at the typical corner, as it read 61.8 uA on commit d51785f.
 
 11 Open Items
 =============
@@ -521,45 +540,38 @@ The crossings were not run again after the flag's edges were repaired
 The items below are not met yet, each with its reason as signoff/pending
 gives it. They do not gate CI.
 
-* trim_window: the seven-bit trim calibrates with 7 codes to spare or more
-  at every crossing of the trim grid (codes 31 to 120, crossings record on
-  d51785f) and 65 to 90 at the sign-off corners with ten samples (clean-
-  clone CI run on 24709bb), and U stays 83 mV or more under x, but the step
-  at the calibrated code is not under 18 mV everywhere: at sf, 27 C, high
-  passives the UV trips in operation at codes 29 to 33 read 2.9385, 2.9205,
-  2.9013, 2.8884 and 2.8697 V, steps of 18.0, 19.3, 12.8 and 18.8 mV, so the
-  code itself is near 18 mV there and each bit toggle adds about 1.3 mV (DC
-  operating points of the schematic core with the trim gates at 2.9 V,
-  commit d51785f); the code needs to shrink by about 11% (UV/OV Supervisor
-  Design Notes, section 2.44)
-* uvov:spec:span_up: the span above code 64 reads 424.4 mV at ss_cold
-  against its 480 mV row, where the window shuts against the OV trip at code
-  42 (clean-clone CI run on 24709bb, extracted core); tt and ff_hot read
-  673.7 and 890.0 mV. Moving one unit from R_XU to R_UL met the span (570.1
-  mV) but put the codes of tt and ff_hot across 64, and the first bit,
-  judged while the bias still settles from its start, kept code 64 at
-  ff_hot, sample 3, for a UV trip of 2.8439 V, so the move was taken back
-  (UV/OV Supervisor Design Notes, section 2.47)
-* uvov:spec:bias_step: with out on the flag's Schmitt inverter and the
-  core's hysteresis state from the flag, the bias step reads 0.906, 1.0038
-  and 1.8426% at tt, ss_cold and ff_hot against its 1% row (clean-clone CI
-  run on 24709bb, extracted core); the worst deviation is the nbias copy
-  within 3 us of the step down to 2.8 V where the detector turns off, and
-  four changes tried (the first bias, no catches, no detector cascodes,
-  weaker hysteresis inverters) and four times the nbias capacitance did not
-  find its path (UV/OV Supervisor Design Notes, sections 2.36 and 2.45)
+* trim_window: the seven-bit trim calibrates with 7 codes to spare or more at
+  every crossing of the trim grid (codes 22 to 111 of the 15 to 118 that the
+  search reaches, crossings record on 46135be) and keeps codes 56 to 81 at
+  the sign-off corners with ten samples (clean-clone CI run on 680a095), and
+  U stays 95 mV or more under x, but the step at the calibrated code is not
+  under 18 mV everywhere: at sf, 27 C, high passives the search keeps code
+  22, where the UV trips in operation give steps of 17.0, 19.5, 17.9, 19.0,
+  15.0 and 18.5 mV over codes 19 to 25 (DC operating points of the schematic
+  core with the trim gates at 2.9 V, divider of commit ac3a15c); the code
+  needs to shrink by about 8% (UV/OV Supervisor Design Notes, section 2.44)
+* uvov:spec:bias_step: with out on the flag's Schmitt inverter and the core's
+  hysteresis state from the flag, the bias step reads 0.956, 1.0033 and
+  1.6049% at tt, ss_cold and ff_hot against its 1% row (clean-clone CI run on
+  680a095, extracted core); the worst deviation is the nbias copy within 3 us
+  of the step down to 2.8 V where the detector turns off, and four changes
+  tried (the first bias, no catches, no detector cascodes, weaker hysteresis
+  inverters) and four times the nbias capacitance did not find its path
+  (UV/OV Supervisor Design Notes, sections 2.36 and 2.45)
 * uvov:faults:detector_reference_on_nbias: the planted fault's row,
   bias_step, fails without the fault too (above), so the fault can catch
   nothing until bias_step is met; at tt alone, where the row is met, the
   fault lifts the step from 0.906 to 1.75% (biasstep bench, commit 2eb8c68)
-* bias_step_crossing: the bias step at the ff_cold crossing (-40 C, 3.4 V,
-  low passives) is open with the row above; it read 1.26% with the flag
-  loading the core in the crossings record, run on d51785f, and was not run
-  again since
+* bias_step_crossing: the bias step is open at four of the six crossings that
+  run every bench, with the row above: 1.246% at ff_cold (-40 C, 3.4 V, low
+  passives), 1.584% at ff_hot_low_rail, 1.129% at ss_res_low and 1.003% at
+  ss_cold_high_logic, with the flag loading the core (crossings record on
+  46135be)
 * flag_delay_stretch: the 100 ns stretch rows flag_delay_uv_fast and
-  flag_delay_ov_fast, which gate nothing, read 163.7 and 228.2 ns at
-  ss_cold, each at fault's last rise (clean-clone CI run on 24709bb,
+  flag_delay_ov_fast, which gate nothing, read 174.5 ns at ff_hot and 216.7
+  ns at ss_cold, each at fault's last rise (clean-clone CI run on 680a095,
   extracted core); the schematic core read 126 to 133 ns (UV) and 76 to 128
-  ns (OV) on an earlier design, and the smaller kL of the seven-bit trim
-  left the OV step less overdrive (UV/OV Supervisor Design Notes, sections
-  2.28, 2.41 and 2.45)
+  ns (OV) on an earlier design, the smaller kL of the seven-bit trim left the
+  OV step less overdrive, and the move of the ladder by 9 codes slowed the UV
+  flag by 7 to 14 ns (UV/OV Supervisor Design Notes, sections 2.28, 2.41,
+  2.45 and 2.47)

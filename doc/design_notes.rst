@@ -611,7 +611,8 @@ comparator that answers 1.9 us after each code change. The edge codes 0 to
 errors, logic bench on commit 10fbb71). The first version of the bench's
 after-ready case checked the code only while search_ok was low, and a
 sequencer that restarted on any lost permit passed it. The case now also
-checks the five edges after search_ok returns.
+checks the five edges after search_ok returns. Section 2.47 later moved the
+first trial to code 79 and made the first step redundant.
 
 2.32 One-flop sample of det
 ---------------------------
@@ -788,14 +789,15 @@ of 5.8 mV over codes 69 to 78 (calibrate bench with 30 samples, commit
 2.39 Drawing the seven-bit divider
 ----------------------------------
 
-Rtop, R_XU, R_UL and R_L are 58, 2, 18 and 6 units of one res_high_po strip,
+Rtop, R_XU, R_UL and R_L are 58, 1, 19 and 6 units of one res_high_po strip,
 W 1.41 and L 20, so their ratios are set by count. Rtop's count sets the total
-at 482.1 kOhm. One code is sized at 538 Ohm so that the ladder takes what the
-units leave of kX, which is drawn as 0.41240. The rounding of R_UL places code
-64 2.2 codes from the code for 3.04 V, and the rounding of R_L sets kL at
-0.0608. cells/gen_divider.py tries unit lengths from 20 to 45.76 um and keeps
-the one with the fewest units that holds the total and the code within 3%, kL
-within 2% and the mid code within four codes. The large bits cannot be whole
+at 482.3 kOhm. One code is sized at 539.9 Ohm so that the ladder takes what
+the units leave of kX, which is drawn as 0.41266. The rounding of R_UL places
+code 64 0.2 codes from the code for 2.94 V, and the rounding of R_L sets kL at
+0.0608. cells/gen_divider.py tries unit lengths from 20 to 45.76 um, of which
+those that hold the total and the code within 3%, kL within 2% and the mid
+code within four codes are ranked by the dummies they need, then by their
+margin to those freedoms, then by their units. The large bits cannot be whole
 units, because every segment also carries its switch's 105 Ohm, so they are
 drawn as equal strips close to the unit's length. The first solution drawn had
 kX at 0.4148, and the second, with kX at 0.4119, had no unit length that met
@@ -810,16 +812,19 @@ line the logic drives.
 Every trim segment is split into an even number of equal strips, which sit in
 mirrored columns about the centre of the unit array. Every strip is centred on
 one line, so each segment, and each group of units, has its centroid at the
-array's centre. Only the two bit-0 segments, which are too short to halve,
-lie one column either side of the centre. The kit's res_high_po model gives a
+array's centre. R_XU's one unit holds the centre, and R_UL's odd unit lies
+next to it against a dummy, which puts R_UL's centroid 0.1 um off the centre.
+The two bit-0 segments, which are too short to halve, lie two columns either
+side of the centre. The kit's res_high_po model gives a
 body mismatch of 0.0206 over the square root of W L, and a head mismatch of
 0.063 over the square root of W on the heads' resistance (345.83 Ohm per
 square over W + 0.155 um). The UV trip moves by V_UV (1 - kX) times the
 relative error of the string against Rtop. Over every code, the trim segments
 then give at most 2.16 mV of UV trip at 3 sigma, and Rtop against the whole
 string 4.63 mV. The kit models no gradient, and with the drawn centroids the
-string's centroid lies 3 nm from Rtop's, which is 0.05 uV of UV trip for a
-sheet gradient of 1% per mm (scripts/divider_match.py on commit 527e4f0).
+string's centroid lies at most 59 nm from Rtop's, which is 1.0 uV of UV trip
+for a sheet gradient of 1% per mm (scripts/divider_match.py on commit
+ac3a15c).
 Runs of 300 and 1500 repeated instances in ngspice at tt_mm gave 25.4 and
 13.17 Ohm for the unit and bit-0 strips of the first drawing against 26.3 and
 13.15 Ohm computed.
@@ -973,40 +978,90 @@ fault stays high, as it should for a rail that has not yet crossed it.
 
 The model's span rows are read at tt alone, from the model. The span bench
 reads both spans on the extracted core with the bias, the hysteresis held in
-the window, at tt, ss_cold and ff_hot. It finds the lowest code with a
-window by bisection over codes 0 to 64, each code scanned up in 5 mV steps,
-so a narrower window that is missed reads the span short, never long. At
-ss_cold the trip against code lies about 175 mV above tt's, and the window
-shuts against the OV trip (3.679 V) at code 42, 424.4 mV above code 64's
-3.2217 V, against the 480 mV that the span needs. tt and ff_hot read 673.7
-and 890.0 mV above code 64, and the three corners 733.3 to 776.0 mV below it
-(span bench, divider of commit aacb74e).
+the window, at tt, ss_cold and ff_hot. It finds the lowest code with a window
+by bisection over codes 0 to 64, each code scanned up in 5 mV steps, so a
+narrower window that is missed reads the span short, never long. At ss_cold
+the trip against code lies about 175 mV above tt's, and the window shut
+against the OV trip (3.679 V) at code 42, 424.4 mV above code 64's 3.2217 V,
+against the 480 mV that the span needs (span bench, divider of commit
+aacb74e).
 
-One unit was moved from R_XU to R_UL, which kept the total, the code's
-resistance, kX and kL and moved code 64 down by 9.05 codes, with R_UL's odd
-unit beside the centre of the array against a dummy. The span bench then
-read 810.9, 570.1 and 1030.6 mV above code 64 and 671.8 to 710.5 mV below
-it, and calibration landed at codes 65, 76 and 64 without mismatch. With
-mismatch it failed the UV trip row: at ff_hot, sample 3, the search kept code
-64, whose trip is 2.8439 V (trip bench with ten samples, commit e04c3e8). The
-first bit is judged 2 us after cal rises, 6 us after the start of the trip
-bench's 1 us rail ramp. The bias was then still settling from its start:
-nbias lay 9 mV above its final 0.675 V when cal rose and 1 mV above it at
-the sample, a rose by 2.5 mV over the microsecond before the sample, and the
-detector, which had to turn on from its start-up state, read off at the
-sample and turned on within the next microsecond. On the old
-ladder every corner calibrates above code 64, where the first bit is kept
-whatever the detector reads, so the same settling does no harm there. The
-sign-off corners with ten samples keep codes 65 to 90 (CI run on 24709bb),
-so ff_hot's least code lies one code above the first trial. The move was
-taken back.
+One unit moved from R_XU to R_UL, which leaves the total, the code's
+resistance, kX and kL as they were and moves code 64 by 9.05 codes. R_UL's
+odd unit sits beside the centre of the array against a dummy (section 2.40).
+The table below gives the spans before and after (span bench, commits c6b7989
+and 482c7e5).
 
-A shift that leaves every corner's code at least three codes below 64 would
-make the first bit a clear decision, but needs three units, one more than
-R_XU has. A shift of any size between those puts a corner's codes across 64.
-A bias good output that waits for the bias to settle, or a longer first bit,
-adds cycles to the 25 that the UV search may take. The span above code 64 at
-ss_cold therefore stays open, listed with its figure.
+=========  ===============  ===========  ==============  ==============
+Corner     Code 64 trip V   Open from    Above 64, mV    Below 64, mV
+=========  ===============  ===========  ==============  ==============
+tt         3.0466 / 2.9102  30 / 21      673.7 / 810.9   733.3 / 671.8
+ss_cold    3.2217 / 3.0780  42 / 33      424.4 / 570.1   776.0 / 710.5
+ff_hot     3.0318 / 2.8913  23 / 14      890.0 / 1030.7  753.0 / 703.7
+=========  ===============  ===========  ==============  ==============
+
+The move alone failed the UV trip row. At ff_hot, sample 3, the search kept
+code 64, whose trip is 2.8439 V (trip bench with ten samples, commit
+e04c3e8), and at tt, sample 3, it kept 64 for 2.8681 V, inside the row (trip
+bench with four samples, divider of commit ac3a15c). The cause was found on
+those samples' decks, run for 30 us with en raised at 3.0 V on the 1 us ramp
+and again with en raised at 20 us, once the bias had settled. Settled, the
+search keeps 61 at ff_hot and 62 at tt. The first bit is sampled 2 us after
+cal rises, about 5 us into the bias's start. The start-up kick leaves every
+current high, and the excess decays with a time constant of about 0.9 us at
+ff_hot, set by pbias's decoupling and its diode. At the first sample a - l
+lay 2.4 to 2.9 mV (tt and ss_cold) and 4.6 to 4.7 mV (ff_hot) below its
+settled value, and pbias 1.7 to 2.8 mV low, which raises the detector's
+reference by about 5%, over samples 1 to 3 at tt and ss_cold and 1 to 4 at
+ff_hot. Together
+that reads about three codes too far off at the first trial, and always off.
+With the code three codes too high at ff_hot, sample 3, the detector turned
+on 0.6 us after the sample. On the old ladder every corner calibrates above
+code 64, where off is the right reading, so the same settling did no harm
+there.
+
+Three changes to the bias were tried and left out, each with the moved
+divider, whose bias step reads 0.956, 1.003 and 1.605% at tt, ss_cold and
+ff_hot (biasstep bench). A quarter of the decoupling on pbias and on pcas
+settled the bias within 0.3 mV by 5 us and kept code 61 at ff_hot, sample 3,
+but read 1.50, 1.99 and 1.68%, since the share of a rail step that pbias
+misses grows as its capacitance to the rail shrinks. Half the decoupling on
+pbias alone read 1.15, 1.49 and 1.61%. A native follower driving pbias from
+the diode's drain, with 2 Iu under it and 1.5 pF on the drain, settled to 1.6
+mV by 5 us and kept code 61, but read 12.3 to 21.0%. One of W/L 10 at 5 Iu
+with 1 pF settled the ss_hot crossing to 1.5 mV by 5 us, and read 15.5 to
+26.0%. Its body lies on the substrate, so its gate-source voltage moved 30 mV
+with each 200 mV rail step at tt, and pbias with it.
+
+The search instead makes its first step redundant. With the first trial at
+code 72 and halves of codes 8 to 71 and 64 to 127, overlapping by eight
+codes, the sign-off corners with ten samples kept codes 56 to 81 for UV trips
+of 2.8766 to 2.9101 V (trip bench, commit 482c7e5). The trip bench at the
+crossings then failed at ss_hot (ss, 125 C, 3.1 V, high passives), where the
+search kept 64 for 2.8526 V and a settled bias keeps 61. There the bias
+settles with a time constant of about 1.2 us. At the first sample nbias lay
+8.3 mV high and pbias 11.7 mV low, the follower's sink ran about 20% high,
+and a lay 25.5 mV below its settled value, so the detector read off about 20
+codes early.
+
+The first trial is now code 79. A conducting detector there leaves codes 15
+to 78 and one that does not leaves 55 to 118, each searched on six bits above
+its base, so a detector that reads off up to 24 codes early at the first
+trial still ends at the right code, and the count of cycles is unchanged. The
+search reaches codes 15 to 118, and the crossings keep codes 22 to 111, so 7
+codes are left at each end. The sign-off corners with ten samples keep codes
+56 to 81, and the UV trip lies within 2.8832 to 2.9101 V. The 26 crossings of
+benches/crossings.toml keep codes 22 to 111 for UV trips of 2.8880 to 2.9084
+V, with ss_hot at code 61 and 2.8973 V. The enable bench reads no code error
+at 3.0, 4.5 and 5.5 V, and the re-power bench none after a rail-off or a dip
+(commit f966b2f).
+
+At code 64 six of the seven closed trim switches lie below u, against three
+at code 73, and their gates sit at the rail. The UV flag slowed from 150.2,
+163.7 and 160.3 ns to 156.9, 171.3 and 174.5 ns at tt, ss_cold and ff_hot,
+and the OV flag sped up from 186.4, 228.2 and 139.5 ns to 176.4, 216.7 and
+124.1 ns (delay bench, commits d2ebb7a and 114bbe8, and 482c7e5 at ss_cold).
+The cause of the UV change was not isolated by a run.
 
 3 Simulation Notes
 ==================
@@ -1017,7 +1072,10 @@ lowers trtol to 1 once an A device is present, which tripled the time points;
 the benches set xtrtol back to 7. Inline comments in netlists use a semicolon,
 since an asterisk starts a comment only at the start of a line. The model
 bench sweeps the divider from 1.8 to 5.5 V, because code 63 trips at 2.289 V
-at ff with high passives and code 0 above 4.5 V at ss with low ones.
+at ff with high passives and code 0 above 4.5 V at ss with low ones. It
+searches the middle code's UV trip from 2.0 V, since on the moved ladder code
+64 trips at 2.508 V at ff with high passives (model bench at the ff_res_high
+crossing, crossings record on commit 46135be).
 
 The model's OV edge was first searched by raising L from 0.20 V with U held
 high. Every search found out already high at the start, because the

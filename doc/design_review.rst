@@ -204,8 +204,9 @@ finding, its severity, the fix and the row that covers it.
 2   Enable above the OV trip: fault fell  high      Divider restored a cycle before       handover_flag row at 3.0, 4.5
     briefly after ready, while the taps             ready.                                and 5.5 V
     left the calibration point.
-3   ss_cold: the window shut 424 mV       low       Not fixed: a 9-code move put          span_up row, pending
-    above code 64's UV trip, short of               calibration at code 64, whose first
-    the 480 mV span.                                bit is judged before the bias
+3   ss_cold: the window shut 424 mV       low       Ladder moved 9 codes. The first       span_up row; logic bench's
+    above code 64's UV trip, short of               trial, code 79, overlaps the two      first-trial case; uv_trip with
+    the 480 mV span.                                halves by 24 codes, since the first   ten samples; crossings record
+                                                    bit is judged before the bias
                                                     settles.
 ==  ====================================  ========  ====================================  ==============================

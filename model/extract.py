@@ -29,7 +29,7 @@ LEVELS        = tuple(round(0.17 + 0.01 * k, 2) for k in range(12))    # L sourc
 U_START       = 0.7                   # U search, V
 U_STEP        = 0.02
 U_STEPS       = 20
-# The mid code trips near 2.2 V at ff with high passives.
+# The mid code trips at 2.51 V at ff with high passives.
 RAIL_START    = 2.0                   # rail search at the mid code, V
 RAIL_STEP     = 0.02
 RAIL_STEPS    = 90

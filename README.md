@@ -33,52 +33,54 @@ flag and level shifters as schematics with estimated wire loads, so signoff
 itself still calls these figures schematic ones. Model means the behavioural
 model fitted from block simulations, and the logic rows come from the RTL
 and the routed netlist. The two stretch rows print the flag delays against
-100 ns and gate nothing.
+100 ns and gate nothing. The model's span above the middle code is its trip
+at code 0, where the transistors have no window at any of the three corners;
+the transistors' own span is the span row of the project's table.
 
 | Row | Limit | Worst | Unit | Corner | Source | Status |
 |---|---|---|---|---|---|---|
-| UV falling trip after calibration | at least 2.86, at most 2.94 | 2.8836 | V | ff_hot sample 6 | extracted core | met |
-| OV rising trip, untrimmed | at least 3.45, at most 4.15 | 3.538 | V | ss_cold sample 4 | extracted core | met |
-| hysteresis at the UV trip | at least 60, at most 150 | 71.858 | mV | ss_cold sample 3 | extracted core | met |
-| hysteresis at the OV trip | at least 60, at most 150 | 68.392 | mV | ss_cold sample 3 | extracted core | met |
+| UV falling trip after calibration | at least 2.86, at most 2.94 | 2.8832 | V | ff_hot sample 7 | extracted core | met |
+| OV rising trip, untrimmed | at least 3.45, at most 4.15 | 3.5209 | V | ss_cold sample 5 | extracted core | met |
+| hysteresis at the UV trip | at least 60, at most 150 | 72.34 | mV | ss_cold sample 2 | extracted core | met |
+| hysteresis at the OV trip | at least 60, at most 150 | 69.405 | mV | ss_cold sample 4 | extracted core | met |
 | clock cycles from enable to calibration done | at most 40 | 25 | cycles | tt sample 1 | extracted core | met |
-| fault flag after a step from 100 mV above to 100 mV below the UV trip | at most 250 | 163.7 | ns | ss_cold | extracted core | met |
-| fault flag after a step from 100 mV below to 100 mV above the OV trip | at most 250 | 228.2 | ns | ss_cold | extracted core | met |
-| stretch goal for the UV flag delay | at most 100 | 163.7 | ns | ss_cold | extracted core | stretch, missed |
-| stretch goal for the OV flag delay | at most 100 | 228.2 | ns | ss_cold | extracted core | stretch, missed |
-| rail current at 3.3 V after calibration | at most 60 | 46.245 | uA | tt | extracted core | met |
+| fault flag after a step from 100 mV above to 100 mV below the UV trip | at most 250 | 174.5 | ns | ff_hot | extracted core | met |
+| fault flag after a step from 100 mV below to 100 mV above the OV trip | at most 250 | 216.7 | ns | ss_cold | extracted core | met |
+| stretch goal for the UV flag delay | at most 100 | 174.5 | ns | ff_hot | extracted core | stretch, missed |
+| stretch goal for the OV flag delay | at most 100 | 216.7 | ns | ss_cold | extracted core | stretch, missed |
+| rail current at 3.3 V after calibration | at most 60 | 46.244 | uA | tt | extracted core | met |
 | wrong flag readings over a 0 to 5.5 V rail sweep, typical corner | at most 0 | 0 |  | tt | extracted core | met |
 | wrong flag readings over a 0 to 5.5 V rail sweep | at most 0 | 0 |  | tt | extracted core | met |
-| PTAT current 20 us after a 1 us rail ramp, over its settled value | at least 0.98, at most 1.02 | 1 |  | ss_cold | extracted core | met |
+| PTAT current 20 us after a 1 us rail ramp, over its settled value | at least 0.98, at most 1.02 | 1 |  | tt | extracted core | met |
 | PTAT current 20 us after a 1 ms rail ramp, over its settled value | at least 0.98, at most 1.02 | 1 |  | tt | extracted core | met |
-| model against transistors, UV falling trip at the middle trim code | at most 15 | 1.7648 | mV | ff_hot | model against extracted core | met |
-| UV trip at the middle code less the trip at the highest code | at least 480 | 736.83 | mV | tt | model | met |
-| UV trip at the lowest code less the trip at the middle code | at least 480 | 1611.2 | mV | tt | model | met |
-| UV trip step between the two trim codes around the calibrated point | at most 18 | 14.633 | mV | ff_hot | model | met |
+| model against transistors, UV falling trip at the middle trim code | at most 15 | 1.6084 | mV | ff_hot | model against extracted core | met |
+| UV trip at the middle code less the trip at the highest code | at least 480 | 676.43 | mV | tt | model | met |
+| UV trip at the lowest code less the trip at the middle code | at least 480 | 1419.6 | mV | tt | model | met |
+| UV trip step between the two trim codes around the calibrated point | at most 18 | 17.132 | mV | ff_hot | model | met |
 | self-checking logic bench around the analog model | at most 0 | 0 |  | tt | RTL, Verilator | met |
 | outputs unknown after reset in Icarus | at most 0 | 0 |  | tt | RTL, Icarus | met |
 | violations after detailed routing of the logic | at most 0 | 0 |  | tt | routed logic | met |
 | on-chip variation derate applied in timing | at least 5 | 5 | % | tt | routed logic | met |
-| worst setup slack at the slow corner | at least 0 | 597.96 | ns | tt | routed logic | met |
-| worst hold slack at the slow corner | at least 0 | 0.6861 | ns | tt | routed logic | met |
-| worst setup slack at the fast corner | at least 0 | 599.26 | ns | tt | routed logic | met |
-| worst hold slack at the fast corner | at least 0 | 0.2106 | ns | tt | routed logic | met |
-| checks made by the logic bench, at least one for every one of the 128 trim codes | at least 128 | 15393 |  | tt | RTL, Verilator | met |
-| UV trip at the lowest code with a window less the trip at the middle code, on transistors | at least 480 | 424.37 | mV | ss_cold | extracted core | missed, pending |
-| UV trip at the middle code less the trip at the highest code, on transistors | at least 480 | 733.29 | mV | tt | extracted core | met |
+| worst setup slack at the slow corner | at least 0 | 598.68 | ns | tt | routed logic | met |
+| worst hold slack at the slow corner | at least 0 | 0.6782 | ns | tt | routed logic | met |
+| worst setup slack at the fast corner | at least 0 | 599.53 | ns | tt | routed logic | met |
+| worst hold slack at the fast corner | at least 0 | 0.2068 | ns | tt | routed logic | met |
+| checks made by the logic bench, at least one for every one of the 128 trim codes | at least 128 | 17529 |  | tt | RTL, Verilator | met |
+| UV trip at the lowest code with a window less the trip at the middle code, on transistors | at least 480 | 570.14 | mV | ss_cold | extracted core | met |
+| UV trip at the middle code less the trip at the highest code, on transistors | at least 480 | 671.84 | mV | tt | extracted core | met |
 | clock cycles from enable to calibration done, UV search alone | at most 25 | 25 | cycles | tt sample 1 | extracted core | met |
 | calibrated code with enable raised at a 3.0 to 5.5 V rail, against enable at 3.3 V | at most 1 | 0 | codes | tt vcal=3.0 | extracted core | met |
 | wrong fault readings from ready on, with enable raised at a 3.0 to 5.5 V rail | at most 0 | 0 |  | tt vcal=3.0 | extracted core | met |
 | fault edges in one 2 mV/us crossing of a trip, worst of the four crossings | at most 1 | 1 |  | tt | extracted core | met |
-| worst PTAT current change through 200 mV, 10 ns rail steps at 2.9 and 3.8 V | at most 1 | 1.8426 | % | ff_hot | extracted core | missed, pending |
+| worst PTAT current change through 200 mV, 10 ns rail steps at 2.9 and 3.8 V | at most 1 | 1.6049 | % | ff_hot | extracted core | missed, pending |
 | calibrated code after a rail-off, against a cold start | at most 1 | 0 | codes | tt t_off=5u | extracted core | met |
 | calibrated code after the rail falls to 0 V or 2.75 V during the search, against a cold start | at most 1 | 0 | codes | tt | extracted core | met |
-| tap U error 2 us after the 63/64 trim step, in codes | at most 0.1 | 0.0018134 |  | tt | extracted core | met |
+| tap U error 2 us after the 63/64 trim step, in codes | at most 0.1 | 0.0047975 |  | ss_cold | extracted core | met |
 | rising rail at which the low-rail guard releases the fault | at least 1, at most 2.75 | 2.626 | V | ff_hot vlogic=1.98 | schematic | met |
 | falling rail at which the low-rail guard asserts the fault | at least 1, at most 2.75 | 2.5623 | V | ff_hot vlogic=1.98 | schematic | met |
 | wrong fault or rail_ok readings at a 1.0 V rail | at most 0 | 0 |  | tt vlogic=1.62 | schematic | met |
 
-Run: `time HOME=$(mktemp -d) CI=true bash .ci/run` (`make test`, the signoff runs of signoff/core.toml and signoff/uvov.toml) on a clean clone of commit 24709bb, 2026-12-26, in 21 min 15 s on 8 cores and 107.9 CPU-minutes (user plus system), with 142 tests passed. signoff/core.toml ended SIGNOFF PASS: the drawn core's own row, core_trip64, read 3.031 to 3.2202 V (at least 2.45, at most 3.35) at tt, ss_cold and ff_hot, and its DRC, LVS (214 devices, 26 ports) and planted layout fault passed. signoff/uvov.toml ended SIGNOFF OPEN, with spec 36 of 38 and faults 5 of 6: the span above code 64 at ss_cold, the bias step and the planted fault on its row are on `signoff/pending` with their reasons, beside the trim window's step at sf with high passives, the bias step at the ff_cold crossing and the two missed stretch rows. Trip rows take ten fixed-seed mismatch samples at each of tt, ss_cold and ff_hot. The flag delays are read at fault's last rise. The crossings in `doc/crossings.rst` and the records in `doc/records.rst` were run on commit d51785f, whose kX of 0.4124 the present 0.41265 replaced (about 1.8 mV lower UV trips, no code moved).
+Run: `time HOME=$(mktemp -d) CI=true bash .ci/run` (`make test`, the signoff runs of signoff/core.toml and signoff/uvov.toml) on a clean clone of commit 680a095, 2026-12-26, in 28 min 55 s on 8 cores shared with a crossings run, and 101.5 CPU-minutes (user plus system), with 142 tests passed. signoff/core.toml ended SIGNOFF PASS: the drawn core's own row, core_trip64, read 2.8903 to 3.0765 V (at least 2.45, at most 3.35) at tt, ss_cold and ff_hot, and its DRC, LVS (214 devices, 26 ports) and planted layout fault passed. In signoff/uvov.toml every row was judged as the table gives it, with faults 5 of 6: the bias step and the planted fault on its row are on `signoff/pending` with their reasons, beside the trim window's step at sf with high passives, the bias step at four crossings and the two missed stretch rows. That commit's pending list still held the span above code 64, which the run met and which the list no longer holds. Trip rows take ten fixed-seed mismatch samples at each of tt, ss_cold and ff_hot. The flag delays are read at fault's last rise.
 
 The records of `make records` (`doc/records.rst`, run on commit d51785f) add
 what CI is too short to make. The model's UV trip falls at every one of the
@@ -90,10 +92,12 @@ commit 82f4d1b). With the code kept from 27 C, the UV trip moves from 2.957 V
 at -40 C to 2.825 V at 125 C and the OV trip from 3.678 to 3.956 V. The
 detector's noise at the UV trip, estimated from .noise and referred to the
 rail, is 819 uV rms, a factor of 12 below the least hysteresis for six
-sigma. `make crossings` (`doc/crossings.rst`, commit d51785f) runs the trip
-at 27 points of process, passives and temperature, where the search kept
-codes 31 to 120. Neither the records nor the crossings were run again after
-the flag's edges were repaired.
+sigma. The records ran before the ladder moved by 9 codes, so their codes
+read about 9 higher than those with the same trip now. `make crossings`
+(`doc/crossings.rst`, commit 46135be) runs the trip at 27 points of process,
+passives and temperature, where the search kept codes 22 to 111, at least 7
+from either end of the 15 to 118 that it reaches, with every UV trip within
+2.888 to 2.908 V.
 
 Rows not met yet are listed, each with its reason, in `signoff/pending`.
 The datasheet is `doc/datasheet.rst`, the design notes `doc/design_notes.rst`
