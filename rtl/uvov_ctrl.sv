@@ -96,10 +96,10 @@ module uvov_ctrl (
   // Each trial takes three cycles. Its code is set on one edge, det is
   // sampled two edges later, and the decision is applied on the next edge
   // together with the next trial code. The first trial code is set on the
-  // edge that raises cal, so the search starts there. The search
-  // waits for search_ok, the rail guard and the bias good together, and
-  // starts again from the reset code whenever it falls before ready, since a
-  // decision on a dying rail is not trusted.
+  // edge that raises cal, so the search starts there. The search waits for
+  // search_ok, the rail guard and the bias good together, and starts again
+  // from its first trial whenever it falls before ready, since a decision on
+  // a dying rail is not trusted.
   //
   // The divider is restored on the edge that samples the last bit, a cycle
   // before ready rises. The taps take some hundreds of ns to move from the

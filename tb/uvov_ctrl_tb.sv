@@ -214,7 +214,7 @@ module uvov_ctrl_tb;
   // search_ok falls after lost_cycles of a calibration and comes back
   // off_cycles later, or is low at enable when lost_cycles is negative. The
   // divider must be restored on the third edge after the loss, and the whole
-  // search must then run again from the reset code.
+  // search must then run again from its first trial.
 
   task automatic lose_permit(input int edge_value, input int lost_cycles,
                              input int off_cycles, input int offset);
