@@ -24,8 +24,19 @@ PARTIAL = ROOT / OUT / "crossings.rst"
 sys.path.insert(0, str(ROOT / "model"))
 from uvov_model import BITS   # noqa: E402
 
-# Lowest and highest codes the search reaches (rtl/uvov_ctrl.sv)
-SEARCH_CODES = (15, 118)
+
+def search_codes(path=ROOT / "rtl/uvov_ctrl.sv"):
+    """Lowest and highest codes the search reaches, from the logic's bases:
+    the lower base, and the upper base plus six bits."""
+    text = path.read_text()
+    bases = {name: int(value) for name, value in
+             re.findall(r"localparam logic \[6:0\] (LOWER_BASE|UPPER_BASE)\s*=\s*7'd(\d+);", text)}
+    if set(bases) != {"LOWER_BASE", "UPPER_BASE"}:
+        raise ValueError(f"{path} does not give both search bases")
+    return bases["LOWER_BASE"], bases["UPPER_BASE"] + 2 ** (BITS - 1) - 1
+
+
+SEARCH_CODES = search_codes()
 
 # ------------------------------------------------------------------------------
 # Benches and main figures

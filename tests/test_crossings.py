@@ -312,3 +312,11 @@ def test_record_of_the_trim():
     assert ["tt", "81", "66", "37", "2.8798", "91.4", "3.8011", "90.8", "213.2 (81)", "81"] in rows
     assert ["tt", "27 C", "not run", "81 (213)", "not run"] in rows
     assert "No crossing of this run ran every bench." in text
+
+
+def test_search_codes_from_the_logic(tmp_path):
+    assert crossings.search_codes() == (15, 118)
+    logic = tmp_path / "ctrl.sv"
+    logic.write_text("localparam logic [6:0] LOWER_BASE  = 7'd15;\n")
+    with pytest.raises(ValueError):
+        crossings.search_codes(logic)
