@@ -553,11 +553,13 @@ gives it. They do not gate CI.
 * uvov:spec:bias_step: with out on the flag's Schmitt inverter and the core's
   hysteresis state from the flag, the bias step reads 0.956, 1.0033 and
   1.6049% at tt, ss_cold and ff_hot against its 1% row (clean-clone CI run on
-  680a095, extracted core); the worst deviation is the nbias copy within 3 us
-  of the step down to 2.8 V where the detector turns off, and four changes
-  tried (the first bias, no catches, no detector cascodes, weaker hysteresis
-  inverters) and four times the nbias capacitance did not find its path
-  (UV/OV Supervisor Design Notes, sections 2.36 and 2.45)
+  680a095, extracted core); the worst deviation is the nbias copy 0.11 us
+  after the step from 2.8 back to 3.0 V, 1.607% at ff_hot against 1.358%
+  after the step down to 2.8 V (biasstep bench waveform at ff_hot, commit
+  4dc32d6), and four changes tried (the first bias, no catches, no detector
+  cascodes, weaker hysteresis inverters) and four times the nbias capacitance
+  did not find its path (UV/OV Supervisor Design Notes, sections 2.36 and
+  2.45)
 * uvov:faults:detector_reference_on_nbias: the planted fault's row,
   bias_step, fails without the fault too (above), so the fault can catch
   nothing until bias_step is met; at tt alone, where the row is met, the
