@@ -38,6 +38,7 @@ CUT      = 0.17    # licon and mcon
 GATE_TOP = 0.49    # poly past the diffusion, gate contact row
 GATE_CUT = 0.24    # gate contacts above the diffusion, licon.9 for P
 GATE_BOT = 0.20    # poly endcap
+NPC_ENC  = 0.10    # npc past a gate cut, licon.15
 STUB     = 0.30    # met1 stub width
 TRACK    = 0.30    # met2 track width
 PITCH    = 0.60    # track pitch
@@ -305,8 +306,8 @@ def mos(x0, y0, name, nf=1, flip=False):
             rect("poly", gx, y0 - GATE_TOP, gx + l, yt + GATE_BOT)
         else:
             rect("poly", gx, y0 - GATE_BOT, gx + l, yt + GATE_TOP)
-        cuts("licon", gx + 0.08, gy, gx + l - 0.08, gy + CUT, CUT, 0.17)
-    rect("npc", x0 + SD, gy - 0.1, x1 - SD, gy + CUT + 0.1)
+        cuts("licon", gx + NPC_ENC, gy, gx + l - NPC_ENC, gy + CUT, CUT, 0.17)
+    rect("npc", x0 + SD, gy - NPC_ENC, x1 - SD, gy + CUT + NPC_ENC)
     rect("li", x0 - 0.535, gy, x1 - SD, gy + CUT)
     rect("mcon", x0 - 0.535, gy, x0 - 0.365, gy + CUT)
     rect("met1", x0 - 0.6, gy - 0.06, x0 - 0.3, gy + CUT + 0.06)
