@@ -455,11 +455,13 @@ track on met1 from below and on met3 from above. Nets that span channels climb
 met4 spines, beside the detector for its own nets, a, pcas, hyst and hyst_n.
 hyst and hyst_n run under the array between trim gate lines, which hold still
 in operation, away from the ladder's nodes. DRC is clean in
-the kit's KLayout deck and in Magic, and LVS matches 214 devices and 26 ports
-(signoff/core.toml, run on commit 680a095). The trim segments' share of the
-Rtop-to-string mismatch is 2.16 mV of UV trip at 3 sigma, computed by
-scripts/divider_match.py. The benches of the supervisor simulate the core
-as extracted, capacitance only.
+the kit's KLayout manufacturing deck and in Magic, and LVS matches 214 devices
+and 26 ports (signoff/core.toml, run on commit 40cc449). That deck has no rule
+for the npc's 0.1 um past a gate cut (licon.15). The kit's other KLayout deck,
+run on the same commit with its front-end rules on, reports no licon.15. The
+trim segments' share of the Rtop-to-string mismatch is 2.16 mV of UV trip at 3
+sigma, computed by scripts/divider_match.py. The benches of the supervisor
+simulate the core as extracted, capacitance only.
 
 .. image:: layout.png
 

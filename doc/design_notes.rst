@@ -1063,6 +1063,18 @@ and the OV flag sped up from 186.4, 228.2 and 139.5 ns to 176.4, 216.7 and
 124.1 ns (delay bench, commits d2ebb7a and 114bbe8, and 482c7e5 at ss_cold).
 The cause of the UV change was not isolated by a run.
 
+2.48 Gate cuts and the nitride poly cut
+---------------------------------------
+
+The gate contact row filled its cuts from 0.08 um inside each gate's ends and
+centred them, so on the 16 um gates the end cuts lay 0.095 um inside the npc,
+whose edge is the gate's. The kit's manufacturing deck, which signoff runs,
+has no rule for it, and Magic's rules passed it. The kit's other KLayout deck
+has it among its front-end rules, which are off as the kit ships them, and
+with them on it reported licon.15 (0.1 um) twice. The cuts now keep 0.1 um
+from each gate end, and that deck with front-end rules on reports no
+licon.15 (commit 40cc449).
+
 3 Simulation Notes
 ==================
 
